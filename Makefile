@@ -1,0 +1,57 @@
+# deveddy: eddy-current displacement front end on SKY130.
+#
+#   make tables          gm/ID, switch and inverter-delay tables in ngspice (build/tables)
+#   make sizing          first-cut sizes from the tables (sizing/size.py)
+#   make typ RANGE=A     the whole circuit at typical: both baseband outputs and the ratio at the
+#                        five inductance steps (RANGE=B for range B)
+#   make corners [MC=1]  the benches at tt, ss_cold and ff_hot (MC=1: with the 8 mismatch seeds
+#                        where a row has samples); reports in build/corners
+#   make test            the measurement code's tests (pytest)
+#   make check           test, then `signoff run` on each configuration in signoff/
+#
+# Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+RANGE ?= A
+MC ?= 0
+JOBS ?= 8
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes
+
+.PHONY: all tables sizing typ corners test check clean
+
+all: check
+
+tables:
+	$(PYTHON) sizing/tables.py build/tables
+
+sizing: build/tables/gmid_nfet_01v8_tt.csv
+	$(PYTHON) sizing/size.py --tables build/tables
+
+build/tables/gmid_nfet_01v8_tt.csv:
+	$(PYTHON) sizing/tables.py build/tables
+
+typ:
+	@case "$(RANGE)" in A) b=lin_a ;; B) b=lin_b ;; *) echo "RANGE is A or B"; exit 2 ;; esac; \
+	$(SIGNOFF) sim signoff/deveddy.toml $$b --corner tt -j 1 --out build/typ/$$b; \
+	$(PYTHON) -m meas.typ build/typ/$$b/spec/$$b/tt/post.log
+
+corners:
+	@set -e; mkdir -p build; samples=$$( [ "$(MC)" = 1 ] && echo 8 || echo 0 ); \
+	for b in $(BENCHES); do \
+	  $(SIGNOFF) sim signoff/deveddy.toml $$b --corner tt,ss_cold,ff_hot --samples $$samples \
+	    -j $(JOBS) --out build/corners/$$b > build/corners.$$b.log 2>&1 \
+	    || echo "corners: $$b failed (build/corners.$$b.log)"; \
+	  tail -n 1 build/corners.$$b.log; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+power: supply power at code 8, range A (row power)
+* Whole circuit, every block transistors; equal coils. The post script (python3 -m meas.post power)
+* prints p_mw, the mean of V(VDD) x I(VDD) over whole clock cycles at the end of the run, after the
+* guards of design review R14 (a dead circuit prints no power).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.spice
+.include ../cells/taildac.spice
+.include ../cells/osc.spice
+.include ../cells/caps.spice
+.include ../cells/mixsw.spice
+.include ../cells/comp.spice
+.include ../cells/opamp.spice
+.include ../cells/tia.spice
+.include ../cells/deveddy.spice
+.include sensorhead.spice
+.include pins.spice
+.include top.spice
+* KLU, the sparse solver, is ~20% faster on this circuit.
+.option klu
+.param kickscale=1
+XEN EN pin s0=1 s1=1 s2=1 s3=1
+XRG RANGE pin
+XB3 B3 pin s0=1 s1=1 s2=1 s3=1
+XB2 B2 pin
+XB1 B1 pin
+XB0 B0 pin
+XLS LSEN VDD 0 coil lc=100n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(vs) v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.lo) v(xdut.tail) v(vdd) v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p) v(xrg.p) i(vsup) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
+tran 0.1n 1.0u 0 0.2n
+let vos = v(vosp)-v(vosn)
+let vor = v(vorp)-v(vorn)
+let tank = v(lsen)-v(lref)
+let lo = v(xdut.lo)
+let pins = (v(xb0.p)+2*v(xb1.p)+4*v(xb2.p)+8*v(xb3.p)+16*v(xrg.p))/v(vs)
+let steps = 0*v(vdd)
+let iesd_sn = @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] - @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
+let iesd_sp = @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] - @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
+let iesd_rn = @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] - @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
+let iesd_rp = @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] - @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
+wrdata power.dat vos vor v(vosp) v(vosn) v(vorp) v(vorn) tank v(lsen) v(lref) lo v(xdut.tail) v(vdd) steps pins i(vsup) iesd_sn iesd_sp iesd_rn iesd_rp
+.endc
+.end

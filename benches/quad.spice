@@ -1,0 +1,49 @@
+quad: phase error of the quadrature clock at code 0, then code 15 (rows phase, phase_stretch)
+* Whole circuit, every block transistors; equal coils, range A. LO is probed at the mixer gates
+* (net lo of the top cell). The post script (python3 -m meas.post quad) holds each LO rising edge
+* against the trough of V(LSEN,LREF) and each falling edge against its peak (design review R2), over
+* the last 150 ns of whole cycles of each code, and prints the worst edge (phase_deg), the duty
+* cycle and the extremes of the comparator inputs CP and CN (design review R8).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.spice
+.include ../cells/taildac.spice
+.include ../cells/osc.spice
+.include ../cells/caps.spice
+.include ../cells/mixsw.spice
+.include ../cells/comp.spice
+.include ../cells/opamp.spice
+.include ../cells/tia.spice
+.include ../cells/deveddy.spice
+.include sensorhead.spice
+.include pins.spice
+.include top.spice
+* KLU, the sparse solver, is ~20% faster on this circuit.
+.option klu
+.param kickscale=1
+.param t1=0.7u
+XEN EN pin s0=1 s1=1 s2=1 s3=1
+XRG RANGE pin
+XB3 B3 pin s0=0 s1=1 s2=1 s3=1 t1={t1}
+XB2 B2 pin s0=0 s1=1 s2=1 s3=1 t1={t1}
+XB1 B1 pin s0=0 s1=1 s2=1 s3=1 t1={t1}
+XB0 B0 pin s0=0 s1=1 s2=1 s3=1 t1={t1}
+XLS LSEN VDD 0 coil lc=100n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(vs) v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.lo) v(xdut.tail) v(vdd) v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p) v(xrg.p) i(vsup) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] v(xdut.cp) v(xdut.cn)
+tran 0.05n 1.2u 0 0.1n
+let vos = v(vosp)-v(vosn)
+let vor = v(vorp)-v(vorn)
+let tank = v(lsen)-v(lref)
+let lo = v(xdut.lo)
+let pins = (v(xb0.p)+2*v(xb1.p)+4*v(xb2.p)+8*v(xb3.p)+16*v(xrg.p))/v(vs)
+let steps = 0*v(vdd)
+let iesd_sn = @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] - @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
+let iesd_sp = @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] - @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
+let iesd_rn = @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] - @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
+let iesd_rp = @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] - @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
+wrdata quad.dat vos vor v(vosp) v(vosn) v(vorp) v(vorn) tank v(lsen) v(lref) lo v(xdut.tail) v(vdd) steps pins i(vsup) iesd_sn iesd_sp iesd_rn iesd_rp v(xdut.cp) v(xdut.cn)
+.endc
+.end

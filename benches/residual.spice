@@ -1,0 +1,51 @@
+residual: ratio with equal coils, range A, codes 0 and 8 (row residual; project rows residual_code0)
+* Whole circuit, every block transistors, with mismatch where the run has a seed. Equal coils
+* (100 nH each): the offset compensation (Csoc = Cin from LREF) should leave D = 0. The residual is
+* taken at code 0 (the smallest full scale, where additive offsets weigh most) and at code 8,
+* stepped within one run. The post script (python3 -m meas.post residual) prints residual_pct,
+* the larger |D| of the two in % of range A full scale.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/bias.spice
+.include ../cells/taildac.spice
+.include ../cells/osc.spice
+.include ../cells/caps.spice
+.include ../cells/mixsw.spice
+.include ../cells/comp.spice
+.include ../cells/opamp.spice
+.include ../cells/tia.spice
+.include ../cells/deveddy.spice
+.include sensorhead.spice
+.include pins.spice
+.include top.spice
+.param kickscale=1
+.param t1=0.8u
+* Precision: D is read to 0.05% of full scale, under ngspice's default relative tolerance (0.6 mV
+* on a 0.6 V output); reltol = 1e-4. KLU, the sparse solver, is ~20% faster on this circuit.
+.option reltol=1e-4 klu
+* MCU pins: enabled, range A, code 0 then 8 (B3 from t1).
+XEN EN pin s0=1 s1=1 s2=1 s3=1
+XRG RANGE pin
+XB3 B3 pin s0=0 s1=1 s2=1 s3=1 t1={t1}
+XB2 B2 pin
+XB1 B1 pin
+XB0 B0 pin
+XLS LSEN VDD 0 coil lc=100n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(vs) v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.lo) v(xdut.tail) v(vdd) v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p) v(xrg.p) i(vsup) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
+tran 0.1n 1.4u 0 0.2n
+let vos = v(vosp)-v(vosn)
+let vor = v(vorp)-v(vorn)
+let tank = v(lsen)-v(lref)
+let lo = v(xdut.lo)
+let pins = (v(xb0.p)+2*v(xb1.p)+4*v(xb2.p)+8*v(xb3.p)+16*v(xrg.p))/v(vs)
+let steps = 0*v(vdd)
+let iesd_sn = @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] - @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
+let iesd_sp = @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] - @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
+let iesd_rn = @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] - @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
+let iesd_rp = @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] - @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
+wrdata residual.dat vos vor v(vosp) v(vosn) v(vorp) v(vorn) tank v(lsen) v(lref) lo v(xdut.tail) v(vdd) steps pins i(vsup) iesd_sn iesd_sp iesd_rn iesd_rp
+.endc
+.end
