@@ -8,6 +8,7 @@
 #                        where a row has samples); reports in build/corners
 #   make test            the measurement code's tests (pytest)
 #   make check           test, then `signoff run` on each configuration in signoff/
+#   make plots           docs/*.png from the last `signoff run` (needs matplotlib)
 #
 # Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
@@ -20,7 +21,7 @@ JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes
 
-.PHONY: all tables sizing typ corners test check clean
+.PHONY: all tables sizing typ corners test check plots clean
 
 all: check
 
@@ -52,6 +53,9 @@ test:
 
 check: test
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+plots:
+	$(PYTHON) docs/plots.py build/signoff/deveddy/spec docs
 
 clean:
 	rm -rf build

@@ -24,6 +24,9 @@ from .wave import read_wrdata
 # the difference of two currents ~20 times larger, and ngspice (reltol 1e-4) resolves the 0.6 V
 # outputs to ~60 uV. A window counts as settled when its two halves agree within 0.1% of FS.
 SETTLE_TOL = 0.001
+# D is averaged over the last 300 ns of whole cycles of a state (the settling test compares its
+# 150 ns halves); phase and duty over the last 150 ns.
+D_WINDOW = 300e-9
 WINDOW = 150e-9
 # a window ends this long before the control step that closes its segment
 EDGE_GUARD = 2e-9
@@ -58,11 +61,11 @@ def top_segments(w):
     return out
 
 
-def guarded_window(w, t0, t1):
+def guarded_window(w, t0, t1, span=D_WINDOW):
     """Whole LO cycles at the end of a segment, after the R14 guards. Returns (ta, tb, edges)."""
     t, vdd = w["time"], _vdd(w)
     edges = core.crossings(t, w["lo"], 0.5 * vdd, "rise")
-    ta, tb = core.cycle_window(edges, t0, t1 - EDGE_GUARD, WINDOW)
+    ta, tb = core.cycle_window(edges, t0, t1 - EDGE_GUARD, span)
     for node in ("v(lsen)", "v(lref)"):
         a = core.amplitude(t, w[node], ta, tb)
         if a < TANK_MIN:

@@ -1,0 +1,72 @@
+"""Draw the README's plots from a sign-off run: `python3 docs/plots.py RUN_SPEC_DIR OUT_DIR`.
+
+RUN_SPEC_DIR is the spec folder of a `signoff run` or `signoff sim` (for example
+build/signoff/deveddy/spec); the plots come from the tt runs of lin_a, lin_b and quad:
+  d_vs_dl.png   D against the sensor coil's step, both ranges, with the ideal line
+  clock.png     V(LSEN,LREF) and the mixer clock LO over three cycles at code 0
+The PNG files in docs/ were written by this script (make plots); it needs matplotlib.
+"""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from meas import core, post  # noqa: E402
+from meas.wave import read_wrdata  # noqa: E402
+
+
+def ratios(path):
+    w = read_wrdata(path, post.TOP_COLUMNS)
+    xs, ds = [], []
+    for seg in post.top_segments(w):
+        d, _, _ = post.ratio_at(w, seg)
+        xs.append(1.0 - 0.5 * seg[2])
+        ds.append(d)
+    return np.array(xs), np.array(ds)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    spec, out = argv[1], argv[2]
+    os.makedirs(out, exist_ok=True)
+    fig, ax = plt.subplots(figsize=(4.2, 3.2), dpi=110)
+    for bench, mark in (("lin_a", "o"), ("lin_b", "s")):
+        x, d = ratios(os.path.join(spec, bench, "tt", "lin.dat"))
+        ax.plot(x, d, mark + "-", label=f"range {bench[-1].upper()}, code 8, tt")
+    ax.plot([-1, 1], [-1, 1], "k:", lw=0.8, label="ideal")
+    ax.set_xlabel("dL / full scale")
+    ax.set_ylabel("D = V(VOS) / V(VOR)")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "d_vs_dl.png"))
+
+    w = read_wrdata(os.path.join(spec, "quad", "tt", "quad.dat"), post.TOP_COLUMNS)
+    t = w["time"]
+    segs = post.top_segments(w)
+    rises = core.crossings(t, w["lo"], 0.5 * float(np.median(w["v(vdd)"])), "rise")
+    r = rises[(rises > segs[0][1] - 60e-9) & (rises < segs[0][1] - 2e-9)]
+    ta, tb = r[0], r[0] + 3 * np.median(np.diff(r))
+    m = (t >= ta) & (t <= tb)
+    fig, ax = plt.subplots(figsize=(4.2, 2.8), dpi=110)
+    ax.plot(1e9 * (t[m] - ta), w["tank"][m], label="V(LSEN,LREF)")
+    ax.plot(1e9 * (t[m] - ta), w["lo"][m], label="LO (mixer gates)")
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("V")
+    ax.set_title("code 0, tt: LO rises at the trough", fontsize=8)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "clock.png"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
