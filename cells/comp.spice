@@ -11,7 +11,10 @@
 *          mode is VB too, through the lead resistors.
 * Stage 3: continuous-time latch: inverters AC-coupled from the preamp and biased at their own
 *          switching point (replica), and a cross-coupled pair starved from the reference.
-* Drivers: three inverters per line into about 250 fF.
+* Drivers: inverter, NAND, inverter per line into about 250 fF. The two NANDs are cross-coupled
+*          (each takes the other line's last-stage input), so a line rises only after the other
+*          has begun to fall: break-before-make at the mixer gates, whatever the skew of the
+*          latch and first stages (see the drivers section).
 * The two couplings (stage 1 -> 2, 2 -> 3; 100 fF with ~60 kohm) each give ~12 deg of lead at
 * 126 MHz, which cancels part of the comparator's delay.
 * Bias: constant-gm reference (sets the CG current and gm) with a start-up that cannot rest at
@@ -116,17 +119,29 @@ XMXMp LM LP XSP VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 
 XMXE XS BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ starves the cross pair at ~12 uA from the reference (half of MB1): hysteresis ~ I/gm(forward), equal for both edges; EN=0: off
 XMXEP XSP BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ the same ~12 uA on the pMOS side (half of MB4), so both switching thresholds shift alike
 
-* --- drivers: LO = not(LM), LOB = not(LP), three inverters each (EN=0: LP = LM = VDD, LO = LOB = 0)
+* --- drivers: LO = not(LM), LOB = not(LP) (EN=0: LP = LM = VDD, LO = LOB = 0).
+*     Break-before-make: the mixer switches (source at the TIAs' 0.6 V) conduct above ~1.1 V of
+*     gate; were LO and LOB both above it at an edge, the switches' gate charge and the X node's
+*     current would split between OP and ON by the edges' picoseconds, and a skew that follows the
+*     tank's common mode (Vs - Vr) then reads as a gain error in one channel and an opposite one in
+*     the other (reference mixer swapped): D moved 7% of FS from code 0 to 5 (Design failures: comparator).
+*     A2 = NAND(A1, B2), B2 = NAND(B1, A2): LO can rise only once B2 is high, i.e. once LOB has
+*     begun to fall, and a NAND delay later; the same for LOB. The falling (opening) edges, which
+*     set the commutation phase, keep the inverter path.
 XMDA1n A1 LM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ nMOS-heavy: switching point below mid-supply, so the slower-rising latch node trips it as early as the falling one (duty 50%)
 XMDA1p A1 LM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08  $ lvt: input passes mid-supply slowly, strong at ss -40 C
-XMDA2n A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58  $ fanout ~3.5
-XMDA2p A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=4.33 ps=8.66  $ p:n = 2.5
+XMDA2na A2 A1 NA2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ NAND pull-down, input A1 (own line) next to the output; 2 x the old inverter's 3 um: same strength in series
+XMDA2nb NA2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ NAND pull-down, input B2 (other line): A2 falls, LO rises, only once LOB is being pulled down
+XMDA2pa A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=4.33 ps=8.66  $ p:n = 2.5 on the own input: LO's falling (opening) edge as fast as before
+XMDA2pb A2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ holder only: B2 falls only while A2 is already high, so it never switches A2; minimum width keeps B2's load small
 XMDA3n LO A2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=6.16 ps=9.24  $ 250 fF load, fanout ~8
 XMDA3p LO A2 VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=4.35 pd=15.4 ps=18.48  $ p:n = 2.5
 XMDB1n B1 LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ as the LO line
 XMDB1p B1 LP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08  $ as the LO line
-XMDB2n B2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58  $ as the LO line
-XMDB2p B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=4.33 ps=8.66  $ as the LO line
+XMDB2na B2 B1 NB2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ as the LO line
+XMDB2nb NB2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16  $ as the LO line: LOB rises only once LO is being pulled down
+XMDB2pa B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=4.33 ps=8.66  $ as the LO line
+XMDB2pb B2 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ as the LO line
 XMDB3n LOB B2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=6.16 ps=9.24  $ as the LO line
 XMDB3p LOB B2 VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=4.35 pd=15.4 ps=18.48  $ as the LO line
 
