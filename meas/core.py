@@ -96,10 +96,15 @@ def cycle_window(edges, ta, tb, min_time):
 def ratio(t, vos, vor, ta, tb, min_ref=1e-3):
     """D: the mean of V(VOSP,VOSN)/V(VORP,VORN) over [ta, tb]."""
     t, vos, vor = _check(t, vos, vor)
-    m = (t >= ta) & (t <= tb)
-    if np.any(np.abs(vor[m]) < min_ref):
+    if not (t[0] <= ta < tb <= t[-1]):
+        raise MeasureError(f"window {ta:.4g}..{tb:.4g} s outside the run")
+    # the window and the samples on either side of it (mean_over interpolates the ends)
+    lo = max(int(np.searchsorted(t, ta)) - 1, 0)
+    hi = min(int(np.searchsorted(t, tb)) + 1, len(t) - 1)
+    ts, vs, vr = t[lo:hi + 1], vos[lo:hi + 1], vor[lo:hi + 1]
+    if np.any(np.abs(vr) < min_ref):
         raise MeasureError("reference output within 1 mV of zero: no ratio")
-    return mean_over(t, vos / vor, ta, tb)
+    return mean_over(ts, vs / vr, ta, tb)
 
 
 def settled_ratio(t, vos, vor, edges, ta, tb, tol):

@@ -91,6 +91,14 @@ def test_ratio_sign_and_value():
     assert core.ratio(t, -0.05 * np.ones_like(t), vor, 0, 1e-6) == pytest.approx(-0.5)
 
 
+def test_ratio_ignores_a_dead_reference_outside_the_window():
+    t = np.linspace(0, 1e-6, 1001)
+    vor = np.where(t < 0.2e-6, 0.0, 0.1)  # the reference output starts at zero
+    assert core.ratio(t, 0.05 * np.ones_like(t), vor, 0.5e-6, 1e-6) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        core.ratio(t, 0.05 * np.ones_like(t), vor, 0.1e-6, 1e-6)
+
+
 def test_ratio_dead_reference_fails():
     t = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError):

@@ -63,37 +63,52 @@ first, then the benches and the simulator.
     currents from two unrelated sources. Fix: both starving devices mirror the reference; a
     nMOS-heavy first driver. Now 48.7 to 51.4%.
 
+21. **D moved 7% of full scale from code 0 to code 5 (ratiometric row), and the five-step INL at
+    code 0 was 4.4%.** The drivers made LO and LOB cross at 1.3 to 1.8 V, above the mixer switches'
+    turn-on (~1.1 V with the source at 0.6 V): both switches of a mixer conducted for ~40 ps at each
+    edge, and the X node's current and the switches' gate charge split between the two outputs by
+    the picoseconds between the edges. That skew follows the tank's common mode (Vs - Vr), so it read
+    as a gain error in the sensor channel and an opposite one in the swapped reference channel,
+    largest at low amplitude. Shown at block level: with an ideal clock, 40 ps of overlap with 5 ps of
+    asymmetry between the edges moved D from 0.524 to 0.250; a 30 ps gap with the same asymmetry
+    left it at 0.516. Fix: break-before-make drivers (the second stages are cross-coupled NANDs, so a
+    line rises only after the other has begun to fall); LO and LOB now cross near 0.3 V. The
+    ratiometric error at tt fell to 0.8% of full scale and the code-0 INL to 0.14%.
+
 ## Tail DAC and bias
 
-21. **lvt pMOS DAC lost 5 to 20% at V(TAIL) = VDD - 0.35 V** (strong DIBL at low Vsd). Fix: regular
+22. **lvt pMOS DAC lost 5 to 20% at V(TAIL) = VDD - 0.35 V** (strong DIBL at low Vsd). Fix: regular
     pfet_01v8 sources with short-L cascodes.
-22. **L = 2 sources put ~100 pF on the source-gate line: 5 us to turn on.** Fix: L = 1 (0.9 us).
-23. **Unit-to-reference ratio off by 2.2%**: different finger widths (the model's current per um
+23. **L = 2 sources put ~100 pF on the source-gate line: 5 us to turn on.** Fix: L = 1 (0.9 us).
+24. **Unit-to-reference ratio off by 2.2%**: different finger widths (the model's current per um
     moves ~0.5% per 0.1 um of finger). Fix: ~5 um fingers everywhere.
-24. **Code currents 1 to 2% low at tt**: the MCU's 10 Mohm takes ~0.9% of IBIAS and the compliance
+25. **Code currents 1 to 2% low at tt**: the MCU's 10 Mohm takes ~0.9% of IBIAS and the compliance
     slope costs 1.2%. Fix: the reference replica 1.7% narrower, centring the window at tt.
 
 ## Benches and the simulator
 
-25. **No operating point with the kit's diodes stacked (pad ESD).** The plain diode models carry a
+26. **No operating point with the kit's diodes stacked (pad ESD).** The plain diode models carry a
     sub-nano-ohm series resistance whose inner node ngspice cannot solve; the kit's _esd variants
     put 1.1 ohm before a ~200 fF junction (a 0.2 ps pole) and stalled the time step. Fix: the plain
     junction models with rs_int = 0 (no inner node).
-26. **Time step collapsed whenever a tank node crossed -0.6 V.** The junction's sidewall grading
+27. **Time step collapsed whenever a tank node crossed -0.6 V.** The junction's sidewall grading
     (php = 0.2 V) puts the model's forward-bias capacitance knee at 0.1 V a diode, reached by six
     stacked diodes at -0.6 V. Fix: the sidewall folded into the area (perim = 0).
-27. **Continuous seeded noise (1 ns steps) on every bench slowed the runs**: each step is a
+28. **Continuous seeded noise (1 ns steps) on every bench slowed the runs**: each step is a
     breakpoint. Fix: a seeded 1 ns kick where EN is high from the start; continuous noise only in
     the start-up bench, where the start-up time depends on it.
-28. **The ratio D wandered by 0.3% of full scale** at ngspice's default relative tolerance: the
+29. **The ratio D wandered by 0.3% of full scale** at ngspice's default relative tolerance: the
     outputs sit at 0.6 V, resolved to 0.6 mV, and the sensor output is the difference of two
     currents ~20 times larger. Fix: reltol = 1e-4 in the benches that read D; D is then resolved
     to about 0.1% of range-A full scale, and the settling test allows that much.
-29. **An unstable TIA read 338 deg of phase margin**: the stability bench added 180 deg to an
+30. **An unstable TIA read 338 deg of phase margin**: the stability bench added 180 deg to an
     unwrapped loop phase. Found by the planted fault (Miller capacitor typo). Fix: the margin is
     wrapped into (-180, 180]. Its gain-margin measure, which failed when the phase never crossed
     -180 deg and so voided the run, was removed.
-30. **Pin-code decoding off by 1%**: the bench divided the MCU pin voltages by V(VDD) inside the
+31. **Pin-code decoding off by 1%**: the bench divided the MCU pin voltages by V(VDD) inside the
     1 ohm supply resistor. Fix: divided by the supply source's own voltage.
-31. **The ESD diodes' printed current was their junction capacitance's**: ngspice's diode current
+32. **The ESD diodes' printed current was their junction capacitance's**: ngspice's diode current
     `id` includes the capacitive current. Fix: `id - capcur`, the conduction current.
+33. **The ratio read "not finite" at ff_hot**: the measurement divided the whole run's outputs, and
+    the reference output is zero at the start of a run. Fix: the ratio is taken over its window
+    only (test `test_ratio_ignores_a_dead_reference_outside_the_window`).
