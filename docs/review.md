@@ -24,3 +24,10 @@ README's table of results.
 | R15 | duty error in the phase budget | quad prints duty_err_pct at codes 0 and 15; project row clock_duty (<= 2%). |
 | S1 | TIAs latched with inputs and outputs at VDD | Start-up devices in cells/opamp.spice (tail-steering helpers and a replica-fed load bias). The startup bench starts with all TIA inputs and outputs at VDD and the first stages latched low; project row tia_recovery (recover_us <= 2 us, every corner at -40 and 85 C). |
 | S2 | residual at the lowest code | The residual bench steps code 0 then code 8 and prints the larger magnitude as residual_pct; project row residual_code0 (8 seeds, every corner). The op-amp's input pair is sized for an offset sigma of 0.18 mV (`python3 sizing/size.py opamp`). |
+
+Not covered as the plan asked:
+- The stability row's input network is a bench model of the commutated mixer (30 ohm of switch,
+  1 pF at each input's X node, R_sc = 8 kohm across the inputs), not the transistor mixsw and caps
+  cells; the stab bench breaks both loops inside the op-amp cell (its opamp_core and opamp_cms).
+- The architecture's settling criterion for D (0.05% of full scale) is not resolved by these runs;
+  the post scripts test 0.1% (Design failures, item 28).
