@@ -94,7 +94,7 @@ whole circuit has 188 MOSFETs.
     make typ RANGE=A     # the whole circuit at typical: both baseband outputs and D at five steps
     make check           # the measurement code's tests, then `signoff run` on signoff/deveddy.toml
 
-`make typ RANGE=A` took 589 s in the clean clone of commit 53e4c14 (one lin_a run on one thread)
+`make typ RANGE=A` took 589 s in the clean clone of commit f252bce (one lin_a run on one thread)
 and printed D = -1.0444, -0.5253, -0.0006, 0.5217, 1.0442 for dL = -FS .. +FS (INL 0.19%).
 
 Also: `make tables` (gm/ID, switch and inverter-delay tables in ngspice), `make sizing` (first-cut
