@@ -1,8 +1,8 @@
 * lin: body of the linearity benches lin_a and lin_b, which set fs (full scale of the sensor coil,
 * beta x 100 nH) and rng (the RANGE pin) and include the cells and benches/top.spice first.
 .param tstep=0.9u tfirst=1.2u
-* Precision: D is read to 0.05% of full scale, under ngspice's default relative tolerance (0.6 mV
-* on a 0.6 V output); reltol = 1e-4. KLU, the sparse solver, is ~20% faster on this circuit.
+* Precision: ngspice's default relative tolerance resolves a 0.6 V output to 0.6 mV, which moved D
+* by 0.3% of full scale; at reltol = 1e-4 D is resolved to about 0.1% (the post's settling test). KLU, the sparse solver, is ~20% faster on this circuit.
 .option reltol=1e-4 klu
 * MCU pins through 1 kohm: code 8, range {rng} (0: A, 1: B), enabled.
 XEN EN pin s0=1 s1=1 s2=1 s3=1

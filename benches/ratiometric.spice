@@ -20,8 +20,8 @@ ratiometric: ratio change from code 0 to code 5 at +FS/2, range B then A (row ra
 .include top.spice
 .param kickscale=1
 .param t1=1.2u t2=2.1u t3=3.0u
-* Precision: D is read to 0.05% of full scale, under ngspice's default relative tolerance (0.6 mV
-* on a 0.6 V output); reltol = 1e-4. KLU, the sparse solver, is ~20% faster on this circuit.
+* Precision: ngspice's default relative tolerance resolves a 0.6 V output to 0.6 mV, which moved D
+* by 0.3% of full scale; at reltol = 1e-4 D is resolved to about 0.1% (the post's settling test). KLU, the sparse solver, is ~20% faster on this circuit.
 .option reltol=1e-4 klu
 * MCU pins: enabled; range B then A (from t2); code 0, 5 (t1), 0 (t2), 5 (t3): B2 and B0.
 XEN EN pin s0=1 s1=1 s2=1 s3=1

@@ -19,8 +19,8 @@ residual: ratio with equal coils, range A, codes 0 and 8 (row residual; project 
 .include top.spice
 .param kickscale=1
 .param t1=1.2u
-* Precision: D is read to 0.05% of full scale, under ngspice's default relative tolerance (0.6 mV
-* on a 0.6 V output); reltol = 1e-4. KLU, the sparse solver, is ~20% faster on this circuit.
+* Precision: ngspice's default relative tolerance resolves a 0.6 V output to 0.6 mV, which moved D
+* by 0.3% of full scale; at reltol = 1e-4 D is resolved to about 0.1% (the post's settling test). KLU, the sparse solver, is ~20% faster on this circuit.
 .option reltol=1e-4 klu
 * MCU pins: enabled, range A, code 0 then 8 (B3 from t1).
 XEN EN pin s0=1 s1=1 s2=1 s3=1

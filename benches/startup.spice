@@ -7,9 +7,9 @@ startup: oscillation start-up after EN rises, code 0, range A (row startup; proj
 * in 1 ns steps, stands for the tank's thermal noise: sigma 64 nA is sqrt(4kT/R_p,diff) =
 * 2.9 pA/rtHz at R_p,diff = 2 kohm over the 500 MHz that 1 ns steps carry.
 * The post script (python3 -m meas.post startup) prints t90_us (90% of the final tank amplitude,
-* from EN's 50% crossing at the pin), the DAC current and V(TAIL) just before oscillation (design
-* review R7: the coils carry the whole tail current to ground), and recover_us (all four outputs
-* back within 0.25..1.0 V, to the end of the run).
+* from EN's 50% crossing at the pin), the tail current and V(TAIL) as the oscillation starts to
+* grow, while the DAC may still be turning on (design review R7: the coils carry the whole tail
+* current to ground), and recover_us (all four outputs back within 0.25..1.0 V, to the end).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/taildac.spice

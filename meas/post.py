@@ -238,8 +238,9 @@ def post_startup(w):
     t90, final = core.startup_time(t, w["tank"], t_en, 300e-9)
     emit("t90_us", 1e6 * t90)
     emit("tank_final_v", final)
-    # DAC current and V(TAIL) before oscillation: the coils carry the whole tail current to
-    # ground; taken over 20 ns before the envelope passes 10% of its final value.
+    # Tail current and V(TAIL) as the oscillation starts (the DAC may still be turning on): the
+    # coils carry the whole tail current to ground; taken over 20 ns before the envelope passes 10%
+    # of its final value.
     te, ve = core.envelope(t, w["tank"])
     k = np.nonzero((te > t_en) & (ve >= 0.1 * final))[0]
     if len(k) == 0:

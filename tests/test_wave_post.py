@@ -151,8 +151,6 @@ def residual_run(d0, d8):
     """Two states: code 0, then code 8, range A, equal coils."""
     cols = top_run([d0] * 5, tstep=0.6e-6, tfirst=1.2e-6)
     t = cols["time"]
-    m = t > 1.2e-6
-    tt = t[t <= 1.8e-6 + 1e-12]
     keep = t <= 1.8e-6 + 1e-12
     cols = {k: v[keep] for k, v in cols.items()}
     t = cols["time"]
@@ -164,7 +162,6 @@ def residual_run(d0, d8):
     cols["vos"] = vos
     cols["v(vosp)"] = 0.6 + vos / 2
     cols["v(vosn)"] = 0.6 - vos / 2
-    del m, tt
     return cols
 
 
