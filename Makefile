@@ -6,6 +6,9 @@
 #                        five inductance steps (RANGE=B for range B)
 #   make corners [MC=1]  the benches at tt, ss_cold and ff_hot (MC=1: with the 8 mismatch seeds
 #                        where a row has samples); reports in build/corners
+#   make layout          GDS of the drawn blocks (build/gds)
+#   make pex             their Magic extraction, matched by netgen (build/extracted)
+#   make layout-png      docs/CELL_layout.png of each drawn block (needs KLayout)
 #   make test            the measurement code's tests (pytest)
 #   make check           test, then `signoff run` on each configuration in signoff/
 #   make plots           docs/*.png from the last `signoff run` (needs matplotlib)
@@ -19,9 +22,10 @@ MC ?= 0
 JOBS ?= 8
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := mixsw
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes
 
-.PHONY: all tables sizing typ corners test check plots clean
+.PHONY: all tables sizing typ corners layout pex layout-png test check plots clean
 
 all: check
 
@@ -48,10 +52,20 @@ corners:
 	  tail -n 1 build/corners.$$b.log; \
 	done
 
+layout:
+	$(PYTHON) layout/draw.py build/gds $(DRAWN)
+
+pex: layout
+	@set -e; for c in $(DRAWN); do $(SIGNOFF) extract signoff/$$c.toml $$c; done
+
+layout-png: layout
+	@set -e; for c in $(DRAWN); do \
+	  klayout -zz -r docs/layout_png.py -rd gds=build/gds/$$c.gds -rd png=docs/$${c}_layout.png; done
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 plots:
