@@ -7,8 +7,10 @@
 #   make corners [MC=1]  the benches at tt, ss_cold and ff_hot (MC=1: with the 8 mismatch seeds
 #                        where a row has samples); reports in build/corners
 #   make test            the measurement code's tests (pytest)
-#   make check           test, then `signoff run` on each configuration in signoff/
-#   make plots           docs/*.png from the last `signoff run` (needs matplotlib)
+#   make layout          GDS of the drawn blocks (build/gds, layout/draw.py with gdstk)
+#   make check           test and layout, then `signoff run` on each configuration in signoff/
+#   make plots           docs/*.png from the last `signoff run` (needs matplotlib), and the
+#                        layout pictures (KLayout)
 #
 # Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
@@ -17,11 +19,12 @@ SIGNOFF ?= signoff
 RANGE ?= A
 MC ?= 0
 JOBS ?= 8
+LAYOUT_CELLS := caps
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes
 
-.PHONY: all tables sizing typ corners test check plots clean
+.PHONY: all tables sizing typ corners test layout check plots clean
 
 all: check
 
@@ -51,11 +54,15 @@ corners:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+layout:
+	$(PYTHON) layout/draw.py build/gds $(LAYOUT_CELLS)
+
+check: test layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-plots:
+plots: layout
 	$(PYTHON) docs/plots.py build/signoff/deveddy/spec docs
+	klayout -zz -r docs/layout_png.py -rd gds=build/gds/caps.gds -rd out=docs/caps_layout.png
 
 clean:
 	rm -rf build

@@ -54,6 +54,17 @@ def rect(cell, layer, x0, y0, x1, y1):
                              layer=layer[0], datatype=layer[1]))
 
 
+def cut_box(cut, x0, y0, x1, y1):
+    """The outline of the centred array that cut_array draws in the same box."""
+    size, space = CUTS[cut][0], CUTS[cut][1]
+    nx = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
+    ny = max(1, int((y1 - y0 + space + 1e-9) // (size + space)))
+    wx = nx * size + (nx - 1) * space
+    wy = ny * size + (ny - 1) * space
+    cx, cy = snap((x0 + x1 - wx) / 2), snap((y0 + y1 - wy) / 2)
+    return cx, cy, snap(cx + wx), snap(cy + wy)
+
+
 def cut_array(cell, cut, x0, y0, x1, y1):
     """As many cuts as fit in the box, centred; the box is the cut region (enclosure excluded)."""
     size, space = CUTS[cut][0], CUTS[cut][1]
