@@ -213,7 +213,7 @@ def draw_lower(cell, plates, left, right, bottom):
     ports = {}
 
     # XS at both sides, CP at the left, CN at the right
-    # XS leaves at both sides: with one lead only, Csoc/Cin moved by 0.0015%.
+    # With XS led out at one side only, Csoc/Cin moved by -0.0017%.
     leads = (("XS", gap_box(1, 4, 1, 1), -1), ("XS_right", turn(gap_box(1, 4, 1, 1)), 1),
              ("CP", gap_box(1, N - 2, 1, 0), -1), ("CN", turn(gap_box(1, N - 2, 1, 0)), 1))
     for name, field, side in leads:
@@ -347,6 +347,8 @@ def draw_switches(cell, ends, top):
 
 
 def draw(lib):
+    if PITCH - W < mim.spacing(mim.RIM_FOR_VIA2, SHEET_RIM):
+        raise ValueError("pitch too tight for a via2 rim beside another net's plate")
     cell = lib.new_cell("caps")
     pad = draw_units(cell)
     plates = draw_plates(cell)

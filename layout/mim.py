@@ -12,6 +12,11 @@ VIA2_TO_CAPM = 0.14
 RIM_FOR_VIA2 = 0.42    # bottom-plate rim that takes a via2 row beside the capm
 
 
+def spacing(rim, other_rim):
+    """Least capm-to-capm gap between units of two nets whose plates have these rims."""
+    return max(CAPM_SPACE, rim + other_rim + PLATE_SPACE, max(rim, other_rim) + OTHER_MET3)
+
+
 def unit(cell, x, y, w, rim=CAPM_IN_MET3, band=None):
     """One sky130_fd_pr__cap_mim_m3_1 of w = l centred on (x, y): capm, its met3 bottom plate grown
     by rim, and a via3 field to met4 on the top plate. band limits the field to a vertical band of
@@ -49,7 +54,8 @@ def plate_via(cell, x0, y0, x1, y1):
 
 
 def under_via(cell, x0, y0, x1, y1):
-    """via2 from a bottom plate down to met2 in the box (cut region); met2 encloses it."""
+    """via2 from a bottom plate down to met2 in the box (cut region). Returns the cuts' outline
+    and the met2 box that encloses them."""
     box = cut_box(VIA2, x0, y0, x1, y1)
     cut_array(cell, VIA2, *box)
     below = CUTS[VIA2][2]
