@@ -10,8 +10,9 @@
 #   make pex             their Magic extraction, matched by netgen (build/extracted)
 #   make layout-png      docs/CELL_layout.png of each drawn block (needs KLayout)
 #   make test            the measurement code's tests (pytest)
-#   make check           test, then `signoff run` on each configuration in signoff/
-#   make plots           docs/*.png from the last `signoff run` (needs matplotlib)
+#   make check           test and layout, then `signoff run` on each configuration in signoff/
+#   make plots           docs/*.png from the last `signoff run` (needs matplotlib), and the
+#                        layout pictures (KLayout)
 #
 # Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
@@ -22,7 +23,7 @@ MC ?= 0
 JOBS ?= 8
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := mixsw
+DRAWN := mixsw caps
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes
 
 .PHONY: all tables sizing typ corners layout pex layout-png test check plots clean
@@ -68,8 +69,9 @@ test:
 check: test layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-plots:
+plots: layout
 	$(PYTHON) docs/plots.py build/signoff/deveddy/spec docs
+	klayout -zz -r docs/layout_png.py -rd gds=build/gds/caps.gds -rd out=docs/caps_layout.png
 
 clean:
 	rm -rf build
