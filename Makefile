@@ -11,8 +11,7 @@
 #   make layout-png      docs/CELL_layout.png of each drawn block (needs KLayout)
 #   make test            the measurement code's tests (pytest)
 #   make check           test and layout, then `signoff run` on each configuration in signoff/
-#   make plots           docs/*.png from the last `signoff run` (needs matplotlib), and the
-#                        layout pictures (KLayout)
+#   make plots           docs/*.png from the last `signoff run` (needs matplotlib)
 #
 # Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
@@ -69,9 +68,8 @@ test:
 check: test layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-plots: layout
+plots:
 	$(PYTHON) docs/plots.py build/signoff/deveddy/spec docs
-	klayout -zz -r docs/layout_png.py -rd gds=build/gds/caps.gds -rd out=docs/caps_layout.png
 
 clean:
 	rm -rf build
