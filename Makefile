@@ -8,10 +8,10 @@
 #                        where a row has samples); reports in build/corners
 #   make layout          GDS of the drawn blocks (build/gds)
 #   make pex             their Magic extraction, matched by netgen (build/extracted)
-#   make layout-png      docs/CELL_layout.png of each drawn block (needs KLayout)
+#   make layout-png      doc/CELL_layout.png of each drawn block (needs KLayout)
 #   make test            the measurement code's tests (pytest)
 #   make check           test and layout, then `signoff run` on each configuration in signoff/
-#   make plots           docs/*.png from the last `signoff run` (needs matplotlib)
+#   make plots           doc/*.png from the last `signoff run` (needs matplotlib)
 #
 # Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
@@ -60,7 +60,7 @@ pex: layout
 
 layout-png: layout
 	@set -e; for c in $(DRAWN); do \
-	  klayout -zz -r docs/layout_png.py -rd gds=build/gds/$$c.gds -rd png=docs/$${c}_layout.png; done
+	  klayout -zz -r doc/layout_png.py -rd gds=build/gds/$$c.gds -rd png=doc/$${c}_layout.png; done
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -69,7 +69,7 @@ check: test layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 plots:
-	$(PYTHON) docs/plots.py build/signoff/deveddy/spec docs
+	$(PYTHON) doc/plots.py build/signoff/deveddy/spec doc
 
 clean:
 	rm -rf build

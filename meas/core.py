@@ -272,6 +272,27 @@ def startup_time(t, vtank, t_en, final_window, steady_tol=0.02):
     return float(te[k] - t_en), final
 
 
+def harmonic(t, y, edges, n, pts=64):
+    """Amplitude of the n-th harmonic of y over the whole cycles between the first and last of
+    `edges` (one edge a cycle): y is resampled at pts points a cycle and projected."""
+    t, y = _check(t, y)
+    edges = np.asarray(edges, dtype=float)
+    if n < 1 or int(n) != n:
+        raise MeasureError(f"harmonic number {n!r}")
+    if len(edges) < 3:
+        raise MeasureError("need at least two whole cycles")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("cycles outside the run")
+    period = np.diff(edges)
+    if np.max(period) > 1.05 * np.min(period):
+        raise MeasureError("cycle lengths differ by more than 5%")
+    # each cycle gets its own phase axis, so a slow drift of the period does not smear the lines
+    phase = np.concatenate([np.linspace(k, k + 1, pts, endpoint=False) for k in range(len(edges) - 1)])
+    tu = np.interp(phase, np.arange(len(edges)), edges)
+    yu = np.interp(tu, t, y)
+    return float(2.0 * abs(np.mean(yu * np.exp(-2j * np.pi * n * phase))))
+
+
 def within(y, lo, hi):
     y = np.asarray(y, dtype=float)
     return bool(np.all((y >= lo) & (y <= hi)))

@@ -195,6 +195,11 @@ def post_quad(w):
         dc = core.duty(t, w["lo"], vdd, ta, tb)
         emit(f"duty_c{seg[3]}_pct", dc)
         duty_dev.append(abs(dc - 50.0))
+        # tank common mode at 2 and 4 f_exc, each node on its own (design review R16)
+        cycles = rises[(rises >= ta) & (rises <= tb)]
+        for h in (2, 4):
+            emit(f"cm{h}_c{seg[3]}_mv", 1e3 * max(core.harmonic(t, w[n], cycles, h)
+                                                for n in ("v(lsen)", "v(lref)")))
     emit("phase_deg", max(worst_all))
     emit("duty_err_pct", max(duty_dev))
     m = t >= segs[0][1] - WINDOW  # settled operation: from the end of code 0 on

@@ -257,3 +257,44 @@ def test_startup_not_steady_fails():
     env = t / 3e-6  # still growing at the end
     with pytest.raises(MeasureError):
         core.startup_time(t, env * np.sin(2 * np.pi * F * t), 0.0, 300e-9)
+
+
+# ---------------------------------------------------------------- harmonic
+def _edges(t, y):
+    return core.crossings(t, y, 0.0, "rise")
+
+
+def test_harmonic_reads_known_lines():
+    t = tvec(20, 400)
+    base = np.sin(2 * np.pi * F * t)
+    y = 0.9 * base + 0.006 * np.cos(4 * np.pi * F * t + 0.3) + 0.004 * np.sin(8 * np.pi * F * t)
+    e = _edges(t, base)
+    assert core.harmonic(t, y, e, 1) == pytest.approx(0.9, rel=1e-3)
+    assert core.harmonic(t, y, e, 2) == pytest.approx(0.006, rel=1e-2)
+    assert core.harmonic(t, y, e, 4) == pytest.approx(0.004, rel=1e-2)
+    assert core.harmonic(t, y, e, 3) < 1e-5
+
+
+def test_harmonic_sees_a_factor_of_two():
+    t = tvec(20, 400)
+    base = np.sin(2 * np.pi * F * t)
+    e = _edges(t, base)
+    one = core.harmonic(t, 0.003 * np.sin(8 * np.pi * F * t), e, 4)
+    two = core.harmonic(t, 0.006 * np.sin(8 * np.pi * F * t), e, 4)
+    assert two / one == pytest.approx(2.0, rel=1e-3)
+
+
+def test_harmonic_rejects_bad_input():
+    t = tvec(20, 400)
+    base = np.sin(2 * np.pi * F * t)
+    e = _edges(t, base)
+    with pytest.raises(MeasureError):
+        core.harmonic(t, base, e[:2], 4)
+    with pytest.raises(MeasureError):
+        core.harmonic(t, base, e, 0)
+    bad = base.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        core.harmonic(t, bad, e, 4)
+    with pytest.raises(MeasureError):
+        core.harmonic(t, base, np.array([0.0, T, 3 * T]), 4)

@@ -172,3 +172,30 @@ def test_residual_picks_larger_magnitude_in_both_orders(tmp_path, capsys, d0, d8
     assert f["residual_pct"] == pytest.approx(8.0, abs=0.01)
     assert f["residual_c0_signed_pct"] == pytest.approx(100 * d0, abs=0.01)
     assert f["residual_c8_signed_pct"] == pytest.approx(100 * d8, abs=0.01)
+
+
+def quad_run(cm4_sen, cm4_ref, amp=0.85, pts=160, t1=0.6e-6, tend=1.2e-6):
+    """Codes 0 then 15, a correct clock, and a 4 f_exc common mode of its own size on each node."""
+    t = np.linspace(0, tend, int(tend / T * pts) + 1)
+    w = 2 * np.pi * F
+    vl = -amp * np.cos(w * t)
+    code = np.where(t < t1, 0.0, 15.0 * np.clip((t - t1) / 1e-9, 0, 1))
+    cols = {
+        "time": t, "vos": np.full_like(t, 0.01), "vor": np.full_like(t, 0.1),
+        "v(vosp)": np.full_like(t, 0.605), "v(vosn)": np.full_like(t, 0.595),
+        "v(vorp)": np.full_like(t, 0.65), "v(vorn)": np.full_like(t, 0.55),
+        "v(lsen)": vl + cm4_sen * np.sin(4 * w * t), "v(lref)": -vl + cm4_ref * np.sin(4 * w * t),
+        "lo": VDD * ((t % T) < T / 2), "v(xdut.tail)": np.full_like(t, 1.0),
+        "v(vdd)": np.full_like(t, VDD), "steps": np.zeros_like(t), "pins": code,
+        "v(xdut.cp)": np.full_like(t, 0.4), "v(xdut.cn)": np.full_like(t, 0.4),
+    }
+    cols["tank"] = cols["v(lsen)"] - cols["v(lref)"]
+    return cols
+
+
+@pytest.mark.parametrize("sen,ref", [(0.005, 0.002), (0.002, 0.005)])
+def test_quad_common_mode_takes_the_larger_node(tmp_path, capsys, sen, ref):
+    rc, figs = run_post(tmp_path, "quad", quad_run(sen, ref), capsys)
+    assert rc == 0
+    assert figs["cm4_c15_mv"] == pytest.approx(5.0, rel=0.02)
+    assert figs["cm2_c15_mv"] < 0.05

@@ -1,10 +1,10 @@
-"""Draw the README's plots from a sign-off run: `python3 docs/plots.py RUN_SPEC_DIR OUT_DIR`.
+"""Draw the README's plots from a sign-off run: `python3 doc/plots.py RUN_SPEC_DIR OUT_DIR`.
 
 RUN_SPEC_DIR is the spec folder of a `signoff run` or `signoff sim` (for example
 build/signoff/deveddy/spec); the plots come from the tt runs of lin_a, lin_b and quad:
   d_vs_dl.png   D against the sensor coil's step, both ranges, with the ideal line
   clock.png     V(LSEN,LREF) and the mixer clock LO over three cycles at code 0
-The PNG files in docs/ were written by this script (make plots); it needs matplotlib.
+The PNG files in doc/ were written by this script (make plots); it needs matplotlib.
 """
 import os
 import sys
