@@ -2,6 +2,8 @@
 * 0.3/0.9 V; systematic input offset; supply current (from a transient); input noise at 1 kHz.
 * DC feedback through 1e12 H chokes with offset sources (INN = OUTP + va, INP = OUTN + vb, so the
 * differential output is ~vb-va with the input CM at the output CM); AC drive through 1 F.
+* vos_mv is the input offset, V(INP,INN) with the outputs balanced: the systematic part in a nominal
+* run, with the pair's, loads' and CMFB's mismatch in a seeded one.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/opamp.spice
 .param vdd=1.8
@@ -23,6 +25,10 @@ CLN outn 0 4p
 .control
 set num_threads=1
 * --- supply current from a transient (operating point held by the chokes)
+* The chokes are 1 nH for the transients: at 1e12 H their branch rows stalled the first time step
+* in up to 9 of 60 seeded runs.
+alter lp 1e-9
+alter ln 1e-9
 tran 10n 2u
 meas tran idd_a avg i(vdd) from=1.5u to=2u
 let idd_ua = -idd_a/1e-6
@@ -35,12 +41,16 @@ let idd_off_na = -idd_off_a/1e-9
 echo "idd_off_na = $&idd_off_na"
 alter @iiref[dc] = 10u
 * --- output CM 0.6 V, zero differential
+alter lp 1e12
+alter ln 1e12
 op
 let vod0 = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2
 let vos_sys_mv = (v(inp)-v(inn))*1e3
 echo "vocm_v = $&vocm"
 echo "vos_sys_mv = $&vos_sys_mv"
+let vos_mv = vos_sys_mv
+echo "vos_mv = $&vos_mv"
 ac dec 5 1 10
 let adb = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 let g0 = adb[0]

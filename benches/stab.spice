@@ -90,6 +90,10 @@ let tcm_db = db(tcm)
 let tdm_ph = 180/pi*cph(tdm)
 let tcm_ph = 180/pi*cph(tcm)
 let zt_db = db(zt)
+* loop gains for the op-amp's datasheet plot (docs/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata stab.dat tdm_db tdm_ph tcm_db tcm_ph
 let zt0 = zt_db[0]
 let zt_3 = zt0 - 3.0103
 meas ac tdm_dc find tdm_db at=1e3

@@ -1,9 +1,11 @@
 """Draw the README's plots from a sign-off run: `python3 docs/plots.py RUN_SPEC_DIR OUT_DIR`.
 
 RUN_SPEC_DIR is the spec folder of a `signoff run` or `signoff sim` (for example
-build/signoff/deveddy/spec); the plots come from the tt runs of lin_a, lin_b and quad:
-  d_vs_dl.png   D against the sensor coil's step, both ranges, with the ideal line
-  clock.png     V(LSEN,LREF) and the mixer clock LO over three cycles at code 0
+build/signoff/deveddy/spec); the plots come from the tt runs of lin_a, lin_b and quad, and from
+the stab runs at tt, ss_cold and ff_hot. A plot whose runs are not in the folder is skipped.
+  d_vs_dl.png     D against the sensor coil's step, both ranges, with the ideal line
+  clock.png       V(LSEN,LREF) and the mixer clock LO over three cycles at code 0
+  tia_loops.png   the TIA's DM and CM loop gains at the three corners
 The PNG files in docs/ were written by this script (make plots); it needs matplotlib.
 """
 import os
@@ -30,12 +32,46 @@ def ratios(path):
     return np.array(xs), np.array(ds)
 
 
+def loops(spec, out):
+    runs = [(c, os.path.join(spec, "stab", c, "stab.dat")) for c in ("tt", "ss_cold", "ff_hot")]
+    runs = [(c, p) for c, p in runs if os.path.isfile(p)]
+    if not runs:
+        print("plots: no stab runs, tia_loops.png skipped")
+        return
+    fig, (mag, ph) = plt.subplots(2, 1, figsize=(4.6, 4.4), dpi=110, sharex=True)
+    for (corner, path), color in zip(runs, ("C0", "C1", "C3")):
+        d = np.genfromtxt(path, names=True)
+        for mode, style in (("dm", "-"), ("cm", "--")):
+            phase = d[f"t{mode}_ph"]
+            phase = phase - 360 * np.round(phase[0] / 360)
+            mag.semilogx(d["frequency"], d[f"t{mode}_db"], style, color=color, lw=1,
+                         label=f"{mode.upper()} {corner}")
+            ph.semilogx(d["frequency"], phase, style, color=color, lw=1)
+    mag.axhline(0, color="k", lw=0.5)
+    ph.axhline(-180, color="k", lw=0.5)
+    mag.set_xlim(1e4, 1e9)
+    mag.set_ylim(-40, 80)
+    ph.set_ylim(-300, 0)
+    mag.set_ylabel("|T| (dB)")
+    ph.set_ylabel("phase of T (deg)")
+    ph.set_xlabel("frequency (Hz)")
+    for ax in (mag, ph):
+        ax.grid(True, lw=0.3)
+    mag.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "tia_loops.png"))
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
     spec, out = argv[1], argv[2]
     os.makedirs(out, exist_ok=True)
+    loops(spec, out)
+    if not os.path.isfile(os.path.join(spec, "lin_a", "tt", "lin.dat")):
+        print("plots: no lin and quad runs, d_vs_dl.png and clock.png skipped")
+        return 0
     fig, ax = plt.subplots(figsize=(4.2, 3.2), dpi=110)
     for bench, mark in (("lin_a", "o"), ("lin_b", "s")):
         x, d = ratios(os.path.join(spec, bench, "tt", "lin.dat"))

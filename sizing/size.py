@@ -121,20 +121,18 @@ def caps():
 
 def opamp():
     print("opamp: input pair")
-    sigma = 0.18e-3
+    sigma = 0.102e-3
     a_vt = PELGROM["pfet_01v8_lvt"]
     area = 2 * (a_vt / sigma) ** 2
-    line("pair area a side", f"{area:.0f} um2", "7200 um2", "sigma(dVt) 0.18 mV (offset residual at code 0)")
-    l = 4.0
+    line("pair area a side", f"{area:.0f} um2", "22680 um2", "sigma(dVt) 0.102 mV (offset sigma <= 0.15 mV, R19)")
+    l = 3.6
     w = area / l
-    line("  W at L = 4", f"{w:.0f} um", "2 x 900 um", "two halves: the kit's bins end at W = 1010 um")
-    i = 35e-6
-    r = at_vgs("pfet_01v8_lvt", "tt", l, 0.0)  # presence check of the curve
-    del r
-    j = i / 1800.0
+    line("  W at L = 3.6", f"{w:.0f} um", "7 x 900 um", "the kit's bins end at W = 1010 um")
+    i = 70e-6
+    j = i / 6300.0
     rows = curve("pfet_01v8_lvt", "tt", l)
     best = min(rows, key=lambda x: abs(x["id_per_w"] - j))
-    line("  gm/ID at 35 uA a half", f"{best['gm_id']:.1f} /V", "15.9 /V", "weak/moderate inversion, low noise")
+    line("  gm/ID at 70 uA a side", f"{best['gm_id']:.1f} /V", "18.6 /V", "weak/moderate inversion, low noise")
 
 
 def taildac():

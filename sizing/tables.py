@@ -25,7 +25,7 @@ DEVICES = {
     # name: (model, polarity, |Vds|, lengths)
     "nfet_01v8": ("sky130_fd_pr__nfet_01v8", 1, 0.9, [0.15, 0.18, 0.5, 1, 2, 4, 6]),
     "pfet_01v8": ("sky130_fd_pr__pfet_01v8", -1, 0.9, [0.15, 0.18, 0.35, 0.5, 1, 2, 4]),
-    "pfet_01v8_lvt": ("sky130_fd_pr__pfet_01v8_lvt", -1, 0.9, [0.35, 0.5, 1, 2, 4]),
+    "pfet_01v8_lvt": ("sky130_fd_pr__pfet_01v8_lvt", -1, 0.9, [0.35, 0.5, 1, 2, 3.6, 4]),
     "pfet_g5v0d10v5": ("sky130_fd_pr__pfet_g5v0d10v5", -1, 1.2, [0.5, 0.75, 1]),
 }
 W = 10.0
@@ -39,7 +39,7 @@ def run(deck_text, workdir, name):
         fh.write(deck_text)
     with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
         fh.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    res = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True,
+    res = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=workdir, capture_output=True, text=True,
                          timeout=600)
     if res.returncode != 0:
         sys.stderr.write(res.stdout[-2000:] + res.stderr[-2000:])

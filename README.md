@@ -115,7 +115,7 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending with it
 | cells/ | the blocks, hand-written SPICE, each size with its reason beside it |
 | benches/ | ngspice decks; sensorhead.spice models the coils, package and pad ESD (bench only) |
 | meas/ | measurement code that the benches' post scripts run (ratio, INL, phase, start-up) |
-| sizing/ | tables.py (make tables) and size.py (first-cut sizes) |
+| sizing/ | tables.py (make tables), size.py (first-cut sizes) and offset.py (the op-amp's input offset by device) |
 | signoff/ | deveddy.toml (benches, rows of the project, fault), the locked limits, pending |
 | tests/ | pytest tests of meas/; tests/cases holds the planted fault's patch |
-| docs/ | review.md (review findings and what covers them), failures.md (design failures met) |
+| docs/ | review.md (review findings and what covers them), failures.md (design failures met), opamp.md (the op-amp and TIA: offset budget, results) |

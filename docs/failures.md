@@ -42,6 +42,28 @@ first, then the benches and the simulator.
 13. **Offset sigma 0.21 to 0.26 mV against the 0.18 mV aim.** Fix: pair area x1.5, load resistors
     x4; 20 seeds gave 0.192 mV.
 14. **DM phase margin 59.8 deg at ff_hot after that change.** Fix: Rz 3.05 -> 3.5 k (61.9 deg).
+34. **Offset sigma 0.21 mV by device against 0.15 mV (design review R19).** The pair gave 0.18 mV,
+    MRA/MRB 0.07, the loads 0.07 and their resistors 0.04. Fix: a budget by device
+    (sizing/offset.py), then the pair at 22680 um2 a side (0.10 mV), loads, fixed loads and all
+    their resistors at four times the area (0.035 mV together). Now 0.124 mV by device, 0.11 mV
+    over 20 seeds.
+35. **DM phase margin 59 deg at tt and 46 at ff_hot with the pair at 16200 um2, L = 6.** The long
+    pair's channel charge delays its current (13 deg at 10 MHz at ff_hot), and its gate capacitance
+    lowered the loop's crossing into the feedback network's lag. Fix: L = 3.6 (more gm for the
+    same area), no capacitor across the inputs, Cc 1.94 -> 2.74 pF and Rz 3.5 -> 4.4 k.
+36. **CM phase margin 52 deg (2x) and 38 deg (4x) at ff_hot with larger MRA/MRB.** Their gates tie
+    VREF to SC, and more VREF capacitance only raised the CM crossing (35 deg). Degenerating them
+    by 0.1 V cut the CMFB's gain until the positive path through Cf and the input CM set the
+    phase (41 deg), and took 0.13 V of MCT's headroom at ss. Fix: MRA/MRB kept at 640 um2; their
+    0.06 mV is paid for in the pair.
+37. **Output CM 6 mV low after widening the pair.** The replica was still 1/8 of the old pair and
+    ran at another Vgs. Fix: the replica, the helpers and the replica's helper scaled with the pair.
+38. **Gain margin under 7 dB, and 48 deg at ss_cold, with the 11.9 pF input capacitors removed
+    too.** The DM crossing moved to 25 MHz on a flat stretch of the loop gain. Fix: they stay.
+39. **opamp_dc voided 2 to 9 of 60 seeded runs** ("timestep too small" at IREF at the first step),
+    only with the larger pair, and a tighter reltol made the operating point fall back to a wrong
+    transient solution (57 dB). The 1e12 H chokes' branch rows make the transient's matrix
+    singular in practice. Fix: the chokes are 1 nH during the supply-current transients.
 
 ## Comparator
 
