@@ -61,8 +61,8 @@ Schematic, from the runs listed below (build/final). Corners: tt (1.8 V, 27 C), 
 | TIA gain margin DM (dB) | | 8.8 | 9.5 | 9.0 |
 | TIA pole (MHz) | 3 +-20% at tt | 2.99 | 2.26 | 4.25 |
 | sensor input current noise (pA/rtHz) | <= 30 | 2.09 | 1.77 | 2.64 |
-| start-up t90 (us), -40 / 85 C | <= 5 | 0.87 / 0.90 | 0.91 / 0.98 | |
-| TIA recovery (us), -40 / 85 C | <= 2 | 1.28 / 1.33 | 1.60 / 1.47 | |
+| start-up t90 (us), -40 / 85 C | <= 5 | 0.87 / 0.90 | 0.91 / 0.98 | 0.85 / 0.90 |
+| TIA recovery (us), -40 / 85 C | <= 2 | 1.28 / 1.33 | 1.60 / 1.47 | 1.17 / 1.26 |
 
 The gain margins are read from the stability bench's loop data (stab.dat), not printed by it.
 The mixers see 22 ohm at 126 MHz at one input, 23 ohm in common mode and 10 ohm a side in DM at
@@ -77,13 +77,14 @@ Commands (each writes its runs under build/final):
     signoff sim signoff/deveddy.toml stab --corner tt,ss_cold,ff_hot -j 2 --out build/final/stab
     signoff sim signoff/deveddy.toml noise --corner tt,ss_cold,ff_hot -j 2 --out build/final/noise
     signoff sim signoff/deveddy.toml startup --corner tt,ss_cold -j 2 --out build/final/startup
+    signoff sim signoff/deveddy.toml startup --corner ff_hot -j 2 --out build/final/startup_ff
     python3 docs/plots.py build/final/stab/spec docs
 
 ## Caveats
 
 - Recovery from the latched state is slower than before (1.6 us against 1.05 us at ss_cold, limit
   2 us). With the inputs at VDD the pair's gate is accumulated, close to its whole oxide
-  capacitance, and the outputs must pull it down through Rf. It was not run at ff_hot.
+  capacitance, and the outputs must pull it down through Rf.
 - The supply current varies by 10 to 15 uA (sigma) with mismatch, mostly through the IREF mirror,
   and one of 20 seeds at ff_hot reached 804 uA. The current row is judged without mismatch.
 - The sample sigma over 8 seeds scatters by about 25%, so 0.10 mV there stands for a true sigma
