@@ -28,14 +28,14 @@ rows then confirm the sum.
 |---|---|---|---|
 | input pair | 7 x 900/3.6 um a side (22680 um2) | 0.102 | Pelgrom 10.9 mV um; L = 3.6 keeps the channel's delay small (below) |
 | CMFB reference devices MRA, MRB | 160/4 um each | 0.062 | larger ones cost the CM loop 10 to 25 deg at ff_hot |
-| loads ML1, ML2 | 75.2/8 um, 0.2 V of poly below | 0.028 | four times the former area |
+| loads ML1, ML2 | 75.2/8 um, 0.2 V of poly below | 0.028 | sigma(Vt) 0.14 mV, 0.15 mV of offset per mV |
 | load resistors | 2 x 11.46/199 um a side | 0.015 | 0.043% a unit |
 | fixed loads and resistors | 18.8/8 um over 20 kohm | 0.011 | |
 | second stage and the rest | | 0.005 | |
 | sum (root of squares) | | 0.124 | 0.126 at ss_cold, 0.123 at ff_hot |
 
 The pair's gate (about 42 pF a side) is most of the TIA's input capacitance. It also carries the
-mixers' DM current at 252 MHz, so the 4.8 pF capacitor across the inputs is gone. Its channel
+mixers' DM current at 252 MHz, so there is no capacitor across the inputs. Its channel
 charge delays the pair's current by about 3.6 ns at ff_hot, which is why the pair is wide at
 L = 3.6 rather than long. The compensation moved with it: Cc 2.74 pF, Rz 4.4 kohm, and Cf 6.3 pF
 to bring the pole back to 3 MHz. The replica, the start-up helpers and the replica's helper are
@@ -66,7 +66,7 @@ Schematic, from the runs listed below (build/final). Corners: tt (1.8 V, 27 C), 
 
 The gain margins are read from the stability bench's loop data (stab.dat), not printed by it.
 The mixers see 22 ohm at 126 MHz at one input, 23 ohm in common mode and 10 ohm a side in DM at
-252 MHz (tt), below the former 38, 45 and 15 ohm.
+252 MHz (tt), against 38, 45 and 15 ohm with the first cut's smaller pair.
 
 ![TIA loop gains](tia_loops.png)
 
