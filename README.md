@@ -76,8 +76,8 @@ Not met, each with its reason in signoff/pending (figures from the same run):
 - linearity_b: 0.544% at ff_hot (limit 0.5); 0.457% at tt, 0.348% at ss_cold.
 - model_agreement, model_function: the Verilog-A model is not built yet.
 
-Plots from the same run (written by docs/plots.py, `make plots`):
-![D against the coil step](docs/d_vs_dl.png) ![clock against the tank](docs/clock.png)
+Plots from the same run (written by doc/plots.py, `make plots`):
+![D against the coil step](doc/d_vs_dl.png) ![clock against the tank](doc/clock.png)
 
 Run times in that run (one ngspice thread a run, 8 at a time): `make check` took 2201 s (37 min,
 over the 30 minutes that CI aims at). A whole-circuit transient takes 1 to 12 minutes, not the one
@@ -115,7 +115,7 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending with it
 | cells/ | the blocks, hand-written SPICE, each size with its reason beside it |
 | benches/ | ngspice decks; sensorhead.spice models the coils, package and pad ESD (bench only) |
 | meas/ | measurement code that the benches' post scripts run (ratio, INL, phase, start-up) |
-| sizing/ | tables.py (make tables) and size.py (first-cut sizes) |
+| sizing/ | tables.py (make tables), size.py (first-cut sizes) and offset.py (the op-amp's input offset by device) |
 | signoff/ | deveddy.toml (benches, rows of the project, fault), the locked limits, pending |
 | tests/ | pytest tests of meas/; tests/cases holds the planted fault's patch |
-| docs/ | review.md (review findings and what covers them), failures.md (design failures met) |
+| doc/ | review.md (review findings and what covers them), failures.md (design failures met), opamp.md (the op-amp and TIA: offset budget, results) |
