@@ -1,6 +1,6 @@
 * lin: body of the linearity benches lin_a and lin_b, which set fs (full scale of the sensor coil,
 * beta x 100 nH) and rng (the RANGE pin) and include the cells and benches/top.spice first.
-.param tstep=0.9u tfirst=1.2u
+.param tstep=0.7u tfirst=0.8u
 * Precision: ngspice's default relative tolerance resolves a 0.6 V output to 0.6 mV, which moved D
 * by 0.3% of full scale; at reltol = 1e-4 D is resolved to about 0.1% (the post's settling test). KLU, the sparse solver, is ~20% faster on this circuit.
 .option reltol=1e-4 klu
@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vs) v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.lo) v(xdut.tail) v(vdd) v(c1) v(c2) v(c3) v(c4) v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p) v(xrg.p) i(vsup) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
-tran 0.1n 4.8u 0 0.2n
+tran 0.1n 3.6u 0 0.2n
 let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
 let tank = v(lsen)-v(lref)

@@ -9,6 +9,7 @@ lin_a: ratio at five inductance steps, range A, code 8 (rows linearity_a, functi
 .include ../cells/osc.spice
 .include ../cells/caps.spice
 .include ../cells/mixsw.spice
+.include ../cells/lincomp.spice
 .include ../cells/comp.spice
 .include ../cells/opamp.spice
 .include ../cells/tia.spice

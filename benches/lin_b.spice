@@ -9,6 +9,7 @@ lin_b: ratio at five inductance steps, range B, code 8 (row linearity_b)
 .include ../cells/osc.spice
 .include ../cells/caps.spice
 .include ../cells/mixsw.spice
+.include ../cells/lincomp.spice
 .include ../cells/comp.spice
 .include ../cells/opamp.spice
 .include ../cells/tia.spice

@@ -8,6 +8,7 @@ power: supply power at code 8, range A (row power)
 .include ../cells/osc.spice
 .include ../cells/caps.spice
 .include ../cells/mixsw.spice
+.include ../cells/lincomp.spice
 .include ../cells/comp.spice
 .include ../cells/opamp.spice
 .include ../cells/tia.spice

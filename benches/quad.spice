@@ -10,6 +10,7 @@ quad: phase error of the quadrature clock at code 0, then code 15 (rows phase, p
 .include ../cells/osc.spice
 .include ../cells/caps.spice
 .include ../cells/mixsw.spice
+.include ../cells/lincomp.spice
 .include ../cells/comp.spice
 .include ../cells/opamp.spice
 .include ../cells/tia.spice

@@ -11,6 +11,7 @@ ratiometric: ratio change from code 0 to code 5 at +FS/2, range B then A (row ra
 .include ../cells/osc.spice
 .include ../cells/caps.spice
 .include ../cells/mixsw.spice
+.include ../cells/lincomp.spice
 .include ../cells/comp.spice
 .include ../cells/opamp.spice
 .include ../cells/tia.spice
@@ -19,7 +20,7 @@ ratiometric: ratio change from code 0 to code 5 at +FS/2, range B then A (row ra
 .include pins.spice
 .include top.spice
 .param kickscale=1
-.param t1=1.2u t2=2.1u t3=3.0u
+.param t1=0.8u t2=1.5u t3=2.2u
 * Precision: ngspice's default relative tolerance resolves a 0.6 V output to 0.6 mV, which moved D
 * by 0.3% of full scale; at reltol = 1e-4 D is resolved to about 0.1% (the post's settling test). KLU, the sparse solver, is ~20% faster on this circuit.
 .option reltol=1e-4 klu
@@ -37,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vs) v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.lo) v(xdut.tail) v(vdd) v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p) v(xrg.p) i(vsup) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] v(ctl)
-tran 0.1n 3.9u 0 0.2n
+tran 0.1n 2.9u 0 0.2n
 let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
 let tank = v(lsen)-v(lref)

@@ -10,6 +10,7 @@ residual: ratio with equal coils, range A, codes 0 and 8 (row residual; project 
 .include ../cells/osc.spice
 .include ../cells/caps.spice
 .include ../cells/mixsw.spice
+.include ../cells/lincomp.spice
 .include ../cells/comp.spice
 .include ../cells/opamp.spice
 .include ../cells/tia.spice
@@ -18,7 +19,7 @@ residual: ratio with equal coils, range A, codes 0 and 8 (row residual; project 
 .include pins.spice
 .include top.spice
 .param kickscale=1
-.param t1=1.2u
+.param t1=0.8u
 * Precision: ngspice's default relative tolerance resolves a 0.6 V output to 0.6 mV, which moved D
 * by 0.3% of full scale; at reltol = 1e-4 D is resolved to about 0.1% (the post's settling test). KLU, the sparse solver, is ~20% faster on this circuit.
 .option reltol=1e-4 klu
@@ -35,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vs) v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.lo) v(xdut.tail) v(vdd) v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p) v(xrg.p) i(vsup) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
-tran 0.1n 2.1u 0 0.2n
+tran 0.1n 1.5u 0 0.2n
 let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
 let tank = v(lsen)-v(lref)

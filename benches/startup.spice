@@ -16,6 +16,7 @@ startup: oscillation start-up after EN rises, code 0, range A (row startup; proj
 .include ../cells/osc.spice
 .include ../cells/caps.spice
 .include ../cells/mixsw.spice
+.include ../cells/lincomp.spice
 .include ../cells/comp.spice
 .include ../cells/opamp.spice
 .include ../cells/tia.spice
