@@ -7,7 +7,7 @@
 #   make corners [MC=1]  the benches at tt, ss_cold and ff_hot (MC=1: with the 8 mismatch seeds
 #                        where a row has samples); reports in build/corners
 #   make layout          GDS of the drawn blocks (build/gds)
-#   make pex             their Magic extraction, matched by netgen (build/extracted)
+#   make pex             their Magic extraction, matched by netgen, fingers merged (build/extracted)
 #   make layout-png      doc/CELL_layout.png of each drawn block (needs KLayout)
 #   make test            the measurement code's tests (pytest)
 #   make check           test and layout, then `signoff run` on each configuration in signoff/
@@ -23,9 +23,10 @@ JOBS ?= 8
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := mixsw caps
-BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes
+BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes \
+           opamp_dc comp_phase
 
-.PHONY: all tables sizing typ corners layout pex layout-png test check plots clean
+.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots clean
 
 all: check
 
@@ -46,17 +47,32 @@ typ:
 corners:
 	@set -e; mkdir -p build; samples=$$( [ "$(MC)" = 1 ] && echo 8 || echo 0 ); \
 	for b in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/deveddy.toml $$b --corner tt,ss_cold,ff_hot --samples $$samples \
+	  $(SIGNOFF) sim corners/seeded.toml $$b --corner tt,ss_cold,ff_hot --samples $$samples \
 	    -j $(JOBS) --out build/corners/$$b > build/corners.$$b.log 2>&1 \
 	    || echo "corners: $$b failed (build/corners.$$b.log)"; \
 	  tail -n 1 build/corners.$$b.log; \
+	done
+
+CROSSED := ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
+
+# each block's shortest bench at the corners that cross the locked ones (not part of CI)
+crossed:
+	@set -e; mkdir -p build; \
+	$(SIGNOFF) sim corners/crossed.toml bias_out dac_codes opamp_dc stab noise comp_phase \
+	  comp_start power quad --corner $(CROSSED) -j $(JOBS) --out build/crossed/deveddy \
+	  > build/crossed.deveddy.log 2>&1 || echo "crossed: see build/crossed.deveddy.log"; \
+	for c in mixsw caps; do \
+	  $(SIGNOFF) sim corners/crossed_$$c.toml $$( [ $$c = mixsw ] && echo ron || echo caps_match ) \
+	    --corner $(CROSSED) -j $(JOBS) --out build/crossed/$$c > build/crossed.$$c.log 2>&1 \
+	    || echo "crossed: see build/crossed.$$c.log"; \
 	done
 
 layout:
 	$(PYTHON) layout/draw.py build/gds $(DRAWN)
 
 pex: layout
-	@set -e; for c in $(DRAWN); do $(SIGNOFF) extract signoff/$$c.toml $$c; done
+	@set -e; for c in $(DRAWN); do $(SIGNOFF) extract signoff/$$c.toml $$c; \
+	  $(PYTHON) layout/merge.py build/extracted/$$c.spice build/extracted/$$c.merged.spice; done
 
 layout-png: layout
 	@set -e; for c in $(DRAWN); do \
@@ -65,7 +81,7 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test pex
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 plots:

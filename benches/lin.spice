@@ -1,17 +1,15 @@
-* lin: body of the linearity benches lin_a and lin_b, which set fs (full scale of the sensor coil,
-* beta x 100 nH) and rng (the RANGE pin) and include the cells and benches/top.spice first.
-.param tstep=0.7u tfirst=0.8u
-* Precision: ngspice's default relative tolerance resolves a 0.6 V output to 0.6 mV, which moved D
-* by 0.3% of full scale; at reltol = 1e-4 D is resolved to about 0.1% (the post's settling test). KLU, the sparse solver, is ~20% faster on this circuit.
+.param tstep=0.7u tfirst=1.0u
+* The default reltol resolves a 0.6 V output to 0.6 mV, which moved D by 0.3% of full scale;
+* 1e-4 resolves D to ~0.1%, the post's settling test.
 .option reltol=1e-4 klu
-* MCU pins through 1 kohm: code 8, range {rng} (0: A, 1: B), enabled.
+* MCU PINS
 XEN EN pin s0=1 s1=1 s2=1 s3=1
 XRG RANGE pin s0={rng} s1={rng} s2={rng} s3={rng}
 XB3 B3 pin s0=1 s1=1 s2=1 s3=1
 XB2 B2 pin
 XB1 B1 pin
 XB0 B0 pin
-* Coils: the sensor coil steps +FS, +FS/2, 0, -FS/2, -FS (a segment shorted at each step).
+* COIL STEPS
 XLS LSEN VDD 0 C1 C2 C3 C4 coilstep l0=100n fs={fs}
 VC1 C1 0 PWL(0 0 {tfirst} 0 {tfirst+1n} 1)
 VC2 C2 0 PWL(0 0 {tfirst+tstep} 0 {tfirst+tstep+1n} 1)
@@ -22,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vs) v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.lo) v(xdut.tail) v(vdd) v(c1) v(c2) v(c3) v(c4) v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p) v(xrg.p) i(vsup) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
-tran 0.1n 3.6u 0 0.2n
+tran 0.1n 3.8u 0 0.2n
 let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
 let tank = v(lsen)-v(lref)

@@ -1,6 +1,4 @@
-* MCU pin driver for the top-level benches (bench-only): a static logic pin held by the MCU's
-* register, stepped at most three times within a run (design review R13), through 1 kohm with
-* 1 ns edges. s0..s3 are the levels (0 or 1) before t1, from t1, from t2 and from t3.
+* s0..s3: the level (0 or 1) before t1, from t1, from t2 and from t3.
 .subckt pin OUT s0=0 s1=0 s2=0 s3=0 t1=1 t2=2 t3=3
 VP p 0 PWL(0 {s0*vdd} {t1} {s0*vdd} {t1+1n} {s1*vdd} {t2} {s1*vdd} {t2+1n} {s2*vdd} {t3} {s2*vdd} {t3+1n} {s3*vdd})
 RP p OUT 1k

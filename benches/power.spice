@@ -1,7 +1,4 @@
 power: supply power at code 8, range A (row power)
-* Whole circuit, every block transistors; equal coils. The post script (python3 -m meas.post power)
-* prints p_mw, the mean of V(VDD) x I(VDD) over whole clock cycles at the end of the run, after the
-* guards of design review R14 (a dead circuit prints no power).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/taildac.spice
@@ -16,7 +13,7 @@ power: supply power at code 8, range A (row power)
 .include sensorhead.spice
 .include pins.spice
 .include top.spice
-* KLU, the sparse solver, is ~20% faster on this circuit.
+.include nodeset.spice
 .option klu
 .param kickscale=1
 XEN EN pin s0=1 s1=1 s2=1 s3=1

@@ -1,9 +1,5 @@
 quad: phase error of the quadrature clock at code 0, then code 15 (rows phase, phase_stretch)
-* Whole circuit, every block transistors; equal coils, range A. LO is probed at the mixer gates
-* (net lo of the top cell). The post script (python3 -m meas.post quad) holds each LO rising edge
-* against the trough of V(LSEN,LREF) and each falling edge against its peak (design review R2), over
-* the last 150 ns of whole cycles of each code, and prints the worst edge (phase_deg), the duty
-* cycle and the extremes of the comparator inputs CP and CN (design review R8).
+* LO is probed at the mixer gates (net lo of the top cell).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/taildac.spice
@@ -18,7 +14,7 @@ quad: phase error of the quadrature clock at code 0, then code 15 (rows phase, p
 .include sensorhead.spice
 .include pins.spice
 .include top.spice
-* KLU, the sparse solver, is ~20% faster on this circuit.
+.include nodeset.spice
 .option klu
 .param kickscale=1
 .param t1=0.7u

@@ -1,9 +1,4 @@
 residual: ratio with equal coils, range A, codes 0 and 8 (row residual; project rows residual_code0)
-* Whole circuit, every block transistors, with mismatch where the run has a seed. Equal coils
-* (100 nH each): the offset compensation (Csoc = Cin from LREF) should leave D = 0. The residual is
-* taken at code 0 (the smallest full scale, where additive offsets weigh most) and at code 8,
-* stepped within one run. The post script (python3 -m meas.post residual) prints residual_pct,
-* the larger |D| of the two in % of range A full scale.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/taildac.spice
@@ -18,12 +13,13 @@ residual: ratio with equal coils, range A, codes 0 and 8 (row residual; project 
 .include sensorhead.spice
 .include pins.spice
 .include top.spice
+.include nodeset.spice
 .param kickscale=1
-.param t1=0.8u
-* Precision: ngspice's default relative tolerance resolves a 0.6 V output to 0.6 mV, which moved D
-* by 0.3% of full scale; at reltol = 1e-4 D is resolved to about 0.1% (the post's settling test). KLU, the sparse solver, is ~20% faster on this circuit.
+.param t1=1.0u
+* The default reltol resolves a 0.6 V output to 0.6 mV, which moved D by 0.3% of full scale;
+* 1e-4 resolves D to ~0.1%, the post's settling test.
 .option reltol=1e-4 klu
-* MCU pins: enabled, range A, code 0 then 8 (B3 from t1).
+* MCU PINS
 XEN EN pin s0=1 s1=1 s2=1 s3=1
 XRG RANGE pin
 XB3 B3 pin s0=0 s1=1 s2=1 s3=1 t1={t1}
@@ -36,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vs) v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.lo) v(xdut.tail) v(vdd) v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p) v(xrg.p) i(vsup) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
-tran 0.1n 1.5u 0 0.2n
+tran 0.1n 1.7u 0 0.2n
 let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
 let tank = v(lsen)-v(lref)

@@ -1,11 +1,5 @@
-* Sensor head: bench-only model of the off-chip coil pair, package and pad ESD.
-* Not part of the IP. Definitions from the architecture (Definitions: sensor head) and design
-* review R6: coil L with series R = 2 pi 126 MHz L / 20 (Q = 20), package pin 0.3 pF to ground at
-* the coil side, 1.5 nH bond wire (with 200 ohm across it: see below), and at the die pad an ESD of kit diodes of about 100 fF: a stack
-* of six diodes to VSS (isolated p-wells, so they can be stacked), off at the most negative node
-* peak (-1.6 V at ff, 85 C, code 15), and one diode to VDD. Benches read the diodes' conduction
-* currents as @d.X.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] (the stack's pad-side diode) and
-* @d.X.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id].
+* The six-diode stack to VSS sits in isolated p-wells, off at the most negative node peak
+* (-1.6 V at ff, 85 C, code 15).
 
 * ESD at the die pad: the kit's n+/p-well and p+/n-well junction diodes with their series
 * resistance set to zero (rs_int=0): the models carry a sub-nano-ohm series resistor whose inner

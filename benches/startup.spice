@@ -1,15 +1,9 @@
 startup: oscillation start-up after EN rises, code 0, range A (row startup; project row tia_recovery)
-* Whole circuit, every block transistors; equal coils. EN rises at 50 ns (through 1 kohm, 1 ns edge).
-* Before it, the TIAs' inputs and outputs sit at VDD (leakage or a precharged ADC capacitor while
-* the op-amps are unbiased) with their first-stage outputs low: the latched state that the
-* op-amps' start-up devices must leave (second review of the plan, case 1).
-* Noise: ngspice's devices are silent in transient, so a seeded Gaussian current across the tank,
-* in 1 ns steps, stands for the tank's thermal noise: sigma 64 nA is sqrt(4kT/R_p,diff) =
-* 2.9 pA/rtHz at R_p,diff = 2 kohm over the 500 MHz that 1 ns steps carry.
-* The post script (python3 -m meas.post startup) prints t90_us (90% of the final tank amplitude,
-* from EN's 50% crossing at the pin), the tail current and V(TAIL) as the oscillation starts to
-* grow, while the DAC may still be turning on (design review R7: the coils carry the whole tail
-* current to ground), and recover_us (all four outputs back within 0.25..1.0 V, to the end).
+* The TIAs start latched: inputs and outputs at VDD with the op-amps unbiased, first stages low.
+* Their start-up devices must leave that state (second review of the plan, case 1).
+* ngspice's devices are silent in transient, so a seeded current across the tank in 1 ns steps
+* stands for the tank's thermal noise: sigma 64 nA is sqrt(4kT/R_p,diff) = 2.9 pA/rtHz at
+* 2 kohm over the 500 MHz that 1 ns steps carry.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/taildac.spice

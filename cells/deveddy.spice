@@ -14,7 +14,7 @@ XCOMP VDD VSS EN CP CN LO LOB comp
 * compensated sensor current for dL > 0, so D > 0 for dL > 0.
 XMIXS XS LO LOB SOP SON VSS mixsw
 XMIXR XR LOB LO ROP RON VSS mixsw
-XLIN LSEN LO LOB ROP RON RANGE VDD VSS lincomp
+XLIN LSEN LREF LO LOB ROP RON RANGE VDD VSS lincomp
 
 * TIAS
 XTIAS VDD VSS IOTS SOP SON VOSP VOSN tia

@@ -1,15 +1,26 @@
-.subckt lincomp LSEN LO LOB ROP RON RANGE VDD VSS
+.subckt lincomp LSEN LREF LO LOB ROP RON RANGE VDD VSS
 
-* CURVATURE CAPACITOR
-* Range B adds k |V_s| to the reference current, k ~0.07 of Cref, commutated with the sensor
-* mixer's polarity. The split of the tank amplitude between the coils bends D upwards with dL
-* (node capacitance, R10), and a denominator of |V_r| (1 + k rho) bends it back by the same
-* amount: range-B INL 0.67% -> 0.06% at tt. Range A's bend is 16 times smaller and is left alone.
-XCK LSEN YK sky130_fd_pr__cap_mim_m3_1 w=1.72 l=1.72  $ 7.0 fF, k = 0.07: between the bends at ss_cold and ff_hot
+* CURVATURE CAPACITORS
+* They add k |V_s| to the reference current, k = 0.09 of Cref in each range, commutated with the
+* sensor mixer's polarity. The split of the tank amplitude between the coils bends D upwards with
+* dL (node capacitance, R10), and a denominator of |V_r| (1 + k rho) bends it back by the same
+* amount (range-B INL at tt 0.67% uncompensated, 0.06% with k = 0.07). It also takes the node
+* loading's +7 to +11% out of the gain.
+XCKB LSEN YB sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97  $ 9.0 fF for Cref 100 fF: the bend left at tt and at ff_hot equal and opposite
+XCKA LSEN YA sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91  $ 2.25 fF for Cref 25 fF
+
+* BALANCE
+* A copy of both on LREF, plates to VSS: 11 fF more on LSEN alone moved D by ~1.4% of range-A
+* full scale at every step.
+XBB LREF VSS sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
+XBA LREF VSS sky130_fd_pr__cap_mim_m3_1 w=0.91 l=0.91
 
 * RANGE SWITCHES
-XSWK YK RANGE XK VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ ~3 kohm against 190 kohm of XCK: 1 deg
-XSHK YK RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ range A: plate to VSS, LSEN load unchanged
+* The idle capacitor's plate goes to VSS, so LSEN's load is the same in both ranges.
+XSWB YB RANGE XK VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ ~3 kohm against 150 kohm of XCKB: 1 deg
+XSHB YB RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSWA YA RB XK VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSHA YA RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XINP RB RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINN RB RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -23,5 +34,6 @@ XDN RON LO RON VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 * ESTIMATES
 CWK XK VSS 3f  $ wire estimate
-CWY YK VSS 2f  $ wire estimate
+CWB YB VSS 2f  $ wire estimate
+CWA YA VSS 2f  $ wire estimate
 .ends lincomp

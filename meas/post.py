@@ -131,6 +131,16 @@ def post_lin(w):
     if margins:
         emit("tail_margin_v", min(margins))
     emit("node_headroom_v", min(headrooms))
+    # the pair's own room at the node peaks: TAIL no longer follows the peak once the tank is
+    # centre-tapped on it, so the on device runs into triode when this nears zero
+    if "v(xdut.tail)" not in w:
+        raise MeasureError("v(xdut.tail) not written")
+    vsd = []
+    for seg in (segs[0], segs[-1]):
+        ta, tb, _ = guarded_window(w, seg[0], seg[1])
+        m = (t >= ta) & (t <= tb)
+        vsd.append(float(np.min(w["v(xdut.tail)"][m] - np.maximum(w["v(lsen)"][m], w["v(lref)"][m]))))
+    emit("pair_vsd_v", min(vsd))
     ta, tb, _ = guarded_window(w, segs[-1][0], segs[-1][1])
     common_top(w, ta, tb)
 

@@ -199,3 +199,11 @@ def test_quad_common_mode_takes_the_larger_node(tmp_path, capsys, sen, ref):
     assert rc == 0
     assert figs["cm4_c15_mv"] == pytest.approx(5.0, rel=0.02)
     assert figs["cm2_c15_mv"] < 0.05
+
+
+@pytest.mark.parametrize("amp", [0.85, 0.95])
+def test_lin_pair_headroom_is_tail_above_the_higher_peak(tmp_path, capsys, amp):
+    d = {0: 1.0, 1: 0.5, 2: 0.0, 3: -0.5, 4: -1.0}
+    rc, figs = run_post(tmp_path, "lin", top_run(d, amp=amp), capsys)
+    assert rc == 0
+    assert figs["pair_vsd_v"] == pytest.approx(1.0 - amp, abs=0.005)

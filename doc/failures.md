@@ -1,7 +1,7 @@
 # Design failures
 
-Each failure met while building the first cut: what went wrong, why, and the fix. Block failures
-first, then the benches and the simulator.
+Each failure met while building the circuit: what went wrong, why, and the fix. Block failures
+first, then the layout, the benches and the simulator. Items 1 to 33 come from the first cut.
 
 ## Op-amp and TIA
 
@@ -97,6 +97,41 @@ first, then the benches and the simulator.
     line rises only after the other has begun to fall); LO and LOB now cross near 0.3 V. The
     ratiometric error at tt fell to 0.8% of full scale and the code-0 INL to 0.14%.
 
+## Oscillator and tank
+
+40. **Offset residual 21.5% of range-A full scale on the worst seed (limit 10%).** The coils in
+    parallel resonate with the nodes' capacitance near 4 f_exc, and the pair's even-harmonic
+    current reached them through the ~0.2 pF that the tail DAC's output puts on TAIL: 65 mV of
+    common mode at 4 f_exc on each node at code 8. Cin and Csoc add it into the sensor mixer, and
+    the clock's duty asymmetry demodulates it. Fix: the tank centre-tapped on TAIL, 16 pF from
+    each node (8 mV at code 8, worst tt seed 3.2%). A common-mode damper on the nodes was rejected
+    because it doubled range-B INL (design review R17).
+41. **Range-B INL rose to 0.67% at tt and 0.89% at ff_hot with the centre-tapped tank.** TAIL now
+    follows the nodes' mean at f_exc when the split is uneven, so its ~0.3 pF to ground (DAC
+    output, pair well) loads each node like ~80 fF, on top of the 112 fF of bottom plates. Fix:
+    the curvature capacitor (lincomp): 7 fF from LSEN into the reference TIA with the sensor
+    mixer's polarity, range B only. INL 0.06% at tt with 6.5 fF.
+42. **Four times the area in the comparator's preamp and latch inverters cost 20 deg of phase**
+    (35 to 42 deg at tt) for half the LO/LOB duty spread. Not kept: with the centre-tapped tank the
+    duty term of the residual is 8 times smaller.
+
+## Layout
+
+43. **Poly contacts too close to a pMOS diffusion in Magic's rules.** A gate bar 0.15 um beyond a
+    pfet's diffusion put its contacts 0.23 um from the p+ diffusion, where Magic wants 0.235 um
+    (licon.9 with psdm.5a) and the KLayout deck checks nothing. Fix: gate bars at 0.16 um.
+44. **npc.2 on staggered gate pads.** Each pad had its own nitride cut, and neighbours sat closer
+    than 0.27 um. Fix: one NPC rectangle over all pads of a side.
+45. **XS, CP and CN shorted to VSS in LVS of the capacitor array.** A sign error put the dummy
+    ring's inner edge inside the core, so the ring's M3 merged with the bottom-plate sheets. DRC
+    saw no spacing error in merged metal. Fix: the inner-edge offset.
+46. **Magic flagged via2 too close to capm (capm.8) with the cut 0.1 um away.** Magic grows a via2
+    cut by 0.04 um before it checks. Fix: 0.14 um from cut to capm, a 0.42 um plate rim there.
+47. **via1 enclosure errors on narrow tap metal**: the metal was drawn around the region asked
+    for, not around the cut placed. Fix: metal drawn around the cut.
+48. **Csoc/Cin read -0.0017% with XS led out at one side only.** Fix: XS leaves at both sides, so
+    the array maps onto itself under a half turn.
+
 ## Tail DAC and bias
 
 22. **lvt pMOS DAC lost 5 to 20% at V(TAIL) = VDD - 0.35 V** (strong DIBL at low Vsd). Fix: regular
@@ -134,3 +169,9 @@ first, then the benches and the simulator.
 33. **The ratio read "not finite" at ff_hot**: the measurement divided the whole run's outputs, and
     the reference output is zero at the start of a run. Fix: the ratio is taken over its window
     only (test `test_ratio_ignores_a_dead_reference_outside_the_window`).
+49. **The caps bench printed csoc_cin_err_pct = 0 at ff_hot.** ngspice's `"$&vector"` keeps five
+    digits, so a ratio carried between two .ac runs lost the difference. Fix: four copies of the
+    array in one .ac run.
+50. **pad_diode_current "not measured"**: the ESD diodes now conduct pA (5.6e-5 uA printed), and
+    signoff took the figure for one printed without its unit prefix. Fix: the lin_b bench lists
+    esd_peak_ua in as_printed.

@@ -1,0 +1,40 @@
+# Corners beyond the locked ones
+
+## Crossed corners
+
+The locked corners pair slow transistors with the low supply, cold and high passives, and fast
+transistors with the high supply, hot and low passives. We ran each block's shortest testbench
+once at three corners that cross those pairings (`make crossed`, corners in corners/crossed.toml):
+
+| Corner | Process | Supply | Temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold_passives_low | ss | 1.7 V | -40 C | low |
+| ff_hot_low_supply | ff | 1.7 V | 85 C | low |
+| ff_hot_passives_high | ff | 1.9 V | 85 C | high |
+
+Results, worst of the three corners (and of -40 and 85 C where the row asks for both):
+
+| Block | Testbench | Figure | Worst | Where | Limit |
+|---|---|---|---|---|---|
+| bias | bias_out | off current at each output | 0.07 nA | ff_hot_low_supply | no row |
+| taildac | dac_codes | code current error | -2.11% | ff_hot_passives_high | +-3% |
+| taildac | dac_codes | current at VDD - 0.35 V | -1.46% | ff_hot_passives_high | +-3% |
+| opamp | opamp_dc | DC gain | 74.36 dB | ff_hot_low_supply | >= 74 dB |
+| opamp | opamp_dc | offset sigma, 8 seeds | 0.107 mV | ss_cold_passives_low | <= 0.15 mV |
+| opamp | opamp_dc | supply current | 785 uA | ff_hot_passives_high | <= 800 uA |
+| tia | stab | phase margin | 61.5 deg | ff_hot_low_supply | >= 45 deg |
+| tia | noise | input current noise | 2.64 pA/rtHz | ff_hot_low_supply | <= 30 |
+| comp | comp_phase | supply current | 1.53 mA | ff_hot_low_supply | <= 2 mA |
+| comp | comp_start | start-up | 0.087 us | ff_hot_low_supply | <= 2 us |
+| mixsw | ron (extracted) | switch resistance | 34.2 ohm | ss_cold_passives_low | <= 40 ohm |
+| caps | caps_match (extracted) | Csoc/Cin | +0.00016% | ss_cold_passives_low | +-0.03% |
+| whole circuit | quad | phase error | 22.6 deg | ss_cold_passives_low, -40 C | <= 45 deg |
+| whole circuit | quad | duty error | 0.89% | ss_cold_passives_low, -40 C | <= 2% |
+| whole circuit | quad | tank common mode at 4 f_exc | 15.0 mV | ss_cold_passives_low, -40 C | <= 6 mV (open) |
+| whole circuit | power | power at code 8 | 7.88 mW | ff_hot_passives_high | <= 12 mW |
+
+Every block worked at every crossing, and every row held but the tank common mode at 4 f_exc,
+which misses at the locked corners too (signoff/pending). The op-amp's gain has the least margin:
+74.4 dB at ff with the low supply against 75.3 dB at ff_hot. The crossed corners are not part of
+CI. Run: `make crossed` on the circuit of the commit that adds this note, the comparator still as
+its schematic.
