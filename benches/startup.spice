@@ -40,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.tail) v(vdd) v(en) i(l.xls.lc) i(l.xlr.lc) @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xls.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xlr.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[id] @d.xlr.xesd.xdp.dsky130_fd_pr__diode_pd2nw_05v5[capcur]
-tran 0.1n 2.5u 0 0.2n
+tran 0.1n 2.0u 0 0.2n
 let tank = v(lsen)-v(lref)
 let icoils = i(l.xls.lc)+i(l.xlr.lc)
 let iesd_sn = @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[id] - @d.xls.xesd.xd1.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
