@@ -145,9 +145,4 @@ XMDB2pb B2 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMDB3n LOB B2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=6.16 ps=9.24  $ as the LO line
 XMDB3p LOB B2 VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=4.35 pd=15.4 ps=18.48  $ as the LO line
 
-* --- wire estimates
-CCW1 OUTP VSS 2f  $ wire estimate
-CCW2 OUTM VSS 2f  $ wire estimate
-CCW3 LP VSS 2f  $ wire estimate
-CCW4 LM VSS 2f  $ wire estimate
 .ends comp
