@@ -22,7 +22,7 @@ MC ?= 0
 JOBS ?= 8
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := mixsw caps
+DRAWN := mixsw caps comp
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes
 
 .PHONY: all tables sizing typ corners layout pex layout-png test check plots clean

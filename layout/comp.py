@@ -23,7 +23,6 @@ X_EN, X_VM, X_ENI, X_ENB = 5.8, 6.5, 7.2, 7.9                  # M4
 LINES = (X_BP, X_BN, X_SU, X_ENB_LEFT, 0.0, X_EN, X_VM, X_ENI, X_ENB)
 RISERS = []
 X_LP = -1.0            # M2, and LM at +1.0
-X_LOB = -5.6           # M3, and LO at +5.6
 
 
 def hline(cell, layer, x0, x1, y, w=None):
@@ -700,8 +699,6 @@ PLATE_VIA_X = 15.0
 UNIT_PITCH = 4.23      # capm.2a between units on one plate
 GROUP_PITCH = 4.87     # capm.2b between plates
 BANK_Y = 2.8           # bottom heads clear of the substrate rail
-NETS = {-1: {"cc": ("GP", "CN"), "cl": ("PIP", "XP"), "cf": ("LIM", "OUTM")},
-        1: {"cc": ("GN", "CP"), "cl": ("PIN", "XN"), "cf": ("LIP", "OUTP")}}
 
 
 def unit_rows():
@@ -741,11 +738,10 @@ def tower(cell, side):
 def wire_tower(cell, d, side, heads):
     s = side
     rows = unit_rows()
-    gate, top = NETS[s]["cc"][0], NETS[s]["cc"][1]
     plate_x = s * PLATE_VIA_X
 
     # GP: the common-gate bar, the cross-coupling plate, the bias resistor's foot
-    bar = head(d["MCGP" if s < 0 else "MCGN"], gate)
+    bar = head(d["MCGP"], "GP") if s < 0 else head(d["MCGN"], "GN")
     x = s * 4.5
     stack(cell, x, centre(bar)[1], MET1, MET2, {MET1: "x"})
     y = centre(bar)[1]

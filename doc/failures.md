@@ -75,40 +75,56 @@ first, then the benches and the simulator.
     line rises only after the other has begun to fall); LO and LOB now cross near 0.3 V. The
     ratiometric error at tt fell to 0.8% of full scale and the code-0 INL to 0.14%.
 
+22. **Phase 51.7 deg at ss_cold on the extracted netlist (limit 38 deg), 33.4 deg at tt (budget
+    25 deg); the schematic gives 32.0 and 18.9 deg.** The drawn wiring puts 7 to 15 fF on each slow
+    node (preamp outputs, latch inputs and outputs, coupling plates and driver nodes), where the
+    schematic carried 2 fF on four of them, and each femtofarad there costs about 0.3 deg. The
+    unavoidable part alone (the MIM bottom plates over the substrate, ~2.5 fF each, and 2 fF on each
+    other slow node) still gives 38.6 deg at ss_cold, so shorter wiring cannot close it. Fix: open;
+    the preamp and latch need more drive or less load in the schematic, which is settled for the
+    layout.
+23. **Supplies and enables shorted in the first extraction of comp.** Via pads where a line ends
+    on an M3 power line or an M4 bias line overlapped a neighbouring M2 or M3 line of another net:
+    the load resistor's VDD feed with the input dummies' VSS line, the enable inverter's VDD with
+    its EN contact and its ENB line with the preamp output lead. DRC is clean for such overlaps, and
+    LVS reported them only as ports merged with the substrate. Fix: the feed moved to its own
+    height, the pMOS enable devices moved clear of the preamp outputs' leads, and the riser pads of
+    each M4 line bridged or spaced by the line itself (layout/comp.py, lines()).
+
 ## Tail DAC and bias
 
-22. **lvt pMOS DAC lost 5 to 20% at V(TAIL) = VDD - 0.35 V** (strong DIBL at low Vsd). Fix: regular
+24. **lvt pMOS DAC lost 5 to 20% at V(TAIL) = VDD - 0.35 V** (strong DIBL at low Vsd). Fix: regular
     pfet_01v8 sources with short-L cascodes.
-23. **L = 2 sources put ~100 pF on the source-gate line: 5 us to turn on.** Fix: L = 1 (0.9 us).
-24. **Unit-to-reference ratio off by 2.2%**: different finger widths (the model's current per um
+25. **L = 2 sources put ~100 pF on the source-gate line: 5 us to turn on.** Fix: L = 1 (0.9 us).
+26. **Unit-to-reference ratio off by 2.2%**: different finger widths (the model's current per um
     moves ~0.5% per 0.1 um of finger). Fix: ~5 um fingers everywhere.
-25. **Code currents 1 to 2% low at tt**: the MCU's 10 Mohm takes ~0.9% of IBIAS and the compliance
+27. **Code currents 1 to 2% low at tt**: the MCU's 10 Mohm takes ~0.9% of IBIAS and the compliance
     slope costs 1.2%. Fix: the reference replica 1.7% narrower, centring the window at tt.
 
 ## Benches and the simulator
 
-26. **No operating point with the kit's diodes stacked (pad ESD).** The plain diode models carry a
+28. **No operating point with the kit's diodes stacked (pad ESD).** The plain diode models carry a
     sub-nano-ohm series resistance whose inner node ngspice cannot solve; the kit's _esd variants
     put 1.1 ohm before a ~200 fF junction (a 0.2 ps pole) and stalled the time step. Fix: the plain
     junction models with rs_int = 0 (no inner node).
-27. **Time step collapsed whenever a tank node crossed -0.6 V.** The junction's sidewall grading
+29. **Time step collapsed whenever a tank node crossed -0.6 V.** The junction's sidewall grading
     (php = 0.2 V) puts the model's forward-bias capacitance knee at 0.1 V a diode, reached by six
     stacked diodes at -0.6 V. Fix: the sidewall folded into the area (perim = 0).
-28. **Continuous seeded noise (1 ns steps) on every bench slowed the runs**: each step is a
+30. **Continuous seeded noise (1 ns steps) on every bench slowed the runs**: each step is a
     breakpoint. Fix: a seeded 1 ns kick where EN is high from the start; continuous noise only in
     the start-up bench, where the start-up time depends on it.
-29. **The ratio D wandered by 0.3% of full scale** at ngspice's default relative tolerance: the
+31. **The ratio D wandered by 0.3% of full scale** at ngspice's default relative tolerance: the
     outputs sit at 0.6 V, resolved to 0.6 mV, and the sensor output is the difference of two
     currents ~20 times larger. Fix: reltol = 1e-4 in the benches that read D; D is then resolved
     to about 0.1% of range-A full scale, and the settling test allows that much.
-30. **An unstable TIA read 338 deg of phase margin**: the stability bench added 180 deg to an
+32. **An unstable TIA read 338 deg of phase margin**: the stability bench added 180 deg to an
     unwrapped loop phase. Found by the planted fault (Miller capacitor typo). Fix: the margin is
     wrapped into (-180, 180]. Its gain-margin measure, which failed when the phase never crossed
     -180 deg and so voided the run, was removed.
-31. **Pin-code decoding off by 1%**: the bench divided the MCU pin voltages by V(VDD) inside the
+33. **Pin-code decoding off by 1%**: the bench divided the MCU pin voltages by V(VDD) inside the
     1 ohm supply resistor. Fix: divided by the supply source's own voltage.
-32. **The ESD diodes' printed current was their junction capacitance's**: ngspice's diode current
+34. **The ESD diodes' printed current was their junction capacitance's**: ngspice's diode current
     `id` includes the capacitive current. Fix: `id - capcur`, the conduction current.
-33. **The ratio read "not finite" at ff_hot**: the measurement divided the whole run's outputs, and
+35. **The ratio read "not finite" at ff_hot**: the measurement divided the whole run's outputs, and
     the reference output is zero at the start of a run. Fix: the ratio is taken over its window
     only (test `test_ratio_ignores_a_dead_reference_outside_the_window`).

@@ -1,0 +1,127 @@
+# comp: quadrature comparator
+
+The comparator makes the mixers' clock from the currents of the two 200 fF Ccomp capacitors,
+which lead the tank voltage by 90 degrees. A common-gate current input with cross-coupled gates
+takes the difference of CP and CN. A self-biased complementary preamp and a continuous-time
+latch with replica-biased inverters follow, each behind a 100 fF coupling with ~60 kohm to its
+own bias, and two break-before-make driver lines drive LO and LOB into both mixers. The schematic
+is cells/comp.spice.
+
+| Port | Metal | Side | Function |
+|---|---|---|---|
+| CP | M3 | bottom, left | current of Ccomp from LSEN |
+| CN | M3 | bottom, right | current of Ccomp from LREF |
+| EN | M3 | bottom, right | enable, high for on |
+| LO, LOB | M3 | top, right and left | clock to both mixers' gates, ~250 fF a line |
+| VDD | M3 | top, right | supply, n-well ties |
+| VSS | M3 | bottom, left | ground, substrate ties |
+
+VDD and VSS run as M3 lines the full height of the cell on both sides, so the level above can
+take them at either end.
+
+## Layout
+
+The cell is 42.9 um wide and 65.7 um high (2,814 um2), drawn by layout/comp.py with the MOSFET
+rows of layout/mos.py, the MIM unit of layout/mim.py and the poly resistor of layout/res.py. The
+transistors fill a central column about 19 um wide. On each side a tower holds the MIM column
+(12 units) and, outside it, the resistor bank with the 60 um resistors standing at full length.
+The left tower belongs to the CP side and the right one is its mirror image for the CN side.
+
+![comp layout](comp_layout.png)
+
+The central column, from the bottom:
+
+| Height (um) | Rows |
+|---|---|
+| 0 to 6 | substrate tie, the sinks MSKP and MSKN in one row |
+| 6 to 11 | common-gate pair (mirror images), the reference's nMOS mirror between them |
+| 12 to 19 | preamp tail and enable switch, the nMOS input pair; start-up and VG replica on the left, enable inverters and VM replica on the right |
+| 19 to 39 | n-well: the pMOS input pair, tail and enable switches, the pMOS mirror, the latch's cross-coupled pair and forward inverters |
+| 39 to 46 | latch nMOS: forward inverters, cross-coupled pair, substrate tie |
+| 46 to 61 | drivers, the B line (LOB) on the left and the A line (LO) on the right, and the start-up pull-up |
+
+The MIM column holds, from the bottom, the cross-coupling (bottom plate GP), the lead coupling
+(PIP) and the latch coupling (LIM), four units on one plate each. Its bottom plates connect
+through a via2 column on the bank side. The bank holds RGP, RBP and RFP at 60 um, RLP and RCM2
+in one column, and RR (left) or RB (right) outside. VG and VB cross the top of the cell on M2,
+and VM the bottom. The bias and enable lines run up the central column on M4.
+
+Substrate ties run across the column at three heights and stand at its edges in the nMOS
+regions. n-well ties do the same in both wells, so the cell extracts on its own.
+
+### Matching
+
+- MN1 and MN2 share one row in ABBA order, drains (OUTM) at the ends, with a shorted dummy island
+  at each end. MP1 and MP2 are in BAAB order, so the outer drains belong to OUTP there and each
+  output has one row's end strips. Magic counts 1.16 and 2.32 um2 of drain on OUTM and OUTP in the
+  pMOS row, and 1.16 and 0.58 um2 in the nMOS row.
+- The forward inverters have one finger each, so ABBA is not possible. Each is a row of its own,
+  the pairs placed as mirror images with their drains facing across the axis, and each row has a
+  shorted dummy on its outer source strip, in the same diffusion. LIM and LIP meet the nMOS and
+  pMOS gates in the gap between the two rows.
+- MSKP and MSKN fill one row from the middle outwards around a shared VSS strip, with shorted
+  dummies at both ends. The common-gate pair, the towers (couplings and resistors) and the two
+  driver lines are mirror images.
+- What is not mirrored: the NAND cross connections (A2 crosses at 49.7 um, B2 at 50.8 um), the VB
+  lead to the left tower, and the bias devices (start-up and VG replica on the left, enable and VM
+  replica on the right).
+
+Magic names the poly resistors after their width (res_high_po_0p35, _0p69, _1p41, with the drawn
+body length as l), and signoff matches them to the schematic's res_high_po. The phase bench gave
+the same figures with either name in the extracted netlist.
+
+## Results
+
+From `signoff run signoff/comp.toml` (report in build/signoff/comp/report.json): DRC clean in the
+kit's KLayout deck and in Magic's full rules, LVS matches, pex passes. The bench
+(benches/comp_phase.spice) drives CP and CN through 8 + 8 MIM units from anti-phase sines of 0.33
+and 1.3 V at 115 and 130 MHz, with 250 fF on each line. Phase is the worst LO edge against the
+tank voltage's peak or trough.
+
+| Corner | Phase, schematic | Phase, extracted | Duty, schematic | Duty, extracted | Current, schematic | Current, extracted |
+|---|---|---|---|---|---|---|
+| tt | 18.9 deg | 33.4 deg | 49.23% | 49.18% | 1.21 mA | 1.24 mA |
+| ss_cold | 32.0 deg | 51.7 deg | 48.91% | 48.77% | 0.80 mA | 0.81 mA |
+| ff_hot | 9.2 deg | 23.4 deg | 48.80% | 48.26% | 1.81 mA | 1.88 mA |
+| Limit | | at most 38 deg | | 48 to 52% | | at most 2.0 mA |
+
+The duty and current rows hold. The phase row fails at ss_cold, and tt is above the 25 deg
+typical budget. The layout costs 14 to 20 deg of phase, about 300 ps of delay at tt. The worst
+edge is always the late one at 0.33 V and 130 MHz.
+
+The cost is the wiring's capacitance on the comparator's slow nodes. With every extracted wiring
+capacitor removed, the extracted netlist gives the schematic's phase (18.9 deg at tt, 32.3 deg at
+ss_cold). Removing the capacitors of one group of nets at a time, at tt, 0.33 V and 130 MHz:
+
+| Nets | Wiring on each (fF) | Phase recovered |
+|---|---|---|
+| OUTM, OUTP | 13.3, 13.9 | 4.1 deg |
+| LP, LM (with XS, XSP) | 7.2, 6.9 | 4.1 deg |
+| LIM, LIP | 11.5, 11.5 | 3.2 deg |
+| PIP, PIN | 14.9, 14.7 | 3.0 deg |
+| driver nodes (A1, A2, B1, B2, NA2, NB2, LO, LOB) | up to 12.6 | 2.3 deg |
+| XP, XN, GP, GN, CP, CN, SN, SP | up to 16.0 | 1.9 deg |
+
+About a third of each coupling node's wiring is its MIM bottom plate over the substrate (M3 at
+12 aF/um2 and 41 aF/um of edge, ~2.5 fF a plate) or the fringe in parallel with its own
+coupling, neither of which a layout can avoid. We simulated the extracted netlist with only that
+left: 2.5 fF on each plate node, 2 fF on each preamp output, latch node and load node, the
+fringes and the driver wiring as drawn. It gives 38.6 deg at ss_cold, and 37.5 deg with the
+driver wiring halved. No arrangement of this schematic can therefore hold 38 deg at ss_cold; its
+margin there (6 deg over 32 deg) was set with 2 fF wire estimates on four nodes and no plate
+parasitics.
+
+## Extracted wiring
+
+Capacitance only, every coupling summed per net, at the nominal extraction.
+
+| Net | Wiring | Largest parts |
+|---|---|---|
+| CP, CN | 15.9, 16.0 fF | 5.4 fF to VSS, 3.3 fF to GN or GP (the cross-coupling's fringe) |
+| XP, XN | 11.1, 11.2 fF | 3.5 fF to PIP or PIN (lead coupling's fringe), 2.2 fF to CP or CN |
+| OUTM, OUTP | 13.3, 13.9 fF | 3.4 fF to LIM or LIP (latch coupling's fringe), 3.3 fF to VSS |
+| LIM, LIP | 11.5, 11.5 fF | 5.4 and 5.7 fF to VSS, 3.4 fF to OUTM or OUTP |
+| LP, LM | 7.2, 6.9 fF | 1.9 fF to VDD, 1.4 fF to each other |
+| LO, LOB | 9.6, 9.8 fF | 5.8 fF to VDD, 1.6 fF to A2 or B2 |
+
+The whole cell carries 386 fF of wiring, 91 fF of it between VDD and VSS.
