@@ -16,7 +16,7 @@ is cells/comp.spice.
 | VDD | M3 | top, right | supply, n-well ties |
 | VSS | M3 | bottom, left | ground, substrate ties |
 
-VDD and VSS run as M3 lines the full height of the cell on both sides, so the level above can
+VDD and VSS run as M3 lines up the whole central column on both sides, so the level above can
 take them at either end.
 
 ## Layout
@@ -67,8 +67,8 @@ regions. n-well ties do the same in both wells, so the cell extracts on its own.
   replica on the right).
 
 Magic names the poly resistors after their width (res_high_po_0p35, _0p69, _1p41, with the drawn
-body length as l), and signoff matches them to the schematic's res_high_po. The phase bench gave
-the same figures with either name in the extracted netlist.
+body length as l), and signoff matches them to the schematic's res_high_po. With the kit's models
+the extracted netlist gave the same phase with either name (tt, 0.33 V, 130 MHz).
 
 ## Results
 
