@@ -97,6 +97,22 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     line rises only after the other has begun to fall); LO and LOB now cross near 0.3 V. The
     ratiometric error at tt fell to 0.8% of full scale and the code-0 INL to 0.14%.
 
+51. **Phase 51.7 deg at ss_cold on the extracted netlist (limit 38 deg), 33.4 deg at tt (budget
+    25 deg); the schematic gives 32.0 and 18.9 deg.** The drawn wiring puts 7 to 15 fF on each slow
+    node (preamp outputs, latch inputs and outputs, coupling plates and driver nodes), where the
+    schematic carried 2 fF on four of them, and each femtofarad there costs about 0.3 deg. The
+    unavoidable part alone (the MIM bottom plates over the substrate, ~2.5 fF each, and 2 fF on each
+    other slow node) still gives 38.6 deg at ss_cold, so shorter wiring cannot close it. Fix: open;
+    the preamp and latch need more drive or less load in the schematic, which is settled for the
+    layout.
+52. **Supplies and enables shorted in the first extraction of comp.** Via pads where a line ends
+    on an M3 power line or an M4 bias line overlapped a neighbouring M2 or M3 line of another net:
+    the load resistor's VDD feed with the input dummies' VSS line, the enable inverter's VDD with
+    its EN contact and its ENB line with the preamp output lead. DRC is clean for such overlaps, and
+    LVS reported them only as ports merged with the substrate. Fix: the feed moved to its own
+    height, the pMOS enable devices moved clear of the preamp outputs' leads, and the riser pads of
+    each M4 line bridged or spaced by the line itself (layout/comp.py, lines()).
+
 ## Oscillator and tank
 
 40. **Offset residual 21.5% of range-A full scale on the worst seed (limit 10%).** The coils in
