@@ -81,8 +81,21 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations run beside the whole circuit's, which leaves cores idle at its
+# end; each log is printed whole once all are done.
+BLOCK_CONFIGS := $(filter-out signoff/deveddy.toml,$(CONFIGS))
+
 check: test pex
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@mkdir -p build; status=0; \
+	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); \
+	  ( $(SIGNOFF) run $$c > build/check.$$n.log 2>&1; echo $$? > build/check.$$n.rc ) & \
+	done; \
+	echo "== signoff run signoff/deveddy.toml"; $(SIGNOFF) run signoff/deveddy.toml || status=1; \
+	wait; \
+	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/check.$$n.log; [ "$$(cat build/check.$$n.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/deveddy/spec doc
