@@ -1,9 +1,10 @@
 .subckt comp VDD VSS EN CP CN LO LOB
-* The two couplings (stage 1 to 2, stage 2 to 3; 100 fF with ~25 kohm) each give ~28 deg of lead
-* at 120 MHz, which cancels most of the comparator's delay. They had ~60 kohm (12 deg) until the
-* drawn wiring added 14 to 20 deg of delay (the extracted cell read 51.7 deg at ss_cold). The
-* delay budget comes from the inverter table (`python3 sizing/size.py comp`: FO4 51 ps at tt,
-* 61 ps at ss, -40 C).
+* The two couplings (stage 1 to 2, stage 2 to 3; 100 fF with ~40 kohm) each give ~18 deg of lead
+* at 120 MHz, which cancels part of the comparator's delay. They had ~60 kohm (12 deg) until the
+* drawn wiring added 14 to 20 deg of delay (the extracted cell read 51.7 deg at ss_cold). More
+* lead than this (25 kohm) moved D from code 0 to code 5 by up to 6.9% of full scale at ff_hot:
+* the ratio follows the clock's phase once its change with amplitude grows. The delay budget
+* comes from the inverter table (`python3 sizing/size.py comp`: FO4 51 ps at tt, 61 ps at ss).
 * Junction areas and perimeters are those of the drawn layout as Magic counts them. The shorted
 * dummies beside the input pairs, the forward inverters and the sinks are not listed, since LVS
 * drops them.
@@ -56,7 +57,7 @@ XRLP VDD XP VSS sky130_fd_pr__res_high_po w=1.41 l=5.3  $ 1.5 kohm load: 0.6 V d
 XRLN VDD XN VSS sky130_fd_pr__res_high_po w=1.41 l=5.3  $ matched load
 
 * LEAD NETWORK
-* C 100 fF, R ~25 kohm to VB: +phase = atan(1/(w R C)) ~28 deg at 120 MHz.
+* C 100 fF, R ~40 kohm to VB: +phase = atan(1/(w R C)) ~18 deg at 120 MHz.
 XCLP1 XP PIP sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ lead coupling
 XCLP2 XP PIP sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ unit 2 of 4
 XCLP3 XP PIP sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ unit 3 of 4
@@ -65,8 +66,8 @@ XCLN1 XN PIN sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ lead coupling, matche
 XCLN2 XN PIN sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ unit 2 of 4
 XCLN3 XN PIN sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ unit 3 of 4
 XCLN4 XN PIN sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ unit 4 of 4
-XRBP VB PIP VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ lead resistor, sets the preamp input CM at its own bias VB
-XRBN VB PIN VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ matched
+XRBP VB PIP VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ lead resistor, sets the preamp input CM at its own bias VB
+XRBN VB PIN VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ matched
 
 * STAGE 2
 * Self-biased complementary (Bazes-type) preamp, ~45 uA a side at tt. The nMOS and lvt pMOS
@@ -97,8 +98,8 @@ XCFM1 OUTP LIP sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ latch coupling, mat
 XCFM2 OUTP LIP sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ unit 2 of 4
 XCFM3 OUTP LIP sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ unit 3 of 4
 XCFM4 OUTP LIP sky130_fd_pr__cap_mim_m3_1 w=3.386 l=3.386  $ unit 4 of 4
-XRFP VM LIM VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ ~25 kohm to the switching point: corner ~64 MHz
-XRFM VM LIP VSS sky130_fd_pr__res_high_po w=0.35 l=25  $ matched
+XRFP VM LIM VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ ~40 kohm to the switching point: corner ~40 MHz
+XRFM VM LIP VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ matched
 XMRMn VM VM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.0725 as=0.0725 pd=0.79 ps=0.79  $ replica of the forward inverter, 1/4 size: VM = its switching point
 XMRMp VM VM RMS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica pMOS, 1/4 of MFPp
 XMRME RMS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ EN=0: replica off; wide, so its drop (~5 mV) leaves VM at the switching point

@@ -711,8 +711,8 @@ def unit_rows():
 
 
 def bank_parts(side):
-    parts = {"RG": (16.0, BANK_Y, 0.35, 60.0), "RB": (17.0, BANK_Y, 0.35, 25.0),
-             "RF": (18.0, BANK_Y, 0.35, 25.0), "RL": (19.3, 10.7, 1.41, 5.3),
+    parts = {"RG": (16.0, BANK_Y, 0.35, 60.0), "RB": (17.0, BANK_Y, 0.35, 40.0),
+             "RF": (18.0, BANK_Y, 0.35, 40.0), "RL": (19.3, 10.7, 1.41, 5.3),
              "RCM": (19.3, 21.7, 0.35, 19.1),
              "RX": (20.7, BANK_Y, 0.35, 16.6) if side < 0 else (20.7, BANK_Y, 0.69, 8.4)}
     return {name: (side * x, y, w, l) for name, (x, y, w, l) in parts.items()}

@@ -3,7 +3,7 @@
 The comparator makes the mixers' clock from the currents of the two 200 fF Ccomp capacitors,
 which lead the tank voltage by 90 degrees. A common-gate current input with cross-coupled gates
 takes the difference of CP and CN. A self-biased complementary preamp and a continuous-time
-latch with replica-biased inverters follow, each behind a 100 fF coupling with ~60 kohm to its
+latch with replica-biased inverters follow, each behind a 100 fF coupling with ~40 kohm to its
 own bias, and two break-before-make driver lines drive LO and LOB into both mixers. The schematic
 is cells/comp.spice.
 
@@ -24,7 +24,7 @@ take them at either end.
 The cell is 42.9 um wide and 65.7 um high (2,814 um2), drawn by layout/comp.py with the MOSFET
 rows of layout/mos.py, the MIM unit of layout/mim.py and the poly resistor of layout/res.py. The
 transistors fill a central column about 19 um wide. On each side a tower holds the MIM column
-(12 units) and, outside it, the resistor bank with the 60 um resistors standing at full length.
+(12 units) and, outside it, the resistor bank with the 60 um gate-bias resistors standing at full length.
 The left tower belongs to the CP side and the right one is its mirror image for the CN side.
 
 ![comp layout](comp_layout.png)
@@ -42,7 +42,7 @@ The central column, from the bottom:
 
 The MIM column holds, from the bottom, the cross-coupling (bottom plate GP), the lead coupling
 (PIP) and the latch coupling (LIM), four units on one plate each. Its bottom plates connect
-through a via2 column on the bank side. The bank holds RGP, RBP and RFP at 60 um, RLP and RCM2
+through a via2 column on the bank side. The bank holds RGP (60 um), RBP and RFP (40 um), RLP and RCM2
 in one column, and RR (left) or RB (right) outside. VG and VB cross the top of the cell on M2,
 and VM the bottom. The bias and enable lines run up the central column on M4.
 
@@ -78,6 +78,8 @@ kit's KLayout deck and in Magic's full rules, LVS matches, pex passes. The bench
 and 1.3 V at 115 and 130 MHz, with 250 fF on each line. Phase is the worst LO edge against the
 tank voltage's peak or trough.
 
+With the couplings' resistors at 60 um (~60 kohm, 12 deg of lead each), as first drawn:
+
 | Corner | Phase, schematic | Phase, extracted | Duty, schematic | Duty, extracted | Current, schematic | Current, extracted |
 |---|---|---|---|---|---|---|
 | tt | 18.9 deg | 33.4 deg | 49.23% | 49.18% | 1.21 mA | 1.24 mA |
@@ -85,9 +87,17 @@ tank voltage's peak or trough.
 | ff_hot | 9.2 deg | 23.4 deg | 48.80% | 48.26% | 1.81 mA | 1.88 mA |
 | Limit | | at most 38 deg | | 48 to 52% | | at most 2.0 mA |
 
-The duty and current rows hold. The phase row fails at ss_cold, and tt is above the 25 deg
-typical budget. The layout costs 14 to 20 deg of phase, about 300 ps of delay at tt. The worst
-edge is always the late one at 0.33 V and 130 MHz.
+The layout cost 14 to 20 deg of phase, about 300 ps of delay at tt, and the phase row failed at
+ss_cold. The worst edge is always the late one at 0.33 V and 130 MHz.
+
+More lead takes the delay back, but the ratio then moves with the code. Both couplings' resistors
+were tried at 25, 30, 35, 40 and 60 um. At 25 um the extracted cell read 37.0 deg at ss_cold
+(12.8 at tt), but the whole circuit's ratiometric figure rose to 1.2% at tt and 6.9% at ff_hot
+(limit 1%), and the duty at ff_hot fell to 47.95%. At 40 um the whole circuit's phase at ss_cold
+is 35.3 deg (quad, on the extracted cell) and the ratiometric figure at ff_hot 3.7%; at 60 um it
+is 2.1% at ff_hot. We kept 40 um (~40 kohm, ~18 deg of lead each). The runs: deck copies of the
+sign-off run of commit 1947712 with the resistors' length changed, and `signoff sim signoff/comp.toml
+comp_phase` at each length.
 
 The cost is the wiring's capacitance on the comparator's slow nodes. With every extracted wiring
 capacitor removed, the extracted netlist gives the schematic's phase (18.9 deg at tt, 32.3 deg at
@@ -107,7 +117,7 @@ About a third of each coupling node's wiring is its MIM bottom plate over the su
 coupling, neither of which a layout can avoid. We simulated the extracted netlist with only that
 left: 2.5 fF on each plate node, 2 fF on each preamp output, latch node and load node, the
 fringes and the driver wiring as drawn. It gives 38.6 deg at ss_cold, and 37.5 deg with the
-driver wiring halved. No arrangement of this schematic can therefore hold 38 deg at ss_cold; its
+driver wiring halved. No arrangement of the first schematic could therefore hold 38 deg at ss_cold; its
 margin there (6 deg over 32 deg) was set with 2 fF wire estimates on four nodes and no plate
 parasitics.
 

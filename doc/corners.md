@@ -37,4 +37,4 @@ Every block worked at every crossing, and every row held but the tank common mod
 which misses at the locked corners too (signoff/pending). The op-amp's gain has the least margin:
 74.4 dB at ff with the low supply against 75.3 dB at ff_hot. The crossed corners are not part of
 CI. Run: `make crossed` on the circuit of the commit that adds this note, the comparator still as
-its schematic.
+its schematic (commit 058169a).

@@ -113,6 +113,11 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     height, the pMOS enable devices moved clear of the preamp outputs' leads, and the riser pads of
     each M4 line bridged or spaced by the line itself (layout/comp.py, lines()).
 
+53. **Ratiometric 6.9% of full scale at ff_hot (1.2% at tt) with 25 kohm in the comparator's
+    couplings.** The extra lead took back the drawn wiring's delay at ss_cold, but D then moved
+    with the code: the clock's phase changes with the input amplitude, and the ratio follows it.
+    Fix: 40 kohm, a compromise (phase 35 deg at ss_cold, ratiometric 3.7% at ff_hot; open).
+
 ## Oscillator and tank
 
 40. **Offset residual 21.5% of range-A full scale on the worst seed (limit 10%).** The coils in

@@ -11,8 +11,8 @@ code 8) with nominal devices. The forcing sits in a copy of the run's deck, a cu
 inner node or a source in series with a device, and never in the cells. The column "2.2 sigma"
 scales the forced shift to 2.2 standard deviations of that contributor.
 
-First circuit, tank floating between the nodes (tank common mode at 4 f_exc: 65 mV at code 8,
-8 mV at code 0):
+First circuit (commit 6b373d5), tank floating between the nodes (tank common mode at 4 f_exc:
+65 mV at code 8, 8 mV at code 0):
 
 | Contributor | Forcing | tt code 0 | tt code 8 | ss_cold code 0 | ss_cold code 8 | 2.2 sigma |
 |---|---|---|---|---|---|---|
@@ -26,8 +26,8 @@ First circuit, tank floating between the nodes (tank common mode at 4 f_exc: 65 
 The LO duty term dominates at code 8 and is the product of two things: the tank's common mode
 at 4 f_exc and the even harmonics of the mixer clock, which grow with the duty asymmetry. The
 common mode is driven by the pair's even-harmonic current, which enters the coils through the
-~0.2 pF that the tail DAC's output puts on TAIL (an ideal tail current source cut the common mode
-from 64 to 6.5 mV and the worst seed's residual from 15.5% to 1.7%, tt). The coils in parallel
+~0.2 pF that the tail DAC's output puts on TAIL (in a deck copy, an ideal tail current source cut the common
+mode from 64 to 6.5 mV and the worst seed's residual from 15.5% to 1.7%, tt). The coils in parallel
 resonate with the nodes' capacitance near 4 f_exc, so the drive is amplified about 1.3 kohm.
 
 ## The fix
@@ -38,15 +38,15 @@ through these capacitors on chip and the coils see only what the DAC's capacitan
 small swing left on TAIL. We tried 2, 4, 8 and 16 pF a side (common mode 36, 22, 13 and 8 mV at
 code 8, tt, on the worst seed) and kept the full split.
 
-The same forcings on the centre-tapped tank (common mode at 4 f_exc: 7.4 mV at code 8, 2.9 mV at
-code 0, tt):
+The same forcings on the centre-tapped tank (the oscillator of commit 0cba7d9, every other block
+as in the first circuit; common mode at 4 f_exc: 7.4 mV at code 8, 2.9 mV at code 0, tt):
 
 | Contributor | Forcing | tt code 0 | tt code 8 | ss_cold code 0 | ss_cold code 8 |
 |---|---|---|---|---|---|
 | none | | +0.01 | -0.24 | -0.10 | -0.11 |
-| LO duty | as above: LO duty -0.58% (code 0), -0.24% (code 8) | +0.66 | +0.71 | | |
-| tank common mode | as above | +0.68 | +0.58 | | |
+| LO duty | as above: LO duty -0.58% (code 0), -0.24% (code 8) at tt | +0.66 | +0.71 | +0.80 | +0.16 |
+| tank common mode | as above | +0.68 | +0.58 | +0.65 | +0.19 |
 
-The duty sensitivity at code 8 fell from 23.8 to 3.0% of full scale per % of duty (tt), and at
-code 0 from 7.1 to 1.1. The op-amp, Csoc/Cin and switch terms do not depend on the tank and were
+The duty sensitivity at code 8 fell from 23.8 to 3.0% of full scale per % of duty at tt (from
+33.6 to 0.7 at ss_cold), and at code 0 from 7.1 to 1.1 (11.1 to 1.4 at ss_cold). The op-amp, Csoc/Cin and switch terms do not depend on the tank and were
 not forced again.
