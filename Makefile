@@ -39,12 +39,12 @@ sizing: build/tables/gmid_nfet_01v8_tt.csv
 build/tables/gmid_nfet_01v8_tt.csv:
 	$(PYTHON) sizing/tables.py build/tables
 
-typ:
+typ: pex
 	@case "$(RANGE)" in A) b=lin_a ;; B) b=lin_b ;; *) echo "RANGE is A or B"; exit 2 ;; esac; \
 	$(SIGNOFF) sim signoff/deveddy.toml $$b --corner tt -j 1 --out build/typ/$$b; \
 	$(PYTHON) -m meas.typ build/typ/$$b/spec/$$b/tt/post.log
 
-corners:
+corners: pex
 	@set -e; mkdir -p build; samples=$$( [ "$(MC)" = 1 ] && echo 8 || echo 0 ); \
 	for b in $(BENCHES); do \
 	  $(SIGNOFF) sim corners/seeded.toml $$b --corner tt,ss_cold,ff_hot --samples $$samples \
@@ -56,7 +56,7 @@ corners:
 CROSSED := ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
 
 # each block's shortest bench at the corners that cross the locked ones (not part of CI)
-crossed:
+crossed: pex
 	@set -e; mkdir -p build; \
 	$(SIGNOFF) sim corners/crossed.toml bias_out dac_codes opamp_dc stab noise comp_phase \
 	  comp_start power quad --corner $(CROSSED) -j $(JOBS) --out build/crossed/deveddy \

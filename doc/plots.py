@@ -1,13 +1,3 @@
-"""Draw the README's plots from a sign-off run: `python3 doc/plots.py RUN_SPEC_DIR OUT_DIR`.
-
-RUN_SPEC_DIR is the spec folder of a `signoff run` or `signoff sim` (for example
-build/signoff/deveddy/spec); the plots come from the tt runs of lin_a, lin_b and quad, and from
-the stab runs at tt, ss_cold and ff_hot. A plot whose runs are not in the folder is skipped.
-  d_vs_dl.png     D against the sensor coil's step, both ranges, with the ideal line
-  clock.png       V(LSEN,LREF) and the mixer clock LO over three cycles at code 0
-  tia_loops.png   the TIA's DM and CM loop gains at the three corners
-The PNG files in doc/ were written by this script (make plots); it needs matplotlib.
-"""
 import os
 import sys
 

@@ -50,3 +50,31 @@ as in the first circuit; common mode at 4 f_exc: 7.4 mV at code 8, 2.9 mV at cod
 The duty sensitivity at code 8 fell from 23.8 to 3.0% of full scale per % of duty at tt (from
 33.6 to 0.7 at ss_cold), and at code 0 from 7.1 to 1.1 (11.1 to 1.4 at ss_cold). The op-amp, Csoc/Cin and switch terms do not depend on the tank and were
 not forced again.
+
+## With the drawn comparator
+
+Over the 8 mismatch seeds with the comparator, mixers and capacitor array extracted, most seeds
+read 0.7 to 4% of full scale, but one seed reached 9.95% at tt and 23.7% at ff_hot at code 0
+(the sign-off run of commit 414c3bf), and some first states did not settle within 0.1% of full
+scale at ff_hot. On the worst tt seed (run on a copy of its deck, commit 1947712, where it read
+11.3%) we turned off the mismatch of one device type at a time through the kit's mismatch
+parameters, then of the comparator's nMOS alone, then of groups of them:
+
+| Mismatch removed from | Code 0 | Code 8 |
+|---|---|---|
+| nothing | -11.3 | -2.6 |
+| thick-oxide pMOS (oscillator pair) | -11.3 | -2.6 |
+| lvt pMOS (op-amps, comparator) | -10.5 | -2.2 |
+| every nfet_01v8 | -1.5 | -1.0 |
+| the comparator's nMOS | -1.4 | -1.0 |
+| the mixers' nMOS | -11.2 | -2.6 |
+| the op-amps' nMOS | -11.4 | -2.5 |
+| the comparator's input stage and bias | -12.1 | -2.7 |
+| the comparator's preamp and latch | -1.6 | -1.0 |
+| the comparator's drivers | -10.5 | -2.5 |
+
+So the preamp and latch of the comparator set this seed's residual. Its LO duty stays within
+49.6 to 49.7% in every case, the tank common mode at f_exc stays under 0.03 mV and at 4 f_exc
+near 4 mV, so neither the duty term nor the common mode above explains it; what path carries the
+latch's mismatch into the sensor channel is not found yet. The residual rows stand in
+signoff/pending with these figures.
