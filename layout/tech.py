@@ -70,9 +70,7 @@ def cut_array(cell, cut, x0, y0, x1, y1):
     size, space = CUTS[cut][0], CUTS[cut][1]
     nx = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
     ny = max(1, int((y1 - y0 + space + 1e-9) // (size + space)))
-    wx = nx * size + (nx - 1) * space
-    wy = ny * size + (ny - 1) * space
-    cx, cy = snap((x0 + x1 - wx) / 2), snap((y0 + y1 - wy) / 2)
+    cx, cy, _, _ = cut_box(cut, x0, y0, x1, y1)
     for i in range(nx):
         for j in range(ny):
             x = cx + i * (size + space)

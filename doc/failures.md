@@ -102,9 +102,9 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     node (preamp outputs, latch inputs and outputs, coupling plates and driver nodes), where the
     schematic carried 2 fF on four of them, and each femtofarad there costs about 0.3 deg. The
     unavoidable part alone (the MIM bottom plates over the substrate, ~2.5 fF each, and 2 fF on each
-    other slow node) still gives 38.6 deg at ss_cold, so shorter wiring cannot close it. Fix: open;
-    the preamp and latch need more drive or less load in the schematic, which is settled for the
-    layout.
+    other slow node) still gives 38.6 deg at ss_cold, so shorter wiring cannot close it. Fix, in
+    part: the couplings' resistors from 60 to 40 kohm (more lead). The cell reads 45.3 deg at
+    ss_cold and 130 MHz (open); the whole circuit's phase row reads 34.9 deg.
 52. **Supplies and enables shorted in the first extraction of comp.** Via pads where a line ends
     on an M3 power line or an M4 bias line overlapped a neighbouring M2 or M3 line of another net:
     the load resistor's VDD feed with the input dummies' VSS line, the enable inverter's VDD with
@@ -117,6 +117,12 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     couplings.** The extra lead took back the drawn wiring's delay at ss_cold, but D then moved
     with the code: the clock's phase changes with the input amplitude, and the ratio follows it.
     Fix: 40 kohm, a compromise (phase 35 deg at ss_cold, ratiometric 3.7% at ff_hot; open).
+
+54. **Residual 23.7% of full scale on one seed at ff_hot (9.95% at tt), code 0, with the drawn
+    comparator.** Switching off the mismatch of one device type at a time, then of groups of the
+    comparator's nMOS, showed the preamp and latch nMOS as the cause (the worst tt seed reads 1.4%
+    with them matched). LO's duty and the tank's common mode do not move with them. Fix: open
+    (doc/residual.md).
 
 ## Oscillator and tank
 
