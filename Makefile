@@ -24,7 +24,7 @@ JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := mixsw caps comp
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes \
-           opamp_dc comp_phase
+           opamp_dc
 
 .PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots clean
 
@@ -58,11 +58,11 @@ CROSSED := ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
 # each block's shortest bench at the corners that cross the locked ones (not part of CI)
 crossed: pex
 	@set -e; mkdir -p build; \
-	$(SIGNOFF) sim corners/crossed.toml bias_out dac_codes opamp_dc stab noise comp_phase \
+	$(SIGNOFF) sim corners/crossed.toml bias_out dac_codes opamp_dc stab noise \
 	  comp_start power quad --corner $(CROSSED) -j $(JOBS) --out build/crossed/deveddy \
 	  > build/crossed.deveddy.log 2>&1 || echo "crossed: see build/crossed.deveddy.log"; \
-	for c in mixsw caps; do \
-	  $(SIGNOFF) sim corners/crossed_$$c.toml $$( [ $$c = mixsw ] && echo ron || echo caps_match ) \
+	for c in mixsw:ron caps:caps_match comp:comp_phase; do b=$${c#*:}; c=$${c%%:*}; \
+	  $(SIGNOFF) sim corners/crossed_$$c.toml $$b \
 	    --corner $(CROSSED) -j $(JOBS) --out build/crossed/$$c > build/crossed.$$c.log 2>&1 \
 	    || echo "crossed: see build/crossed.$$c.log"; \
 	done

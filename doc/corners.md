@@ -38,3 +38,16 @@ which misses at the locked corners too (signoff/pending). The op-amp's gain has 
 74.4 dB at ff with the low supply against 75.3 dB at ff_hot. The crossed corners are not part of
 CI. Run: `make crossed` on the circuit of the commit that adds this note, the comparator still as
 its schematic (commit 058169a).
+
+The drawn comparator alone was run again at the same three corners on its extracted netlist
+(`make crossed`, corners/crossed_comp.toml, comp_phase, on the circuit of commit 414c3bf with the
+couplings at 40 kohm):
+
+| Figure | ss_cold_passives_low | ff_hot_low_supply | ff_hot_passives_high | Limit |
+|---|---|---|---|---|
+| phase, worst edge | 40.0 deg | 20.0 deg | 24.6 deg | <= 38 deg (open) |
+| duty cycle | 48.8% | 48.4% | 49.3% | 48 to 52% |
+| supply current | 1.14 mA | 1.57 mA | 1.36 mA | <= 2 mA |
+
+Its phase misses at ss with low passives as it does at ss_cold (45.3 deg); the duty and the
+current hold.
