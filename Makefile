@@ -71,7 +71,7 @@ layout:
 	$(PYTHON) layout/draw.py build/gds $(DRAWN)
 
 pex: layout
-	@set -e; for c in $(DRAWN); do $(SIGNOFF) extract signoff/$$c.toml $$c; \
+	@set -e; $(SIGNOFF) extract layout/extract.toml $(DRAWN); for c in $(DRAWN); do \
 	  $(PYTHON) layout/merge.py build/extracted/$$c.spice build/extracted/$$c.merged.spice; done
 
 layout-png: layout

@@ -64,7 +64,7 @@ everything that failed stands in signoff/pending with its reason.
 | folder | what |
 |---|---|
 | cells/ | the blocks, hand-written SPICE, each size with its reason beside it |
-| layout/ | draw.py (the drawn core), its device generators (mos.py, mim.py, res.py, tech.py), the cells' placements (comp.py, mixsw.py, caps.py), merge.py (fingers of an extraction merged) |
+| layout/ | draw.py (the drawn core), its device generators (mos.py, mim.py, res.py, tech.py), the cells' placements (comp.py, mixsw.py, caps.py), merge.py (fingers of an extraction merged), extract.toml (the configuration `make pex` extracts with) |
 | benches/ | ngspice decks; sensorhead.spice models the coils, package and pad ESD (bench only) |
 | meas/ | measurement code that the benches' post scripts run (ratio, INL, phase, harmonics, start-up) |
 | sizing/ | tables.py (make tables), size.py (first-cut sizes), offset.py (the op-amp's offset by device) |
