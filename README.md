@@ -37,7 +37,120 @@ Two things set this circuit apart from the plain architecture:
   polarity. This cancels the bend that the nodes' capacitance puts into the split of the tank
   amplitude between the coils, and with it most of range B's INL and the gain error.
 
-RESULTS_TABLE
+## Results
+
+Every row's worst figure and where it fell, from the clean-clone CI run of `.ci/run` on commit
+2f48811 (2026-12-20, 8 cores): `make check`, that is the tests, the drawn core and its extraction,
+then `signoff run` on signoff/deveddy.toml (whole circuit) and, beside it, on comp, mixsw and caps
+(the drawn blocks alone). Verdicts: deveddy OPEN, comp OPEN, mixsw PASS, caps PASS. The planted
+faults were caught: a slipped decimal point in one Miller capacitor
+(tests/cases/miller_cap_typo.patch) by the stability row, and a capacitor-array strip drawn one
+row low (tests/cases/cbal_row_slip.patch) by the Csoc/Cin row. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 85 C, res and cap low); "temp=" rows also
+ran at the other end of the temperature range. "Extracted core" means that the comparator, the
+mixers and the capacitor array were simulated as extracted from their layout (capacitance only)
+and every other block as its schematic. The table is written by doc/results_table.py from that
+run's spec/table.md files.
+
+| Row | Limit | Worst | Unit | Where | Status | Judged on |
+|---|---|---|---|---|---|---|
+| Start-up: tank reaches 90% of its final amplitude after EN rises, lowest bias code | at most 5 | 0.99939 | us | ss_cold temp=85 | met | extracted core |
+| Quadrature clock: phase error of the mixer clock, worst edge, lowest and highest bias code | at most 45 | 34.901 | deg | ss_cold temp=-40 | met | extracted core |
+| Quadrature clock, stretch: phase error at most 20 degrees | at most 20 | 34.901 | deg | ss_cold | missed (stretch) | extracted core |
+| Offset compensation: ratio with equal coils, range A, before trim, in % of range A full scale | at most 10 |  | % |  | not measured | extracted core |
+| Ratiometric suppression: ratio change from code 0 to code 5 at half full scale, both ranges, in % of full scale | at most 1 |  | % |  | not measured | extracted core |
+| Linearity, range A: ratio INL over five steps, in % of full scale | at most 0.5 | 0.21073 | % | ss_cold | met | extracted core |
+| Linearity, range B: ratio INL over five steps, in % of full scale | at most 0.5 | 0.43443 | % | ss_cold | met | extracted core |
+| Linearity, range A, stretch: INL at most 0.1% of full scale | at most 0.1 | 0.21073 | % | ss_cold | missed (stretch) | extracted core |
+| Linearity, range B, stretch: INL at most 0.1% of full scale | at most 0.1 | 0.43443 | % | ss_cold | missed (stretch) | extracted core |
+| Noise: sensor-channel input current noise at 1 kHz, an estimate from .noise | at most 30 | 2.6153 | pA/rtHz | ff_hot | met | extracted core |
+| Power at typical, mid bias code (code 8) | at most 12 | 7.346 | mW | tt | met | extracted core |
+| Main function at typical: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.45, at most 0.55 | 0.4989 |  | tt | met | extracted core |
+| Main function at every corner: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.4, at most 0.6 | 0.51394 |  | ff_hot | met | extracted core |
+| Phase margin of every TIA feedback loop, differential and common mode, with its real networks | at least 45 | 63.171 | deg | ff_hot | met | schematic |
+| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | 0.086485 | us | ff_hot | met | extracted |
+| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 |  | % |  | not measured | - |
+| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 |  |  |  | not measured | - |
+| Offset residual at the lowest bias code (code 0, range A full scale 36 mV), before trim (second review of the plan, case 2) | at most 10 |  | % |  | not measured | extracted core |
+| TIAs leave the latched state (inputs and outputs at VDD while unbiased) after EN rises (second review of the plan, case 1) | at most 2 | 1.5985 | us | ss_cold temp=-40 | met | extracted core |
+| V(TAIL) before oscillation at code 0, within the DAC's compliance (design review R7) | at most 1.3 | 1.2204 | V | ss_cold temp=-40 | met | extracted core |
+| Tank current-limited at code 8, range B, +-FS: DAC compliance above the highest node peak (design review R3) | at least 0.2 | 0.27073 | V | ss_cold | met | extracted core |
+| Peak conduction current of the pad ESD diodes, range B, code 8, +-FS (design review R6) | at most 1 | 0.0040033 | uA | ff_hot | met | extracted core |
+| Comparator inputs CP and CN stay above -0.3 V at codes 0 and 15 (design review R8) | at least -0.3 | 0.26551 | V | ss_cold temp=-40 | met | extracted core |
+| Comparator inputs CP and CN stay below VDD + 0.3 V (2.0 V at the low supply) at codes 0 and 15 (design review R8) | at most 2 | 0.52289 | V | ff_hot temp=85 | met | extracted core |
+| Mixer clock duty cycle within 50 +- 2% at codes 0 and 15 (design review R15) | at most 2 | 0.89006 | % | ss_cold temp=-40 | met | extracted core |
+| Tail DAC: each code's current within 3% of 520 uA + code x 109.3 uA, V(TAIL) 0.6 V to VDD - 0.35 V | at least -3, at most 3 | -2.117 | % | ff_hot | met | schematic |
+| Tail DAC still saturated at V(TAIL) = VDD - 0.35 V: current within 3% of its value at 0.8 V (design review R7) | at least -3, at most 3 | -1.5197 | % | ff_hot | met | schematic |
+| Op-amp DC gain with each output anywhere within 0.3..0.9 V | at least 74 | 75.344 | dB | ff_hot | met | schematic |
+| Op-amp input noise at 1 kHz (.noise) | at most 60 | 12.46 | nV/rtHz | ff_hot | met | schematic |
+| Op-amp supply current, CMFB and bias included | at most 800 | 784.83 | uA | ff_hot | met | schematic |
+| Op-amp input offset, sigma over 8 mismatch seeds (design review R19) | at most 0.15 | 0.10437 | mV | ss_cold, sigma of 8 samples | met | schematic |
+| Op-amp systematic input offset (design review R5) | at least -0.2, at most 0.2 | -1.0445e-09 | mV | ff_hot | met | schematic |
+| Tank common mode at 2 f_exc, larger node, code 15 (design review R16) | at most 6 | 4.0915 | mV | ff_hot temp=-40 | met | extracted core |
+| Tank common mode at 4 f_exc, larger node, code 15 (design review R16) | at most 6 | 14.26 | mV | tt temp=-40 | missed | extracted core |
+| Phase margin of the reference TIA's loops, differential and common mode, with its own input network | at least 45 | 58.675 | deg | ff_hot | met | schematic |
+| Pair headroom at the node peaks, code 8, range B, +-FS: V(TAIL) above the higher node (design review R3) | at least 0.2 | 0.026754 | V | ff_hot | missed | extracted core |
+| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | 44.934 | deg | ss_cold | missed | extracted |
+| LO duty cycle, worst case of the four drives | at least 48, at most 52 | 48.197 | % | ff_hot | met | extracted |
+| Supply current, largest of the four drives | at most 2 | 1.8648 | mA | ff_hot | met | extracted |
+| Switch on-resistance, X to OP and X to ON, gate at VDD, nodes at 0.6 V, worse switch and direction | at most 40 | 34.222 | ohm | ss_cold | met | extracted |
+| Csoc/Cin after extraction, from the currents into XS at 126 MHz (design review R19) | at least -0.03, at most 0.03 | 0.0002053 | % | ss_cold | met | extracted |
+| Capacitance that LSEN and LREF each see at 126 MHz, their difference, worse range | at least -10, at most 10 | -0.19669 | fF | ff_hot | met | extracted |
+
+Not met, each with its reason and attempts in signoff/pending (figures from the same run):
+
+- residual and residual_code0: one of the 24 seeded runs is over the 10% limit (ff_hot seed 7,
+  23.7% of range-A full scale at code 0; the same seed reads 9.95% at tt), and four first states
+  did not settle within 0.1% of full scale; the other runs read at most 8.7% at code 0 and 1.6% at
+  code 8. The comparator's preamp and latch mismatch sets the worst seeds (doc/residual.md).
+  Before the comparator was drawn the worst of the 24 runs was 3.6%.
+- ratiometric: 0.16% of full scale at tt and 0.73% at ss_cold; no figure at ff_hot, where the
+  first state does not settle (the ratio beats by ~0.1% of full scale).
+- tank_cm_4f: the tank common mode at 4 f_exc reads 9 to 14 mV at code 15 against the 6 mV
+  budget, after four attempts.
+- pair_headroom: the pair keeps 27 to 47 mV above the node peaks at code 8; the tank is
+  voltage-limited there since it was centre-tapped.
+- comp_phase (the drawn comparator alone): 44.9 deg at ss_cold, 0.33 V and 130 MHz, against the
+  38 deg budget; the whole circuit's phase row reads 34.9 deg.
+- model_agreement and model_function: the Verilog-A model is the next piece of work.
+
+Seeded records (design review R5). The residual over the 8 mismatch seeds is part of CI (the same
+runs as `make corners MC=1 BENCHES=residual`): the residual and residual_code0 rows judge every
+seed. Their figures, in % of range-A full scale, from the CI run above ("not settled": the first
+state's ratio moved by more than 0.1% of full scale between the halves of its window, so the run
+gives no figure, and the row counts it as a miss):
+
+| Corner | code | seed 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | -0.68 | -2.64 | -1.65 | not settled | -1.21 | 0.67 | -9.95 | 2.01 |
+| tt | 8 | -0.19 | -0.92 | -0.63 | | 0.12 | 0.96 | -1.55 | 1.24 |
+| ss_cold | 0 | -1.97 | -1.11 | -1.47 | not settled | -2.49 | -0.00 | -4.06 | 0.80 |
+| ss_cold | 8 | -0.58 | -0.53 | -0.41 | | -0.45 | 1.01 | -0.56 | 1.23 |
+| ff_hot | 0 | -0.90 | -8.72 | not settled | not settled | -3.36 | 0.47 | -23.75 | 2.30 |
+| ff_hot | 8 | -0.23 | -1.40 | | | 0.12 | 0.82 | -3.98 | 1.61 |
+
+The ratiometric figure over the same 8 seeds, in % of range-B full scale (the specification's row
+is nominal; the seeded row is a stretch record and gates nothing), from corners/seeded.toml as
+`make corners MC=1 BENCHES=ratiometric` runs it (tt in one run, ss_cold and ff_hot in a second),
+on the circuit of commit 414c3bf, which later commits leave unchanged:
+
+| Corner | nominal | seed 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.16 | 0.27 | 2.10 | 0.26 | 2.33 | 1.33 | 0.75 | 8.67 | 1.34 |
+| ss_cold | 0.73 | not settled | 0.48 | 0.44 | 0.43 | 0.82 | 0.80 | 2.13 | 0.81 |
+| ff_hot | not settled | 0.95 | 7.98 | 1.43 | not settled | 5.54 | 0.42 | not settled | 0.65 |
+
+"Not settled": the first state's ratio beats by just over 0.1% of full scale, the post's
+settling test, so the run gives no figure. Offsets are not ratiometric: seed 7 at tt and seed 2 at
+ff_hot, which carry large residuals, carry the largest ratiometric errors there too (seed 7 at
+ff_hot, the largest residual of all, gives no ratiometric figure).
+
+Crossed corners (`make crossed`, doc/corners.md): every block works at ss with low passives, at
+ff with the low supply and at ff with high passives, and every row holds there but the tank
+common mode at 4 f_exc and the drawn comparator's own phase (40.0 deg at ss with low passives).
+
+CI time: `make check` took 1628 s and the whole `.ci/run` 1642 s on the 8 cores of this machine
+(the run above), under the 30 minutes the project allows.
 
 ## Use
 

@@ -99,6 +99,13 @@ is 2.1% at ff_hot. We kept 40 um (~40 kohm, ~18 deg of lead each). The runs: dec
 sign-off run of commit 1947712 with the resistors' length changed, and `signoff sim signoff/comp.toml
 comp_phase` at each length.
 
+The block's own configuration simulates the extraction with its fingers merged into one device
+each (make pex), as the whole circuit does: at tt, 0.33 V and 130 MHz both netlists give 26.08
+deg, 49.19% and 1.248 mA, the merged one in 224 s against 440 s (`signoff sim signoff/comp.toml
+comp_phase --corner tt` on each, side by side on the same loaded machine, circuit of commit
+3a78a97). In the CI run of commit 2f48811 the cell reads 44.9 deg at ss_cold (45.3 deg unmerged,
+sign-off run of commit 414c3bf).
+
 The cost is the wiring's capacitance on the comparator's slow nodes. With every extracted wiring
 capacitor removed, the extracted netlist gives the schematic's phase (18.9 deg at tt, 32.3 deg at
 ss_cold). Removing the capacitors of one group of nets at a time, at tt, 0.33 V and 130 MHz:

@@ -49,5 +49,5 @@ couplings at 40 kohm):
 | duty cycle | 48.8% | 48.4% | 49.3% | 48 to 52% |
 | supply current | 1.14 mA | 1.57 mA | 1.36 mA | <= 2 mA |
 
-Its phase misses at ss with low passives as it does at ss_cold (45.3 deg); the duty and the
+Its phase misses at ss with low passives as it does at ss_cold (44.9 deg, CI run of commit 2f48811); the duty and the
 current hold.

@@ -202,3 +202,8 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
 50. **pad_diode_current "not measured"**: the ESD diodes now conduct pA (5.6e-5 uA printed), and
     signoff took the figure for one printed without its unit prefix. Fix: the lin_b bench lists
     esd_peak_ua in as_printed.
+55. **make pex stopped on a clean clone**: once the comparator's configuration signed off on its
+    merged netlist (`extracted`), `signoff extract` with that configuration looked for the merged
+    file, which pex itself writes. It passed in the working tree, where the file was left from an
+    earlier run. Fix: pex extracts with a configuration of its own (layout/extract.toml), and
+    every change to the flow is tried from an empty build/ first.
