@@ -97,6 +97,12 @@ run's spec/table.md files.
 | Csoc/Cin after extraction, from the currents into XS at 126 MHz (design review R19) | at least -0.03, at most 0.03 | 0.0002053 | % | ss_cold | met | extracted |
 | Capacitance that LSEN and LREF each see at 126 MHz, their difference, worse range | at least -10, at most 10 | -0.19669 | fF | ff_hot | met | extracted |
 
+![D against dL](doc/d_vs_dl.png) ![clock against the tank](doc/clock.png)
+
+Plots from that run's tt runs (`make plots`): D against dL in both ranges at code 8, and LO against
+the tank at code 0. The drawn core: doc/comp_layout.png, doc/mixsw_layout.png and
+doc/caps_layout.png (`make layout-png`).
+
 Not met, each with its reason and attempts in signoff/pending (figures from the same run):
 
 - residual and residual_code0: one of the 24 seeded runs is over the 10% limit (ff_hot seed 7,
