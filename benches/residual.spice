@@ -18,7 +18,8 @@ residual: ratio with equal coils, range A, codes 0 and 8 (row residual; project 
 .param t1=1.0u
 * The default reltol resolves a 0.6 V output to 0.6 mV, which moved D by 0.3% of full scale;
 * 1e-4 resolves D to ~0.1%, the post's settling test.
-* Looser step control is no way to a faster run: trtol 20 and 70 moved D at code 0 by 0.1 and 0.8%.
+* Looser step control is no way to a faster run: trtol 20 and 70 moved D at code 0 by 0.1 and 0.8%
+* (tt, circuit of commit 414c3bf).
 .option reltol=1e-4 klu
 * MCU PINS
 XEN EN pin s0=1 s1=1 s2=1 s3=1

@@ -54,7 +54,8 @@ def loops(spec, out):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__, file=sys.stderr)
+        print("usage: python3 doc/plots.py RUN_SPEC_DIR OUT_DIR (writes d_vs_dl.png, clock.png and "
+              "tia_loops.png, the PNGs committed in doc/)", file=sys.stderr)
         return 2
     spec, out = argv[1], argv[2]
     os.makedirs(out, exist_ok=True)

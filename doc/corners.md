@@ -4,7 +4,7 @@
 
 The locked corners pair slow transistors with the low supply, cold and high passives, and fast
 transistors with the high supply, hot and low passives. We ran each block's shortest testbench
-once at three corners that cross those pairings (`make crossed`, corners in corners/crossed.toml):
+once at three corners that cross those pairings (`make crossed`, corners in corners/crossed_corners.toml):
 
 | Corner | Process | Supply | Temperature | res, cap |
 |---|---|---|---|---|
