@@ -54,7 +54,7 @@ not forced again.
 ## With the drawn comparator
 
 Over the 8 mismatch seeds with the comparator, mixers and capacitor array extracted, most seeds
-read 0.7 to 4% of full scale, but one seed reached 9.95% at tt and 23.7% at ff_hot at code 0
+read under 4.1% of full scale at code 0 and under 1.7% at code 8, but one seed reached 9.95% at tt and 23.7% at ff_hot at code 0
 (the sign-off run of commit 414c3bf), and some first states did not settle within 0.1% of full
 scale at ff_hot. On the worst tt seed (run on a copy of its deck, commit 1947712, where it read
 11.3%) we turned off the mismatch of one device type at a time through the kit's mismatch
