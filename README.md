@@ -156,7 +156,9 @@ ff with the low supply and at ff with high passives, and every row holds there b
 common mode at 4 f_exc and the drawn comparator's own phase (40.0 deg at ss with low passives).
 
 CI time: `make check` took 1628 s and the whole `.ci/run` 1642 s on the 8 cores of this machine
-(the run above), under the 30 minutes the project allows.
+(the run above), under the 30 minutes the project allows. Clean-clone runs of commits 74d81f0 and
+e185c0e (documents and configuration files changed only) took 1590 and 1760 s: the margin is one
+to four minutes.
 
 ## Use
 
