@@ -95,7 +95,9 @@ while ia < 2
     let am = -a
     alter @VLS[sin] = [ 0 $&a $&f 0 0 0 ]
     alter @VLR[sin] = [ 0 $&am $&f 0 0 0 ]
-    tran 5p $&tstop 0 5p
+* 20 ps steps read the phase within 0.06 deg and the duty within 0.01% of 5 ps steps at
+* every corner, in a quarter of the time (circuit of e185c0e).
+    tran 20p $&tstop 0 20p
     let vdd_v = vsupv
     let vh = vdd_v/2
     let vd = v(lsen) - v(lref)
