@@ -211,11 +211,12 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     largest step at 0.2 ns in place of 0.1 ns, cm4_c15_mv read 9.2 mV in place of 11.9 mV at tt
     (13.8 to 11.0 mV at ss_cold) and the phase 0.3 to 0.5 deg less. Fix: none taken; the quad
     bench keeps 0.1 ns, and the 4 f_exc figure carries that much uncertainty from the step alone.
-57. **The worst residual seed is not resolved to 1% of full scale**: tt seed 7 read -9.95% at code
-    0 with reltol 1e-4, -11.04% with 3e-4 and -9.29% with 1e-3 (code 8: -1.55, -2.16, -1.78%).
-    A looser tolerance, tried to shorten the 24 seeded runs, would have moved the figure by more
-    than the settling test allows. Fix: reltol stays at 1e-4; the residual's pending figures are
-    read with about 1% of full scale of numerical uncertainty at code 0.
+57. **The worst residual seed is not resolved to 1% of full scale**: tt seed 7 read -9.29, -11.04,
+    -9.95 and -8.51% at code 0 with reltol 1e-3, 3e-4, 1e-4 and 5e-5 (code 8: -1.78, -2.16,
+    -1.55 and -1.68%), with no trend as the tolerance tightens. A looser tolerance, tried to
+    shorten the 24 seeded runs, would have moved the figure by more than the settling test allows.
+    Fix: reltol stays at 1e-4, and the seeded residual figures are read as uncertain by about
+    1.5% of full scale at code 0 (circuit of e185c0e).
 58. **Shorter first states lost a settled residual run**: with the residual's code-0 state cut
     from 1.0 to 0.8 us (to save CI time), tt seed 2 failed the settling test (halves 0.102% of
     full scale apart) and seed 3's code-8 figure moved by 0.1%; the ratiometric bench's states of
