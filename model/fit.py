@@ -1,0 +1,669 @@
+"""Fit of the Verilog-A model (model/deveddy.va) from block runs at the corner in hand.
+
+`python3 -m model.fit` runs as a signoff command bench: it reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, works in $SIGNOFF_DIR, writes deveddy.model and deveddy_va.osdi there and prints
+the fitted parameters as `name = number`.
+"""
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasureError
+from meas import core
+from meas.wave import read_wrdata
+
+from . import fitting
+from .capacitors import read_capacitors
+from .tank import FitError, APPLICATION, ratio
+
+ROOT = Path(__file__).resolve().parent.parent
+VA = ROOT / "model" / "deveddy.va"
+JOBS = 3
+
+# Oscillator runs: the tail codes with equal coils, then code 8 at +FS/2, 0 and -FS/2 (range A)
+CODES = (0, 5, 8, 15)
+CODE_FIRST = 0.45e-6
+CODE_STATE = 0.3e-6
+COIL_FIRST = 0.35e-6
+COIL_STATE = 0.3e-6
+WINDOW = 100e-9
+FS = 5e-9
+# channel run: length, and the window at its end that D is read in
+CHANNEL_TIME = 0.5e-6
+CHANNEL_WINDOW = 100e-9
+
+CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
+              "rp", "i0", "istep", "ibnom", "rib", "cin", "csoc", "crefa", "crefb", "cka", "ckb",
+              "phi8", "phi0", "a8", "a0", "thetas", "thetar", "gs", "gr", "rts", "rtr", "fps",
+              "fpr", "voffs", "voffr", "vcm")
+
+
+class Setting:
+    """What signoff hands a command bench: the corner's header, the leaf netlist, the run folder."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not environ.get(k)]
+        if missing:
+            raise FitError(f"not run by signoff: {', '.join(missing)} not set")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.dir = Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.corner = environ.get("SIGNOFF_CORNER", "")
+        for p in (self.header, self.netlist):
+            if not p.is_file():
+                raise FitError(f"no file {p}")
+
+
+# ---------------------------------------------------------------------------------------------
+# SIMULATION
+
+def deck(setting, title, body, extra=()):
+    lines = [title, f".include {setting.header}", f".include {setting.netlist}"]
+    lines += [f".include {ROOT / p}" for p in extra]
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def run(setting, name, text, outputs):
+    """Run one ngspice deck in the run folder; fail on any error or missing output."""
+    path = setting.dir / f"{name}.sp"
+    log = setting.dir / f"{name}.log"
+    path.write_text(text)
+    for out in outputs:
+        (setting.dir / out).unlink(missing_ok=True)
+    start = time.process_time()
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.dir, stdout=fh,
+                              stderr=subprocess.STDOUT)
+    used = os.times()
+    text_log = log.read_text(errors="replace")
+    bad = re.search(r"^(.*\berror\b.*|.*aborted.*|.*singular matrix.*|.*timestep too small.*"
+                    r"|.*transient op.*)$",
+                    text_log, re.M | re.I)
+    if proc.returncode != 0 or bad:
+        reason = bad.group(1).strip() if bad else f"exit status {proc.returncode}"
+        raise FitError(f"{name}: ngspice failed ({reason}), see {log}")
+    for out in outputs:
+        if not (setting.dir / out).is_file():
+            raise FitError(f"{name}: ngspice wrote no {out}, see {log}")
+    del start, used
+    return log
+
+
+def run_all(jobs, workers=JOBS):
+    """Run (function, args) pairs, at most `workers` at once; re-raise the first failure."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(fn, *args) for fn, args in jobs]
+        return [f.result() for f in futures]
+
+
+CONTROL = """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{body}
+.endc
+"""
+
+
+# ---------------------------------------------------------------------------------------------
+# OSCILLATOR RUNS
+
+OSC_BLOCKS = """
+* SUPPLY AND BIAS
+VSUP VS 0 {{vdd}}
+RSUP VS VDD 1
+XIB IBIAS ibias
+XEN EN pin s0=1 s1=1 s2=1 s3=1
+XRG RANGE pin
+XBIAS VDD 0 EN IBIAS IDAC IOTS IOTR bias
+VOTS IOTS 0 0.8
+VOTR IOTR 0 0.8
+XDAC VDD 0 EN B0 B1 B2 B3 IDAC TAIL taildac
+XOSC VDD 0 TAIL LSEN LREF osc
+XCAPS LSEN LREF XS XR CP CN RANGE VDD 0 caps
+{clock}
+XMIXS XS LO LOB SOP SON 0 mixsw
+XMIXR XR LOB LO ROP RON 0 mixsw
+XLIN LSEN LREF LO LOB ROP RON RANGE VDD 0 lincomp
+* TIA inputs: 0.6 V through the ~22 ohm that their input capacitors show at f_exc
+VTI TI 0 0.6
+RSP SOP TI 22
+RSN SON TI 22
+RRP ROP TI 22
+RRN RON TI 22
+IKICK LSEN LREF PULSE(0 20u 2n 0.1n 0.1n 1n 1)
+"""
+
+# The comparator itself loads the nodes in the runs that fit the split: its input stage's
+# common-mode impedance decides how much of Ccomp reaches ground, and a bench stand-in for it
+# moved the fitted node capacitance.
+CLOCK_COMP = """
+XCOMP VDD 0 EN CP CN LO LOB comp
+"""
+# The runs at the tail codes fit only amplitude and tail current, so the clock is held there
+# and the comparator's stage is stood in for by a resistor across CP, CN.
+CLOCK_HELD = """
+VLO LO 0 {vdd}
+VLOB LOB 0 0
+RCPN CP CN 300
+VCB CB 0 0.4
+RCP CP CB 20k
+RCN CN CB 20k
+"""
+
+
+def osc_codes_deck(setting):
+    t1, step = CODE_FIRST, CODE_STATE
+    bits = {c: [(c >> b) & 1 for b in range(4)] for c in CODES}
+    pins = []
+    for b in range(4):
+        s = [bits[c][b] for c in CODES]
+        pins.append(f"XB{b} B{b} pin s0={s[0]} s1={s[1]} s2={s[2]} s3={s[3]} "
+                    f"t1={t1} t2={t1 + step} t3={t1 + 2 * step}")
+    body = OSC_BLOCKS.format(clock=CLOCK_HELD) + "\n".join(pins) + """
+XLS LSEN VDD 0 coil lc=100n
+XLR LREF VDD 0 coil lc=100n
+.option reltol=1e-4 klu
+""" + CONTROL.format(body=f"""
+save v(lsen) v(lref) v(ibias) v(vdd) l.xls.lc#branch l.xlr.lc#branch v(xb0.p) v(xb1.p) v(xb2.p) v(xb3.p)
+tran 0.05n {t1 + 3 * step} 0 0.1n
+let icoil = l.xls.lc#branch + l.xlr.lc#branch
+let code = (v(xb0.p)+2*v(xb1.p)+4*v(xb2.p)+8*v(xb3.p))/{setting.vdd}
+wrdata osc_codes.dat v(lsen) v(lref) v(ibias) v(vdd) icoil code
+""")
+    return deck(setting, "osc_codes: oscillator block at the tail codes, equal coils", body,
+                ("benches/sensorhead.spice", "benches/pins.spice"))
+
+
+def osc_coils_deck(setting):
+    t1 = COIL_FIRST
+    t2, t3 = t1 + COIL_STATE, t1 + 2 * COIL_STATE
+    body = OSC_BLOCKS.format(clock=CLOCK_COMP) + f"""
+XB3 B3 pin s0=1 s1=1 s2=1 s3=0 t1={t1} t2={t2} t3={t3}
+XB2 B2 pin
+XB1 B1 pin
+XB0 B0 pin
+XLS LSEN VDD 0 C1 C2 C3 C4 coilstep l0=100n fs={FS}
+XLR LREF VDD 0 coil lc=100n
+VC1 C1 0 1
+VC2 C2 0 PWL(0 0 {t1} 0 {t1 + 1e-9} 1)
+VC3 C3 0 PWL(0 0 {t2} 0 {t2 + 1e-9} 1)
+VC4 C4 0 0
+.option reltol=1e-4 klu
+""" + CONTROL.format(body=f"""
+save v(lsen) v(lref) v(vdd) v(c1) v(c2) v(c3) v(c4) v(lo) v(lob) v(xb3.p)
+tran 0.05n {t3 + COIL_STATE} 0 0.1n
+let steps = v(c1)+v(c2)+v(c3)+v(c4)
+let code = 8*v(xb3.p)/{setting.vdd}
+wrdata osc_coils.dat v(lsen) v(lref) v(vdd) v(lo) v(lob) steps code
+""")
+    return deck(setting, "osc_coils: oscillator block with the comparator, sensor coil +FS/2, 0, "
+                "-FS/2 at code 8, then -FS/2 at code 0", body,
+                ("benches/sensorhead.spice", "benches/pins.spice"))
+
+
+def lo_phase(t, lo, lob, vd, vdd, ta, tb):
+    """LO phase in degrees, LO late positive: the mean error of LO rising (trough of vd), LO
+    falling (peak), LOB falling (trough) and LOB rising (peak), since each mixer has one switch
+    on LO and one on LOB. Returns (mean, worst LO edge, LO duty in %)."""
+    try:
+        er, ef, _ = core.phase_errors(t, lo, vd, vdd, ta, tb)
+        br, bf, _ = core.phase_errors(t, vdd - lob, vd, vdd, ta, tb)
+        duty = core.duty(t, lo, vdd, ta, tb)
+    except MeasureError as exc:
+        raise FitError(f"clock phase: {exc}") from None
+    edges = np.concatenate([er, ef, br, bf])
+    if np.ptp(edges) > 40:
+        raise FitError(f"clock edge errors spread over {np.ptp(edges):.1f} deg")
+    return float(np.mean(edges)), float(core.worst(np.concatenate([er, ef]))), duty
+
+
+def _states(w, column, n, first, state):
+    """Windows at the ends of the n states of a run stepped at first, then every `state`
+    seconds, checked against the control column's levels."""
+    t = w["time"]
+    out = []
+    for k in range(n):
+        tb = first + k * state - 2e-9
+        ta = tb - WINDOW
+        m = (t >= ta) & (t <= tb)
+        if m.sum() < 10:
+            raise FitError(f"state {k} has no samples in its window")
+        level = w[column][m]
+        if level.max() - level.min() > 0.1:
+            raise FitError(f"control {column} moves within the window of state {k}")
+        out.append((ta, tb, float(np.mean(level))))
+    return out
+
+
+def _settled(t, v, ta, tb, tol=0.003):
+    """Tank amplitude equal within tol in the two halves of the window."""
+    mid = 0.5 * (ta + tb)
+    a1 = fitting.tank_phasors(t, v[0], v[1], ta, mid)
+    a2 = fitting.tank_phasors(t, v[0], v[1], mid, tb)
+    d1, d2 = abs(a1[1] - a1[2]), abs(a2[1] - a2[2])
+    if abs(d2 - d1) > tol * d1:
+        raise FitError(f"tank amplitude not settled: {d1:.4f} then {d2:.4f} V")
+
+
+def osc_codes_results(setting):
+    try:
+        w = read_wrdata(setting.dir / "osc_codes.dat",
+                        ("v(lsen)", "v(lref)", "v(ibias)", "icoil", "code"))
+    except MeasureError as exc:
+        raise FitError(str(exc)) from None
+    t = w["time"]
+    out = []
+    for (ta, tb, level), code in zip(_states(w, "code", len(CODES), CODE_FIRST, CODE_STATE), CODES):
+        if abs(level - code) > 0.2:
+            raise FitError(f"code state reads {level:.2f}, expected {code}")
+        _settled(t, (w["v(lsen)"], w["v(lref)"]), ta, tb)
+        f, vs, vr = fitting.tank_phasors(t, w["v(lsen)"], w["v(lref)"], ta, tb)
+        m = (t >= ta) & (t <= tb)
+        out.append({"code": code, "f": f, "vs": vs, "vr": vr, "ad": abs(vs - vr),
+                    "itail": -float(np.mean(w["icoil"][m])) if np.mean(w["icoil"][m]) < 0
+                    else float(np.mean(w["icoil"][m])),
+                    "vibias": float(np.mean(w["v(ibias)"][m]))})
+    return out
+
+
+def osc_coils_results(setting):
+    try:
+        w = read_wrdata(setting.dir / "osc_coils.dat",
+                        ("v(lsen)", "v(lref)", "v(vdd)", "v(lo)", "v(lob)", "steps", "code"))
+    except MeasureError as exc:
+        raise FitError(str(exc)) from None
+    t = w["time"]
+    vdd = float(np.median(w["v(vdd)"]))
+    windows = _states(w, "steps", 4, COIL_FIRST, COIL_STATE)
+    codes = _states(w, "code", 4, COIL_FIRST, COIL_STATE)
+    out = []
+    expect = ((1, FS / 2, 8), (2, 0.0, 8), (3, -FS / 2, 8), (3, -FS / 2, 0))
+    for (ta, tb, level), (_, _, code), (steps, dl, want) in zip(windows, codes, expect):
+        if abs(level - steps) > 0.2 or abs(code - want) > 0.2:
+            raise FitError(f"coil state reads {level:.2f} steps at code {code:.1f}, expected "
+                           f"{steps} at code {want}")
+        if want == 8:
+            _settled(t, (w["v(lsen)"], w["v(lref)"]), ta, tb)
+        f, vs, vr = fitting.tank_phasors(t, w["v(lsen)"], w["v(lref)"], ta, tb)
+        phi, worst, duty = lo_phase(t, w["v(lo)"], w["v(lob)"], w["v(lsen)"] - w["v(lref)"],
+                                    vdd, ta, tb)
+        out.append({"dl": dl, "code": want, "f": f, "vs": vs, "vr": vr, "ls": 100e-9 + dl,
+                    "lr": 100e-9, "phi": phi, "phi_worst": worst, "duty": duty})
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# CHANNEL RUNS
+
+CHANNEL_BLOCKS = """
+VSUP VS 0 {{vdd}}
+RSUP VS VDD 1
+XIB IBIAS ibias
+VEN EN 0 {{vdd}}
+XBIAS VDD 0 EN IBIAS IDAC IOTS IOTR bias
+XLD1 IDAC IDAC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XTIAS VDD 0 IOTS SOP SON VOSP VOSN tia
+XTIAR VDD 0 IOTR ROP RON VORP VORN tia
+CL1 VOSP 0 4p
+CL2 VOSN 0 4p
+CL3 VORP 0 4p
+CL4 VORN 0 4p
+.nodeset v(vosp)=0.6 v(vosn)=0.6 v(vorp)=0.6 v(vorn)=0.6 v(sop)=0.6 v(son)=0.6 v(rop)=0.6 v(ron)=0.6
+.nodeset v(xtias.xoa.xcore.s)=1.17 v(xtias.xoa.xcore.g1a)=0.72 v(xtias.xoa.xcore.g1b)=0.72
+.nodeset v(xtiar.xoa.xcore.s)=1.17 v(xtiar.xoa.xcore.g1a)=0.72 v(xtiar.xoa.xcore.g1b)=0.72
+"""
+
+
+def tia_deck(setting, rsc_s, rsc_r):
+    """Transimpedance and pole (.ac) and idle outputs (transient) of both channels, with the
+    commutated capacitors as R_sc across each TIA's inputs (bench resistors)."""
+    body = CHANNEL_BLOCKS.format() + f"""
+RSCS SOP SON {rsc_s}
+RSCR ROP RON {rsc_r}
+* half the demodulated current into each input: V(OUT) / 1 A is the model's R_T
+ISS SON SOP DC 0 AC 0.5
+ISR RON ROP DC 0 AC 0
+.option reltol=1e-4
+""" + CONTROL.format(body="""
+ac dec 20 1k 300meg
+let zs = v(vosp)-v(vosn)
+wrdata tia_s.dat real(zs) imag(zs)
+destroy all
+alter @ISS[acmag] = 0
+alter @ISR[acmag] = 0.5
+ac dec 20 1k 300meg
+let zr = v(vorp)-v(vorn)
+wrdata tia_r.dat real(zr) imag(zr)
+destroy all
+save v(vosp) v(vosn) v(vorp) v(vorn)
+tran 5n 3u 0 10n
+let vos = v(vosp)-v(vosn)
+let vor = v(vorp)-v(vorn)
+let cm = (v(vosp)+v(vosn)+v(vorp)+v(vorn))/4
+wrdata tia_idle.dat vos vor cm
+""")
+    return deck(setting, "tia: channel transimpedance, pole and idle output", body,
+                ("cells/tia.spice", "benches/pins.spice"))
+
+
+def read_ac(path):
+    """Frequency, real and imaginary part from an ngspice wrdata file of one complex vector."""
+    if not Path(path).is_file():
+        raise FitError(f"no data file {path}")
+    lines = [ln.split() for ln in Path(path).read_text().splitlines() if ln.strip()]
+    if len(lines) < 4 or lines[0][0] != "frequency" or len(lines[0]) != 3:
+        raise FitError(f"{path}: not a frequency, real, imaginary table")
+    try:
+        data = np.array([[float(x) for x in ln] for ln in lines[1:]])
+    except ValueError:
+        raise FitError(f"{path}: not a number in the table") from None
+    if data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: garbled rows")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def tia_results(setting):
+    out = {}
+    for ch in ("s", "r"):
+        freq, re_z, im_z = read_ac(setting.dir / f"tia_{ch}.dat")
+        out[f"rt{ch}"], out[f"fp{ch}"] = fitting.pole(freq, re_z + 1j * im_z)
+    try:
+        w = read_wrdata(setting.dir / "tia_idle.dat", ("vos", "vor", "cm"))
+    except MeasureError as exc:
+        raise FitError(str(exc)) from None
+    t = w["time"]
+    from meas import core
+    ta, tb = t[-1] - 0.5e-6, t[-1]
+    first = {k: core.mean_over(t, w[k], ta - 0.5e-6, ta) for k in ("vos", "vor", "cm")}
+    for k, key in (("vos", "voffs"), ("vor", "voffr"), ("cm", "vcm")):
+        out[key] = core.mean_over(t, w[k], ta, tb)
+        if abs(out[key] - first[k]) > 1e-4:
+            raise FitError(f"TIA idle output {k} still moving: {first[k]:.5f} then {out[key]:.5f} V")
+    if not 0.3 < out["vcm"] < 0.9:
+        raise FitError(f"TIA output common mode {out['vcm']:.3f} V: not biased")
+    return out
+
+
+def _echo(tag, sources):
+    lines = []
+    for s in sources:
+        lines += [f"let re_{s} = real(i({s}))", f"let im_{s} = imag(i({s}))",
+                  f'echo "@@ {tag} {s} $&re_{s} $&im_{s}"']
+    return "\n".join(lines)
+
+
+def channel_ac_results(setting, f, caps):
+    text = (setting.dir / "channels.log").read_text(errors="replace")
+    found = {}
+    for m in re.finditer(r"^@@ (\w+) (\w+) (\S+) (\S+)\s*$", text, re.M):
+        try:
+            found[(m.group(1), m.group(2))] = complex(float(m.group(3)), float(m.group(4)))
+        except ValueError:
+            raise FitError(f"channels.log: garbled current {m.group(0)!r}") from None
+    need = [("ls", "vasp"), ("ls", "varp"), ("lr", "varn")]
+    missing = [k for k in need if k not in found]
+    if missing:
+        raise FitError(f"channels.log: no currents for {missing}")
+    jw = 2j * math.pi * f
+    hs = found[("ls", "vasp")] / (jw * caps["cin"])
+    hr = found[("lr", "varn")] / (jw * caps["crefa"])
+    hk = found[("ls", "varp")] / (jw * caps["cka"])
+    out = {"thetas": -math.degrees(np.angle(hs)), "gs": abs(hs),
+           "thetar": -math.degrees(np.angle(hr)), "gr": abs(hr),
+           "thetak": -math.degrees(np.angle(hk)), "gk": abs(hk)}
+    for k in ("gs", "gr"):
+        if not 0.8 < out[k] < 1.2:
+            raise FitError(f"channel share {k} = {out[k]:.3f}: the capacitor current does not reach the mixer")
+    return out
+
+
+def channel_ac_deck(setting, f):
+    """Share and phase of the capacitor current that reaches each mixer output at f_exc, the
+    mixers frozen with LO high, both TIAs at their operating point. LSEN is driven first, then
+    LREF (superposition: the tank nodes are stiff sources)."""
+    body = CHANNEL_BLOCKS.format() + f"""
+VRG RANGE 0 0
+VLS LSEN 0 DC 0 AC 1
+VLR LREF 0 DC 0 AC 0
+XCAPS LSEN LREF XS XR CP CN RANGE VDD 0 caps
+RCPN CP CN 300
+VCB CB 0 0.4
+RCP CP CB 20k
+RCN CN CB 20k
+VLO LO 0 {{vdd}}
+VLOB LOB 0 0
+XMIXS XS LO LOB MSP MSN 0 mixsw
+XMIXR XR LOB LO MRP MRN 0 mixsw
+XLIN LSEN LREF LO LOB MRP MRN RANGE VDD 0 lincomp
+* ammeters between the mixer outputs and the TIA inputs
+VASP MSP SOP 0
+VASN MSN SON 0
+VARP MRP ROP 0
+VARN MRN RON 0
+.option reltol=1e-4
+""" + CONTROL.format(body=f"""
+ac lin 1 {f} {f}
+{_echo("ls", ("vasp", "varp", "varn"))}
+alter VLS ac = 0
+alter VLR ac = 1
+ac lin 1 {f} {f}
+{_echo("lr", ("vasp", "varp", "varn"))}
+""")
+    return deck(setting, "channels: capacitor current reaching the mixer outputs at f_exc", body,
+                ("cells/tia.spice", "benches/pins.spice"))
+
+
+def channel_run_deck(setting, f, vs, vr, phi, edge=60e-12, tstop=CHANNEL_TIME):
+    """Both channels switching: the tank nodes as sources with the given phasors (phase reference
+    V(LSEN,LREF), a positive real phasor is a sine), a bench clock phi degrees late."""
+    period = 1 / f
+    t_rise = ((0.75 + phi / 360.0) % 1.0) * period - edge / 2
+    if t_rise < 0:
+        t_rise += period
+    high = period / 2 - edge
+    body = CHANNEL_BLOCKS.format() + f"""
+VRG RANGE 0 0
+VLS LSEN 0 SIN(0 {abs(vs)} {f} 0 0 {math.degrees(np.angle(vs))})
+VLR LREF 0 SIN(0 {abs(vr)} {f} 0 0 {math.degrees(np.angle(vr))})
+XCAPS LSEN LREF XS XR CP CN RANGE VDD 0 caps
+RCPN CP CN 300
+VCB CB 0 0.4
+RCP CP CB 20k
+RCN CN CB 20k
+VLO LO 0 PULSE(0 {{vdd}} {t_rise} {edge} {edge} {high} {period})
+VLOB LOB 0 PULSE({{vdd}} 0 {t_rise} {edge} {edge} {high} {period})
+XMIXS XS LO LOB SOP SON 0 mixsw
+XMIXR XR LOB LO ROP RON 0 mixsw
+XLIN LSEN LREF LO LOB ROP RON RANGE VDD 0 lincomp
+.option reltol=1e-4 klu
+""" + CONTROL.format(body=f"""
+save v(vosp) v(vosn) v(vorp) v(vorn)
+tran 0.1n {tstop} 0 0.1n
+let vos = v(vosp)-v(vosn)
+let vor = v(vorp)-v(vorn)
+wrdata chanrun.dat vos vor
+""")
+    return deck(setting, "chanrun: both channels switching, bench clock", body,
+                ("cells/tia.spice", "benches/pins.spice"))
+
+
+def channel_run_results(setting):
+    """vos and vor at the end of the channel run, settled within 0.01% between window halves."""
+    try:
+        w = read_wrdata(setting.dir / "chanrun.dat", ("vos", "vor"))
+        t = w["time"]
+        tb = t[-1]
+        ta, mid = tb - CHANNEL_WINDOW, tb - CHANNEL_WINDOW / 2
+        out = {}
+        for k in ("vos", "vor"):
+            first, second = core.mean_over(t, w[k], ta, mid), core.mean_over(t, w[k], mid, tb)
+            if abs(second - first) > 3e-4 * abs(second) + 5e-6:
+                raise FitError(f"channel run: {k} not settled ({first:.6f} then {second:.6f} V)")
+            out[k] = core.mean_over(t, w[k], ta, tb)
+    except MeasureError as exc:
+        raise FitError(f"channel run: {exc}") from None
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# FIT
+
+def fit_oscillator(codes, coils):
+    """Tank, amplitude, tail and clock parameters from the oscillator runs."""
+    p = {}
+    at8 = [s for s in coils if s["code"] == 8]
+    cns, cnr, gns, gnr, resid = fitting.fit_node_loads(
+        [(s["f"], s["vs"], s["vr"], s["ls"], s["lr"]) for s in at8])
+    p.update(cns=cns, cnr=cnr, gns=gns, gnr=gnr)
+    p["ct"] = fitting.fit_ct([(s["f"], s["ls"], s["lr"]) for s in at8], cns, cnr, gns, gnr)
+    # the pin current that the bias block sinks: 10 uA less what the MCU's 10 Mohm takes
+    vib = float(np.mean([s["vibias"] for s in codes]))
+    ipin = 10e-6 - vib / 10e6
+    p["rib"] = vib / ipin
+    p["ibnom"] = 10e-6
+    scale = p["ibnom"] / ipin
+    p["i0"], p["istep"] = fitting.fit_tail([s["code"] for s in codes],
+                                           [s["itail"] * scale for s in codes])
+    p["asat"], p["rp"], amp_err = fitting.fit_amplitude([s["itail"] for s in codes],
+                                                        [s["ad"] for s in codes])
+    equal8 = [s for s in coils if s["code"] == 8 and s["dl"] == 0][0]
+    low = [s for s in coils if s["code"] == 0][0]
+    p["phi8"], p["a8"] = equal8["phi"], abs(equal8["vs"] - equal8["vr"])
+    p["phi0"], p["a0"] = low["phi"], abs(low["vs"] - low["vr"])
+    figures = {"node_fit_resid": resid, "amp_fit_err": amp_err}
+    return p, figures
+
+
+def write_card(path, p, name="deveddy_model"):
+    missing = [k for k in CARD_ORDER if k not in p]
+    if missing:
+        raise FitError(f"card lacks {missing}")
+    lines = [f".model {name} deveddy_va"]
+    for k in CARD_ORDER:
+        if not math.isfinite(p[k]):
+            raise FitError(f"{k} is not finite")
+        lines.append(f"+ {k}={p[k]:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_card(path):
+    p = {}
+    text = Path(path).read_text()
+    if not re.search(r"^\.model\s+\S+\s+deveddy_va", text, re.M):
+        raise FitError(f"{path}: not a deveddy_va card")
+    for m in re.finditer(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$", text, re.M):
+        p[m.group(1)] = float(m.group(2))
+    missing = [k for k in CARD_ORDER if k not in p]
+    if missing:
+        raise FitError(f"{path}: no {missing}")
+    return p
+
+
+def compile_model(setting):
+    out = setting.dir / "deveddy_va.osdi"
+    out.unlink(missing_ok=True)
+    proc = subprocess.run(["openvaf", str(VA), "-o", str(out)], capture_output=True, text=True)
+    if proc.returncode != 0 or not out.is_file():
+        raise FitError(f"openvaf failed: {proc.stderr.strip() or proc.stdout.strip()}")
+    return out
+
+
+def fit(setting, jobs=JOBS):
+    """All block runs and fits at this corner. Returns (card parameters, other figures)."""
+    setting.dir.mkdir(parents=True, exist_ok=True)
+    p = dict(APPLICATION)
+    caps, _ = read_capacitors(setting.netlist.read_text(), setting.header.read_text())
+    p.update(caps)
+
+    # oscillator and TIA runs
+    rsc_guess = (1 / (118e6 * (p["cin"] + p["csoc"])), 1 / (118e6 * (p["crefa"] + p["cka"])))
+    run_all([(run, (setting, "osc_coils", osc_coils_deck(setting), ["osc_coils.dat"])),
+             (run, (setting, "osc_codes", osc_codes_deck(setting), ["osc_codes.dat"])),
+             (run, (setting, "tia", tia_deck(setting, *rsc_guess),
+                    ["tia_s.dat", "tia_r.dat", "tia_idle.dat"]))], jobs)
+    codes = osc_codes_results(setting)
+    coils = osc_coils_results(setting)
+    tank, figures = fit_oscillator(codes, coils)
+    p.update(tank)
+    p.update(tia_results(setting))
+
+    # channel runs at f_exc: frozen mixers for the phase, switching for the share
+    half = [s for s in coils if s["dl"] == FS / 2][0]
+    f = half["f"]
+    run_all([(run, (setting, "channels", channel_ac_deck(setting, f), [])),
+             (run, (setting, "chanrun", channel_run_deck(setting, f, half["vs"], half["vr"],
+                                                         p["phi8"]), ["chanrun.dat"]))], jobs)
+    chan = channel_ac_results(setting, f, caps)
+    p.update({k: chan[k] for k in ("thetas", "thetar")})
+    measured = channel_run_results(setting)
+    unit = dict(p, gs=1.0, gr=1.0, voffs=0.0, voffr=0.0)
+    rot_s = np.exp(1j * math.radians(p["phi8"] - p["thetas"]))
+    rot_r = np.exp(1j * math.radians(p["phi8"] - p["thetar"]))
+    i_s = 4 * f * ((p["cin"] * half["vs"] + p["csoc"] * half["vr"]) * rot_s).real
+    i_r = 4 * f * ((p["cka"] * half["vs"] - p["crefa"] * half["vr"]) * rot_r).real
+    p["gs"] = (measured["vos"] - p["voffs"]) / (unit["rts"] * i_s)
+    p["gr"] = (measured["vor"] - p["voffr"]) / (unit["rtr"] * i_r)
+    for k in ("gs", "gr"):
+        if not 0.8 < p[k] < 1.2:
+            raise FitError(f"channel share {k} = {p[k]:.3f}: the channel run disagrees with its capacitors")
+
+    code8 = [s for s in codes if s["code"] == 8][0]
+    code0 = [s for s in codes if s["code"] == 0][0]
+    figures.update({
+        "f_code8_mhz": 1e-6 * code8["f"], "f_code0_mhz": 1e-6 * code0["f"],
+        "ad_code8_v": code8["ad"], "ad_code0_v": code0["ad"],
+        "itail_code8_ua": 1e6 * code8["itail"],
+        "duty8_pct": [s for s in coils if s["code"] == 8 and s["dl"] == 0][0]["duty"],
+        "gs_frozen": chan["gs"], "gr_frozen": chan["gr"],
+        "thetak_deg": chan["thetak"],
+        "d_channel_run": measured["vos"] / measured["vor"],
+    })
+    for s in coils:
+        tag = {FS / 2: "p50", 0.0: "0", -FS / 2: "m50"}[s["dl"]] + f"_c{s['code']}"
+        figures[f"vs_{tag}_v"] = abs(s["vs"])
+        figures[f"vr_{tag}_v"] = abs(s["vr"])
+        figures[f"split_phase_{tag}_deg"] = math.degrees(np.angle(-s["vr"] / s["vs"]))
+        figures[f"f_{tag}_mhz"] = 1e-6 * s["f"]
+        figures[f"phi_worst_{tag}_deg"] = s["phi_worst"]
+    return p, figures
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        setting = Setting()
+        p, figures = fit(setting)
+        write_card(setting.dir / "deveddy.model", p)
+        compile_model(setting)
+        check = ratio(p)
+    except FitError as exc:
+        print(f"model.fit: {exc}", file=sys.stderr)
+        return 1
+    for k in CARD_ORDER:
+        emit(k, p[k])
+    for k, v in figures.items():
+        emit(k, v)
+    emit("ratio_half", check["d"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+

@@ -1,0 +1,126 @@
+"""Fits of the model's parameters to block-run figures. Pure functions: no simulator here."""
+import math
+
+import numpy as np
+
+from meas import core
+from meas import MeasureError
+
+from .tank import FitError, coil_admittance, series, APPLICATION
+
+
+def tank_phasors(t, vs, vr, ta, tb, pts=64):
+    """Fundamental phasors of the two node voltages over the whole cycles of V(s) - V(r) in
+    [ta, tb], phase reference V(s) - V(r). Returns (f, Vs, Vr)."""
+    try:
+        t, vs, vr = core._check(t, vs, vr)
+        vd = vs - vr
+        vd = vd - core.mean_over(t, vd, ta, tb)
+        m = (t >= ta) & (t <= tb)
+        edges = core.crossings(t[m], vd[m], 0.0, "rise")
+    except MeasureError as exc:
+        raise FitError(str(exc)) from None
+    if len(edges) < 4:
+        raise FitError("fewer than three whole tank cycles in the window")
+    period = np.diff(edges)
+    if period.max() > 1.02 * period.min():
+        raise FitError("tank period moves by more than 2% within the window")
+    n = len(edges) - 1
+    phase = np.concatenate([np.linspace(k, k + 1, pts, endpoint=False) for k in range(n)])
+    tu = np.interp(phase, np.arange(n + 1), edges)
+    basis = np.exp(-2j * np.pi * phase)
+    ps = 2 * np.mean(np.interp(tu, t, vs) * basis)
+    pr = 2 * np.mean(np.interp(tu, t, vr) * basis)
+    rot = np.exp(-1j * np.angle(ps - pr))
+    return n / (edges[-1] - edges[0]), ps * rot, pr * rot
+
+
+def fit_node_loads(states, app=APPLICATION):
+    """Each node's capacitance and conductance to ground from oscillator states with known coils.
+
+    states: [(f, Vs, Vr, ls, lr)]. In each state Y_s V_s + Y_r V_r = 0, linear in the unknowns
+    (gns, cns, gnr, cnr). Returns (cns, cnr, gns, gnr, worst relative residual)."""
+    if len(states) < 2:
+        raise FitError("node loads need two oscillator states or more")
+    rows, rhs = [], []
+    for f, vs, vr, ls, lr in states:
+        w = 2 * math.pi * f
+        ycs = coil_admittance(w, ls, app["q"], app["fq"], app["cpin"], app["lbond"])
+        ycr = coil_admittance(w, lr, app["q"], app["fq"], app["cpin"], app["lbond"])
+        coeff = np.array([vs, 1j * w * vs, vr, 1j * w * vr])
+        b = -(ycs * vs + ycr * vr)
+        scale = 1 / abs(ycs * vs)
+        rows += [coeff.real * scale, coeff.imag * scale]
+        rhs += [b.real * scale, b.imag * scale]
+    a, y = np.array(rows), np.array(rhs)
+    x, *_ = np.linalg.lstsq(a, y, rcond=None)
+    gns, cns, gnr, cnr = (float(v) for v in x)
+    resid = float(np.max(np.abs(a @ x - y)))
+    if not (0 < cns < 10e-12 and 0 < cnr < 10e-12):
+        raise FitError(f"node capacitance out of range: {cns:.3g}, {cnr:.3g} F")
+    return cns, cnr, gns, gnr, resid
+
+
+def fit_ct(states, cns, cnr, gns, gnr, app=APPLICATION):
+    """Capacitance across the tank from the measured frequencies: w ct = -Im(Y_s Y_r/(Y_s+Y_r))."""
+    values = []
+    for f, ls, lr in states:
+        w = 2 * math.pi * f
+        ys = coil_admittance(w, ls, app["q"], app["fq"], app["cpin"], app["lbond"]) + gns + 1j * w * cns
+        yr = coil_admittance(w, lr, app["q"], app["fq"], app["cpin"], app["lbond"]) + gnr + 1j * w * cnr
+        values.append(-series(ys, yr).imag / w)
+    ct = float(np.mean(values))
+    if not ct > 0:
+        raise FitError(f"tank capacitance {ct:.3g} F is not positive")
+    return ct
+
+
+def fit_amplitude(itail, ad):
+    """asat and rp of A_d = asat tanh((2/pi) I rp / asat), least squares over the codes."""
+    itail = np.asarray(itail, dtype=float)
+    ad = np.asarray(ad, dtype=float)
+    if len(itail) < 2 or itail.shape != ad.shape:
+        raise FitError("amplitude fit needs two codes or more")
+    if np.any(ad <= 0) or np.any(itail <= 0):
+        raise FitError("tank amplitude or tail current not positive")
+    best = None
+    for asat in np.geomspace(ad.max() * 1.0005, ad.max() * 50, 4000):
+        rp_each = asat * np.arctanh(ad / asat) / ((2 / math.pi) * itail)
+        for rp in (float(np.median(rp_each)), float(np.mean(rp_each))):
+            model = asat * np.tanh((2 / math.pi) * itail * rp / asat)
+            err = float(np.sum(((model - ad) / ad) ** 2))
+            if best is None or err < best[0]:
+                best = (err, float(asat), rp)
+    err, asat, rp = best
+    return asat, rp, math.sqrt(err / len(ad))
+
+
+def fit_tail(codes, currents):
+    """i0 and istep of I_tail = i0 + code istep."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(codes) < 2 or codes.shape != currents.shape:
+        raise FitError("tail fit needs two codes or more")
+    istep, i0 = np.polyfit(codes, currents, 1)
+    if not (i0 > 0 and istep > 0):
+        raise FitError(f"tail current fit not positive: i0 {i0:.3g}, istep {istep:.3g}")
+    return float(i0), float(istep)
+
+
+def pole(freqs, z):
+    """DC value and -3 dB frequency of a transimpedance from an .ac sweep (first point as DC)."""
+    freqs = np.asarray(freqs, dtype=float)
+    mag = np.abs(np.asarray(z))
+    if len(freqs) < 3 or freqs.shape != mag.shape:
+        raise FitError("ac sweep too short")
+    z0 = float(np.real(z[0]))
+    below = np.nonzero(mag < mag[0] / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise FitError("no -3 dB point in the sweep")
+    k = below[0]
+    # interpolate in log frequency
+    x0, x1 = math.log(freqs[k - 1]), math.log(freqs[k])
+    y0, y1 = mag[k - 1], mag[k]
+    target = mag[0] / math.sqrt(2)
+    fp = math.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+    return z0, fp
