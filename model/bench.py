@@ -1,7 +1,6 @@
 """The model bench: fit at this corner, the model's D at +FS/2 (range A, code 8), and one
 whole-circuit transient of the same state for comparison. Run by signoff as a command bench."""
 import concurrent.futures
-import math
 import os
 import re
 import sys

@@ -8,10 +8,8 @@ import concurrent.futures
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -74,29 +72,28 @@ def deck(setting, title, body, extra=()):
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
 
-def run(setting, name, text, outputs):
-    """Run one ngspice deck in the run folder; fail on any error or missing output."""
+def run(setting, name, text, outputs, transient_op=False):
+    """Run one ngspice deck in the run folder; fail on any error or missing output. A transient
+    operating point fails the run unless the deck's results check the state it reached."""
     path = setting.dir / f"{name}.sp"
     log = setting.dir / f"{name}.log"
     path.write_text(text)
     for out in outputs:
         (setting.dir / out).unlink(missing_ok=True)
-    start = time.process_time()
     with open(log, "w") as fh:
         proc = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.dir, stdout=fh,
                               stderr=subprocess.STDOUT)
-    used = os.times()
     text_log = log.read_text(errors="replace")
-    bad = re.search(r"^(.*\berror\b.*|.*aborted.*|.*singular matrix.*|.*timestep too small.*"
-                    r"|.*transient op.*)$",
-                    text_log, re.M | re.I)
+    patterns = r".*\berror\b.*|.*aborted.*|.*singular matrix.*|.*timestep too small.*"
+    if not transient_op:
+        patterns += r"|.*transient op.*"
+    bad = re.search(rf"^({patterns})$", text_log, re.M | re.I)
     if proc.returncode != 0 or bad:
         reason = bad.group(1).strip() if bad else f"exit status {proc.returncode}"
         raise FitError(f"{name}: ngspice failed ({reason}), see {log}")
     for out in outputs:
         if not (setting.dir / out).is_file():
             raise FitError(f"{name}: ngspice wrote no {out}, see {log}")
-    del start, used
     return log
 
 
@@ -322,16 +319,21 @@ CL1 VOSP 0 4p
 CL2 VOSN 0 4p
 CL3 VORP 0 4p
 CL4 VORN 0 4p
-.nodeset v(vosp)=0.6 v(vosn)=0.6 v(vorp)=0.6 v(vorn)=0.6 v(sop)=0.6 v(son)=0.6 v(rop)=0.6 v(ron)=0.6
-.nodeset v(xtias.xoa.xcore.s)=1.17 v(xtias.xoa.xcore.g1a)=0.72 v(xtias.xoa.xcore.g1b)=0.72
-.nodeset v(xtiar.xoa.xcore.s)=1.17 v(xtiar.xoa.xcore.g1a)=0.72 v(xtiar.xoa.xcore.g1b)=0.72
 """
+
+
+def nodesets():
+    """The whole-circuit benches' operating-point hints, with the TIAs at this deck's level."""
+    text = (ROOT / "benches" / "nodeset.spice").read_text()
+    return "\n".join(ln.replace("xdut.", "") for ln in text.splitlines()
+                     if ln.startswith(".nodeset"))
 
 
 def tia_deck(setting, rsc_s, rsc_r):
     """Transimpedance and pole (.ac) and idle outputs (transient) of both channels, with the
     commutated capacitors as R_sc across each TIA's inputs (bench resistors)."""
-    body = CHANNEL_BLOCKS.format() + f"""
+    body = CHANNEL_BLOCKS.format() + nodesets() + f"""
+
 RSCS SOP SON {rsc_s}
 RSCR ROP RON {rsc_r}
 * half the demodulated current into each input: V(OUT) / 1 A is the model's R_T
@@ -393,8 +395,13 @@ def tia_results(setting):
         out[key] = core.mean_over(t, w[k], ta, tb)
         if abs(out[key] - first[k]) > 1e-4:
             raise FitError(f"TIA idle output {k} still moving: {first[k]:.5f} then {out[key]:.5f} V")
+    # the TIAs have a latched state (inputs and outputs at VDD), which a transient operating
+    # point can reach
     if not 0.3 < out["vcm"] < 0.9:
         raise FitError(f"TIA output common mode {out['vcm']:.3f} V: not biased")
+    for k in ("rts", "rtr"):
+        if not 5e3 < out[k] < 20e3:
+            raise FitError(f"TIA transimpedance {k} = {out[k]:.4g} ohm: not the 10 kohm design")
     return out
 
 
@@ -435,7 +442,8 @@ def channel_ac_deck(setting, f):
     """Share and phase of the capacitor current that reaches each mixer output at f_exc, the
     mixers frozen with LO high, both TIAs at their operating point. LSEN is driven first, then
     LREF (superposition: the tank nodes are stiff sources)."""
-    body = CHANNEL_BLOCKS.format() + f"""
+    body = CHANNEL_BLOCKS.format() + nodesets() + f"""
+
 VRG RANGE 0 0
 VLS LSEN 0 DC 0 AC 1
 VLR LREF 0 DC 0 AC 0
@@ -475,7 +483,8 @@ def channel_run_deck(setting, f, vs, vr, phi, edge=60e-12, tstop=CHANNEL_TIME):
     if t_rise < 0:
         t_rise += period
     high = period / 2 - edge
-    body = CHANNEL_BLOCKS.format() + f"""
+    body = CHANNEL_BLOCKS.format() + nodesets() + f"""
+
 VRG RANGE 0 0
 VLS LSEN 0 SIN(0 {abs(vs)} {f} 0 0 {math.degrees(np.angle(vs))})
 VLR LREF 0 SIN(0 {abs(vr)} {f} 0 0 {math.degrees(np.angle(vr))})
@@ -594,7 +603,7 @@ def fit(setting, jobs=JOBS):
     run_all([(run, (setting, "osc_coils", osc_coils_deck(setting), ["osc_coils.dat"])),
              (run, (setting, "osc_codes", osc_codes_deck(setting), ["osc_codes.dat"])),
              (run, (setting, "tia", tia_deck(setting, *rsc_guess),
-                    ["tia_s.dat", "tia_r.dat", "tia_idle.dat"]))], jobs)
+                    ["tia_s.dat", "tia_r.dat", "tia_idle.dat"], True))], jobs)
     codes = osc_codes_results(setting)
     coils = osc_coils_results(setting)
     tank, figures = fit_oscillator(codes, coils)
@@ -604,9 +613,10 @@ def fit(setting, jobs=JOBS):
     # channel runs at f_exc: frozen mixers for the phase, switching for the share
     half = [s for s in coils if s["dl"] == FS / 2][0]
     f = half["f"]
-    run_all([(run, (setting, "channels", channel_ac_deck(setting, f), [])),
+    run_all([(run, (setting, "channels", channel_ac_deck(setting, f), [], True)),
              (run, (setting, "chanrun", channel_run_deck(setting, f, half["vs"], half["vr"],
-                                                         p["phi8"]), ["chanrun.dat"]))], jobs)
+                                                         p["phi8"]), ["chanrun.dat"], True))],
+            jobs)
     chan = channel_ac_results(setting, f, caps)
     p.update({k: chan[k] for k in ("thetas", "thetar")})
     measured = channel_run_results(setting)
@@ -660,7 +670,7 @@ def main():
         emit(k, p[k])
     for k, v in figures.items():
         emit(k, v)
-    emit("ratio_half", check["d"])
+    emit("d_half_equations", check["d"])
     return 0
 
 
