@@ -12,6 +12,9 @@
 #   make test            the measurement code's tests (pytest)
 #   make check           test and layout, then `signoff run` on each configuration in signoff/
 #   make plots           doc/*.png from the last `signoff run` (needs matplotlib)
+#   make model [MC=1]    the Verilog-A model fitted at tt, ss_cold and ff_hot and held against the
+#                        transistors (build/model/CORNER.model, deveddy_va.osdi); MC=1: cards at
+#                        the 8 mismatch seeds from the fit alone (build/model/CORNER_sample_N.model)
 #
 # Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
@@ -26,7 +29,7 @@ DRAWN := mixsw caps comp
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes \
            opamp_dc
 
-.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots clean
+.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots model clean
 
 all: check
 
@@ -96,6 +99,30 @@ check: test pex
 	  cat build/check.$$n.log; [ "$$(cat build/check.$$n.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
+
+MODEL_CORNERS := tt,ss_cold,ff_hot
+MODEL_JOBS ?= 3
+
+# Each corner's bench runs up to three ngspice processes of its own.
+model: pex
+	@set -e; mkdir -p build/model; \
+	if [ "$(MC)" = 1 ]; then \
+	  $(SIGNOFF) sim corners/model_fit.toml model_fit --corner $(MODEL_CORNERS) --samples 8 \
+	    -j $(MODEL_JOBS) --out build/model/seeded > build/model.seeded.log 2>&1 \
+	    || { tail -n 5 build/model.seeded.log; exit 1; }; \
+	  for d in build/model/seeded/spec/model_fit/*_sample_*; do \
+	    cp $$d/deveddy.model build/model/$$(basename $$d).model; done; \
+	  $(PYTHON) -m model.cards build/model/*_sample_*.model; \
+	else \
+	  $(SIGNOFF) sim signoff/deveddy.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) \
+	    --out build/model > build/model.log 2>&1 || { tail -n 5 build/model.log; exit 1; }; \
+	  for c in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	    cp build/model/spec/model/$$c/deveddy.model build/model/$$c.model; done; \
+	  cp build/model/spec/model/tt/deveddy_va.osdi build/model/deveddy_va.osdi; \
+	  $(PYTHON) -m model.cards $$(for c in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	    echo build/model/$$c.model; done); \
+	  grep -h "^row" build/model.log; \
+	fi
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/deveddy/spec doc

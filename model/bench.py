@@ -113,7 +113,9 @@ def main():
         setting = fit.Setting()
         setting.dir.mkdir(parents=True, exist_ok=True)
         with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            top = pool.submit(fit.run, setting, "model_top", top_deck(setting), ["top.dat"])
+            # the run's measurement checks the state it reached (tank amplitude, output range,
+            # settling), so a transient operating point may stand
+            top = pool.submit(fit.run, setting, "model_top", top_deck(setting), ["top.dat"], True)
             p, figures = fit.fit(setting, jobs=2)
             top.result()
         card = setting.dir / "deveddy.model"

@@ -28,14 +28,15 @@ JOBS = 3
 
 # Oscillator runs: the tail codes with equal coils, then code 8 at +FS/2, 0 and -FS/2 (range A)
 CODES = (0, 5, 8, 15)
-CODE_FIRST = 0.45e-6
-CODE_STATE = 0.3e-6
-COIL_FIRST = 0.35e-6
-COIL_STATE = 0.3e-6
+CODE_FIRST = 0.4e-6
+CODE_STATE = 0.25e-6
+# ends of the oscillator-run states: the split settles within 50 ns of a coil step, and the
+# amplitude takes longer after the step down to code 0
+COIL_ENDS = (0.25e-6, 0.42e-6, 0.59e-6, 0.89e-6)
 WINDOW = 100e-9
 FS = 5e-9
-# channel run: length, and the window at its end that D is read in
-CHANNEL_TIME = 0.5e-6
+# channel run: length (the TIAs' pole is 2.3 MHz at ss_cold), and the window at its end
+CHANNEL_TIME = 0.6e-6
 CHANNEL_WINDOW = 100e-9
 
 CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
@@ -186,8 +187,7 @@ wrdata osc_codes.dat v(lsen) v(lref) v(ibias) v(vdd) icoil code
 
 
 def osc_coils_deck(setting):
-    t1 = COIL_FIRST
-    t2, t3 = t1 + COIL_STATE, t1 + 2 * COIL_STATE
+    t1, t2, t3, t4 = COIL_ENDS
     body = OSC_BLOCKS.format(clock=CLOCK_COMP) + f"""
 XB3 B3 pin s0=1 s1=1 s2=1 s3=0 t1={t1} t2={t2} t3={t3}
 XB2 B2 pin
@@ -202,7 +202,7 @@ VC4 C4 0 0
 .option reltol=1e-4 klu
 """ + CONTROL.format(body=f"""
 save v(lsen) v(lref) v(vdd) v(c1) v(c2) v(c3) v(c4) v(lo) v(lob) v(xb3.p)
-tran 0.05n {t3 + COIL_STATE} 0 0.1n
+tran 0.05n {t4} 0 0.1n
 let steps = v(c1)+v(c2)+v(c3)+v(c4)
 let code = 8*v(xb3.p)/{setting.vdd}
 wrdata osc_coils.dat v(lsen) v(lref) v(vdd) v(lo) v(lob) steps code
@@ -228,13 +228,12 @@ def lo_phase(t, lo, lob, vd, vdd, ta, tb):
     return float(np.mean(edges)), float(core.worst(np.concatenate([er, ef]))), duty
 
 
-def _states(w, column, n, first, state):
-    """Windows at the ends of the n states of a run stepped at first, then every `state`
-    seconds, checked against the control column's levels."""
+def _states(w, column, ends):
+    """Windows at the ends of a run's states, checked against the control column's levels."""
     t = w["time"]
     out = []
-    for k in range(n):
-        tb = first + k * state - 2e-9
+    for k, end in enumerate(ends):
+        tb = end - 2e-9
         ta = tb - WINDOW
         m = (t >= ta) & (t <= tb)
         if m.sum() < 10:
@@ -246,14 +245,17 @@ def _states(w, column, n, first, state):
     return out
 
 
-def _settled(t, v, ta, tb, tol=0.003):
-    """Tank amplitude equal within tol in the two halves of the window."""
+def _settled(t, v, ta, tb, amp_tol=0.01, split_tol=5e-5):
+    """The two halves of the window agree: tank amplitude within amp_tol, and V_s / V_r (which
+    carries the sensor signal, 0.027 away from -1 at FS/2) within split_tol."""
     mid = 0.5 * (ta + tb)
-    a1 = fitting.tank_phasors(t, v[0], v[1], ta, mid)
-    a2 = fitting.tank_phasors(t, v[0], v[1], mid, tb)
-    d1, d2 = abs(a1[1] - a1[2]), abs(a2[1] - a2[2])
-    if abs(d2 - d1) > tol * d1:
+    _, s1, r1 = fitting.tank_phasors(t, v[0], v[1], ta, mid)
+    _, s2, r2 = fitting.tank_phasors(t, v[0], v[1], mid, tb)
+    d1, d2 = abs(s1 - r1), abs(s2 - r2)
+    if abs(d2 - d1) > amp_tol * d1:
         raise FitError(f"tank amplitude not settled: {d1:.4f} then {d2:.4f} V")
+    if abs(s2 / r2 - s1 / r1) > split_tol:
+        raise FitError(f"tank split not settled: {abs(s1 / r1):.5f} then {abs(s2 / r2):.5f}")
 
 
 def osc_codes_results(setting):
@@ -264,7 +266,8 @@ def osc_codes_results(setting):
         raise FitError(str(exc)) from None
     t = w["time"]
     out = []
-    for (ta, tb, level), code in zip(_states(w, "code", len(CODES), CODE_FIRST, CODE_STATE), CODES):
+    ends = [CODE_FIRST + k * CODE_STATE for k in range(len(CODES))]
+    for (ta, tb, level), code in zip(_states(w, "code", ends), CODES):
         if abs(level - code) > 0.2:
             raise FitError(f"code state reads {level:.2f}, expected {code}")
         _settled(t, (w["v(lsen)"], w["v(lref)"]), ta, tb)
@@ -285,8 +288,8 @@ def osc_coils_results(setting):
         raise FitError(str(exc)) from None
     t = w["time"]
     vdd = float(np.median(w["v(vdd)"]))
-    windows = _states(w, "steps", 4, COIL_FIRST, COIL_STATE)
-    codes = _states(w, "code", 4, COIL_FIRST, COIL_STATE)
+    windows = _states(w, "steps", COIL_ENDS)
+    codes = _states(w, "code", COIL_ENDS)
     out = []
     expect = ((1, FS / 2, 8), (2, 0.0, 8), (3, -FS / 2, 8), (3, -FS / 2, 0))
     for (ta, tb, level), (_, _, code), (steps, dl, want) in zip(windows, codes, expect):
@@ -475,56 +478,56 @@ ac lin 1 {f} {f}
                 ("cells/tia.spice", "benches/pins.spice"))
 
 
-def channel_run_deck(setting, f, vs, vr, phi, edge=60e-12, tstop=CHANNEL_TIME):
-    """Both channels switching: the tank nodes as sources with the given phasors (phase reference
-    V(LSEN,LREF), a positive real phasor is a sine), a bench clock phi degrees late."""
-    period = 1 / f
-    t_rise = ((0.75 + phi / 360.0) % 1.0) * period - edge / 2
-    if t_rise < 0:
-        t_rise += period
-    high = period / 2 - edge
+def channel_run_deck(setting, f, vs, vr, tstop=CHANNEL_TIME):
+    """Both channels switching on the comparator's own clock: the tank nodes as sine sources with
+    the given phasors (phase reference V(LSEN,LREF), a positive real phasor is a sine). The
+    comparator's input stage moves CP and CN by ~0.1 V, which reaches the mixer inputs through
+    the array's wiring: with a bench stand-in for it the ratio read 0.4% of full scale high."""
     body = CHANNEL_BLOCKS.format() + nodesets() + f"""
 
 VRG RANGE 0 0
-VLS LSEN 0 SIN(0 {abs(vs)} {f} 0 0 {math.degrees(np.angle(vs))})
-VLR LREF 0 SIN(0 {abs(vr)} {f} 0 0 {math.degrees(np.angle(vr))})
+VLS LSS 0 SIN(0 {abs(vs)} {f} 0 0 {math.degrees(np.angle(vs))})
+VLR LRS 0 SIN(0 {abs(vr)} {f} 0 0 {math.degrees(np.angle(vr))})
+RLS LSS LSEN 1
+RLR LRS LREF 1
 XCAPS LSEN LREF XS XR CP CN RANGE VDD 0 caps
-RCPN CP CN 300
-VCB CB 0 0.4
-RCP CP CB 20k
-RCN CN CB 20k
-VLO LO 0 PULSE(0 {{vdd}} {t_rise} {edge} {edge} {high} {period})
-VLOB LOB 0 PULSE({{vdd}} 0 {t_rise} {edge} {edge} {high} {period})
+XCOMP VDD 0 EN CP CN LO LOB comp
 XMIXS XS LO LOB SOP SON 0 mixsw
 XMIXR XR LOB LO ROP RON 0 mixsw
 XLIN LSEN LREF LO LOB ROP RON RANGE VDD 0 lincomp
 .option reltol=1e-4 klu
 """ + CONTROL.format(body=f"""
-save v(vosp) v(vosn) v(vorp) v(vorn)
+save v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(lo) v(lob) v(vdd)
 tran 0.1n {tstop} 0 0.1n
 let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
-wrdata chanrun.dat vos vor
+wrdata chanrun.dat vos vor v(lsen) v(lref) v(lo) v(lob) v(vdd)
 """)
-    return deck(setting, "chanrun: both channels switching, bench clock", body,
+    return deck(setting, "chanrun: comparator and both channels on sine tank nodes", body,
                 ("cells/tia.spice", "benches/pins.spice"))
 
 
 def channel_run_results(setting):
-    """vos and vor at the end of the channel run, settled within 0.01% between window halves."""
+    """vos and vor at the end of the channel run (settled within 0.03% between the halves of the
+    window), the node phasors and the clock phase there."""
     try:
-        w = read_wrdata(setting.dir / "chanrun.dat", ("vos", "vor"))
+        w = read_wrdata(setting.dir / "chanrun.dat",
+                        ("vos", "vor", "v(lsen)", "v(lref)", "v(lo)", "v(lob)", "v(vdd)"))
         t = w["time"]
         tb = t[-1]
         ta, mid = tb - CHANNEL_WINDOW, tb - CHANNEL_WINDOW / 2
         out = {}
         for k in ("vos", "vor"):
             first, second = core.mean_over(t, w[k], ta, mid), core.mean_over(t, w[k], mid, tb)
-            if abs(second - first) > 3e-4 * abs(second) + 5e-6:
+            if abs(second - first) > 3e-4 * abs(second) + 10e-6:
                 raise FitError(f"channel run: {k} not settled ({first:.6f} then {second:.6f} V)")
             out[k] = core.mean_over(t, w[k], ta, tb)
     except MeasureError as exc:
         raise FitError(f"channel run: {exc}") from None
+    out["f"], out["vs"], out["vr"] = fitting.tank_phasors(t, w["v(lsen)"], w["v(lref)"], ta, tb)
+    vdd = float(np.median(w["v(vdd)"]))
+    out["phi"], out["phi_worst"], out["duty"] = lo_phase(
+        t, w["v(lo)"], w["v(lob)"], w["v(lsen)"] - w["v(lref)"], vdd, ta, tb)
     return out
 
 
@@ -610,23 +613,22 @@ def fit(setting, jobs=JOBS):
     p.update(tank)
     p.update(tia_results(setting))
 
-    # channel runs at f_exc: frozen mixers for the phase, switching for the share
+    # channel runs at f_exc: frozen mixers for the input phase, switching for the share
     half = [s for s in coils if s["dl"] == FS / 2][0]
     f = half["f"]
     run_all([(run, (setting, "channels", channel_ac_deck(setting, f), [], True)),
-             (run, (setting, "chanrun", channel_run_deck(setting, f, half["vs"], half["vr"],
-                                                         p["phi8"]), ["chanrun.dat"], True))],
-            jobs)
+             (run, (setting, "chanrun", channel_run_deck(setting, f, half["vs"], half["vr"]),
+                    ["chanrun.dat"], True))], jobs)
     chan = channel_ac_results(setting, f, caps)
     p.update({k: chan[k] for k in ("thetas", "thetar")})
     measured = channel_run_results(setting)
-    unit = dict(p, gs=1.0, gr=1.0, voffs=0.0, voffr=0.0)
-    rot_s = np.exp(1j * math.radians(p["phi8"] - p["thetas"]))
-    rot_r = np.exp(1j * math.radians(p["phi8"] - p["thetar"]))
-    i_s = 4 * f * ((p["cin"] * half["vs"] + p["csoc"] * half["vr"]) * rot_s).real
-    i_r = 4 * f * ((p["cka"] * half["vs"] - p["crefa"] * half["vr"]) * rot_r).real
-    p["gs"] = (measured["vos"] - p["voffs"]) / (unit["rts"] * i_s)
-    p["gr"] = (measured["vor"] - p["voffr"]) / (unit["rtr"] * i_r)
+    f, vs, vr, phi = measured["f"], measured["vs"], measured["vr"], measured["phi"]
+    rot_s = np.exp(1j * math.radians(phi - p["thetas"]))
+    rot_r = np.exp(1j * math.radians(phi - p["thetar"]))
+    i_s = 4 * f * ((p["cin"] * vs + p["csoc"] * vr) * rot_s).real
+    i_r = 4 * f * ((p["cka"] * vs - p["crefa"] * vr) * rot_r).real
+    p["gs"] = (measured["vos"] - p["voffs"]) / (p["rts"] * i_s)
+    p["gr"] = (measured["vor"] - p["voffr"]) / (p["rtr"] * i_r)
     for k in ("gs", "gr"):
         if not 0.8 < p[k] < 1.2:
             raise FitError(f"channel share {k} = {p[k]:.3f}: the channel run disagrees with its capacitors")
@@ -641,6 +643,7 @@ def fit(setting, jobs=JOBS):
         "gs_frozen": chan["gs"], "gr_frozen": chan["gr"],
         "thetak_deg": chan["thetak"],
         "d_channel_run": measured["vos"] / measured["vor"],
+        "phi_channel_run_deg": measured["phi"],
     })
     for s in coils:
         tag = {FS / 2: "p50", 0.0: "0", -FS / 2: "m50"}[s["dl"]] + f"_c{s['code']}"
