@@ -37,6 +37,8 @@ WINDOW = 100e-9
 FS = 5e-9
 # channel run: length (the TIAs' pole is 2.3 MHz at ss_cold), and the window at its end
 CHANNEL_TIME = 0.6e-6
+# harmonics of the node voltages that the channel run replays
+HARMONICS = 5
 CHANNEL_WINDOW = 100e-9
 
 CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
@@ -301,8 +303,11 @@ def osc_coils_results(setting):
         f, vs, vr = fitting.tank_phasors(t, w["v(lsen)"], w["v(lref)"], ta, tb)
         phi, worst, duty = lo_phase(t, w["v(lo)"], w["v(lob)"], w["v(lsen)"] - w["v(lref)"],
                                     vdd, ta, tb)
+        _, means, harmonics = fitting.node_harmonics(t, w["v(lsen)"], w["v(lref)"], ta, tb,
+                                                     HARMONICS)
         out.append({"dl": dl, "code": want, "f": f, "vs": vs, "vr": vr, "ls": 100e-9 + dl,
-                    "lr": 100e-9, "phi": phi, "phi_worst": worst, "duty": duty})
+                    "lr": 100e-9, "phi": phi, "phi_worst": worst, "duty": duty,
+                    "means": means, "harmonics": harmonics})
     return out
 
 
@@ -478,16 +483,32 @@ ac lin 1 {f} {f}
                 ("cells/tia.spice", "benches/pins.spice"))
 
 
-def channel_run_deck(setting, f, vs, vr, tstop=CHANNEL_TIME):
-    """Both channels switching on the comparator's own clock: the tank nodes as sine sources with
-    the given phasors (phase reference V(LSEN,LREF), a positive real phasor is a sine). The
-    comparator's input stage moves CP and CN by ~0.1 V, which reaches the mixer inputs through
-    the array's wiring: with a bench stand-in for it the ratio read 0.4% of full scale high."""
+def harmonic_source(name, node, f, mean, phasors):
+    """Series sine sources from node to ground: the mean value and each harmonic."""
+    lines, prev = [], "0"
+    for n, p in enumerate(phasors, start=1):
+        nxt = node if n == len(phasors) else f"{node}_h{n}"
+        offset = mean if n == 1 else 0
+        lines.append(f"V{name}{n} {nxt} {prev} SIN({offset} {abs(p)} {n * f} 0 0 "
+                     f"{math.degrees(np.angle(p))})")
+        prev = nxt
+    return "\n".join(lines)
+
+
+def channel_run_deck(setting, f, means, harmonics, tstop=CHANNEL_TIME):
+    """Both channels switching on the comparator's own clock, the tank nodes driven through
+    1 ohm with an oscillator run's waveforms: mean and harmonics as node_harmonics gives them.
+    The harmonics matter to the clock: the comparator senses the capacitor current, which
+    carries the tank's third harmonic three times over, and pure sines moved the clock by 2.7
+    deg at tt. Its input stage moves CP and CN by ~0.1 V, which reaches the mixer inputs
+    through the array's wiring: with a bench stand-in for it the ratio read 0.4% of full scale
+    high."""
+    sources = "\n".join([harmonic_source("LS", "LSS", f, means[0], [h[0] for h in harmonics]),
+                          harmonic_source("LR", "LRS", f, means[1], [h[1] for h in harmonics])])
     body = CHANNEL_BLOCKS.format() + nodesets() + f"""
 
 VRG RANGE 0 0
-VLS LSS 0 SIN(0 {abs(vs)} {f} 0 0 {math.degrees(np.angle(vs))})
-VLR LRS 0 SIN(0 {abs(vr)} {f} 0 0 {math.degrees(np.angle(vr))})
+{sources}
 RLS LSS LSEN 1
 RLR LRS LREF 1
 XCAPS LSEN LREF XS XR CP CN RANGE VDD 0 caps
@@ -503,7 +524,8 @@ let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
 wrdata chanrun.dat vos vor v(lsen) v(lref) v(lo) v(lob) v(vdd)
 """)
-    return deck(setting, "chanrun: comparator and both channels on sine tank nodes", body,
+    return deck(setting, "chanrun: comparator and both channels on an oscillator run's tank nodes",
+                body,
                 ("cells/tia.spice", "benches/pins.spice"))
 
 
@@ -617,7 +639,8 @@ def fit(setting, jobs=JOBS):
     half = [s for s in coils if s["dl"] == FS / 2][0]
     f = half["f"]
     run_all([(run, (setting, "channels", channel_ac_deck(setting, f), [], True)),
-             (run, (setting, "chanrun", channel_run_deck(setting, f, half["vs"], half["vr"]),
+             (run, (setting, "chanrun", channel_run_deck(setting, f, half["means"],
+                                                         half["harmonics"]),
                     ["chanrun.dat"], True))], jobs)
     chan = channel_ac_results(setting, f, caps)
     p.update({k: chan[k] for k in ("thetas", "thetar")})

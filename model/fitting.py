@@ -35,6 +35,32 @@ def tank_phasors(t, vs, vr, ta, tb, pts=64):
     return n / (edges[-1] - edges[0]), ps * rot, pr * rot
 
 
+def node_harmonics(t, vs, vr, ta, tb, count, pts=64):
+    """Mean value and the first `count` harmonics of both node voltages over the whole tank
+    cycles in [ta, tb], as sine phasors (a positive real phasor is a sine) with the fundamental of
+    V(s) - V(r) real. Returns (f, [mean_s, mean_r], [(Vs_n, Vr_n) for n = 1..count])."""
+    try:
+        t, vs, vr = core._check(t, vs, vr)
+        vd = vs - vr
+        vd = vd - core.mean_over(t, vd, ta, tb)
+        m = (t >= ta) & (t <= tb)
+        edges = core.crossings(t[m], vd[m], 0.0, "rise")
+    except MeasureError as exc:
+        raise FitError(str(exc)) from None
+    if len(edges) < 4:
+        raise FitError("fewer than three whole tank cycles in the window")
+    n_cyc = len(edges) - 1
+    phase = np.concatenate([np.linspace(k, k + 1, pts, endpoint=False) for k in range(n_cyc)])
+    tu = np.interp(phase, np.arange(n_cyc + 1), edges)
+    ys, yr = np.interp(tu, t, vs), np.interp(tu, t, vr)
+    raw = [(2 * np.mean(ys * np.exp(-2j * np.pi * n * phase)),
+            2 * np.mean(yr * np.exp(-2j * np.pi * n * phase))) for n in range(1, count + 1)]
+    theta = np.angle(1j * (raw[0][0] - raw[0][1]))
+    out = [(1j * a * np.exp(-1j * n * theta), 1j * b * np.exp(-1j * n * theta))
+           for n, (a, b) in enumerate(raw, start=1)]
+    return n_cyc / (edges[-1] - edges[0]), [float(np.mean(ys)), float(np.mean(yr))], out
+
+
 def fit_node_loads(states, app=APPLICATION):
     """Each node's capacitance and conductance to ground from oscillator states with known coils.
 
