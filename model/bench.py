@@ -141,6 +141,8 @@ def main():
     fit.emit("d_transistors", d_tr)
     fit.emit("ratio_half", d_model)
     fit.emit("err_pct", 100 * abs(d_model - d_tr))
+    for name, seconds in fit.CPU.items():
+        fit.emit(f"cpu_{name}_s", seconds)
     fit.emit("cpu_s", cpu.children_user + cpu.children_system + cpu.user + cpu.system)
     return 0
 

@@ -25,6 +25,8 @@ from .tank import FitError, APPLICATION, ratio
 ROOT = Path(__file__).resolve().parent.parent
 VA = ROOT / "model" / "deveddy.va"
 JOBS = 3
+# CPU seconds of each ngspice run, by deck name
+CPU = {}
 
 # Oscillator runs: the tail codes with equal coils, then code 8 at +FS/2, 0 and -FS/2 (range A)
 CODES = (0, 5, 8, 15)
@@ -84,15 +86,18 @@ def run(setting, name, text, outputs, transient_op=False):
     for out in outputs:
         (setting.dir / out).unlink(missing_ok=True)
     with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.dir, stdout=fh,
-                              stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setting.dir, stdout=fh,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    CPU[name] = usage.ru_utime + usage.ru_stime
     text_log = log.read_text(errors="replace")
     patterns = r".*\berror\b.*|.*aborted.*|.*singular matrix.*|.*timestep too small.*"
     if not transient_op:
         patterns += r"|.*transient op.*"
     bad = re.search(rf"^({patterns})$", text_log, re.M | re.I)
-    if proc.returncode != 0 or bad:
-        reason = bad.group(1).strip() if bad else f"exit status {proc.returncode}"
+    if returncode != 0 or bad:
+        reason = bad.group(1).strip() if bad else f"exit status {returncode}"
         raise FitError(f"{name}: ngspice failed ({reason}), see {log}")
     for out in outputs:
         if not (setting.dir / out).is_file():
@@ -247,9 +252,10 @@ def _states(w, column, ends):
     return out
 
 
-def _settled(t, v, ta, tb, amp_tol=0.01, split_tol=5e-5):
+def _settled(t, v, ta, tb, amp_tol=0.01, split_tol=2e-4):
     """The two halves of the window agree: tank amplitude within amp_tol, and V_s / V_r (which
-    carries the sensor signal, 0.027 away from -1 at FS/2) within split_tol."""
+    carries the sensor signal, 0.027 away from -1 at FS/2) within split_tol. At ff_hot the split
+    beats by ~1e-4 with a period near 150 ns, which the window's mean takes out."""
     mid = 0.5 * (ta + tb)
     _, s1, r1 = fitting.tank_phasors(t, v[0], v[1], ta, mid)
     _, s2, r2 = fitting.tank_phasors(t, v[0], v[1], mid, tb)
