@@ -30,11 +30,11 @@ CPU = {}
 
 # Oscillator runs: the tail codes with equal coils, then code 8 at +FS/2, 0 and -FS/2 (range A)
 CODES = (0, 5, 8, 15)
-CODE_FIRST = 0.4e-6
-CODE_STATE = 0.25e-6
-# ends of the oscillator-run states: the split settles within 50 ns of a coil step, and the
-# amplitude takes longer after the step down to code 0
-COIL_ENDS = (0.25e-6, 0.42e-6, 0.59e-6, 0.89e-6)
+CODE_FIRST = 0.35e-6
+CODE_STATE = 0.2e-6
+# ends of the oscillator-run states: code 0 first, since the DAC settles slowly on a step down;
+# the split settles within 50 ns of a step up in code or of a coil step
+COIL_ENDS = (0.27e-6, 0.42e-6, 0.58e-6, 0.74e-6)
 WINDOW = 100e-9
 FS = 5e-9
 # channel run: length (the TIAs' pole is 2.3 MHz at ss_cold), and the window at its end
@@ -196,15 +196,15 @@ wrdata osc_codes.dat v(lsen) v(lref) v(ibias) v(vdd) icoil code
 def osc_coils_deck(setting):
     t1, t2, t3, t4 = COIL_ENDS
     body = OSC_BLOCKS.format(clock=CLOCK_COMP) + f"""
-XB3 B3 pin s0=1 s1=1 s2=1 s3=0 t1={t1} t2={t2} t3={t3}
+XB3 B3 pin s0=0 s1=1 s2=1 s3=1 t1={t1} t2={t2} t3={t3}
 XB2 B2 pin
 XB1 B1 pin
 XB0 B0 pin
 XLS LSEN VDD 0 C1 C2 C3 C4 coilstep l0=100n fs={FS}
 XLR LREF VDD 0 coil lc=100n
 VC1 C1 0 1
-VC2 C2 0 PWL(0 0 {t1} 0 {t1 + 1e-9} 1)
-VC3 C3 0 PWL(0 0 {t2} 0 {t2 + 1e-9} 1)
+VC2 C2 0 PWL(0 0 {t2} 0 {t2 + 1e-9} 1)
+VC3 C3 0 PWL(0 0 {t3} 0 {t3 + 1e-9} 1)
 VC4 C4 0 0
 .option reltol=1e-4 klu
 """ + CONTROL.format(body=f"""
@@ -214,8 +214,8 @@ let steps = v(c1)+v(c2)+v(c3)+v(c4)
 let code = 8*v(xb3.p)/{setting.vdd}
 wrdata osc_coils.dat v(lsen) v(lref) v(vdd) v(lo) v(lob) steps code
 """)
-    return deck(setting, "osc_coils: oscillator block with the comparator, sensor coil +FS/2, 0, "
-                "-FS/2 at code 8, then -FS/2 at code 0", body,
+    return deck(setting, "osc_coils: oscillator block with the comparator, sensor coil +FS/2 at "
+                "code 0, then +FS/2, 0 and -FS/2 at code 8", body,
                 ("benches/sensorhead.spice", "benches/pins.spice"))
 
 
@@ -252,10 +252,12 @@ def _states(w, column, ends):
     return out
 
 
-def _settled(t, v, ta, tb, amp_tol=0.01, split_tol=2e-4):
+def _settled(t, v, ta, tb, amp_tol=0.03, split_tol=2e-4):
     """The two halves of the window agree: tank amplitude within amp_tol, and V_s / V_r (which
-    carries the sensor signal, 0.027 away from -1 at FS/2) within split_tol. At ff_hot the split
-    beats by ~1e-4 with a period near 150 ns, which the window's mean takes out."""
+    carries the sensor signal, 0.027 away from -1 at FS/2) within split_tol. After a step up in
+    code the DAC overshoots and the amplitude takes ~0.3 us to settle within 1%, while the split
+    settles in 50 ns; the amplitude only places the clock phase. At ff_hot the split beats by
+    ~1e-4 with a period near 150 ns, which the window's mean takes out."""
     mid = 0.5 * (ta + tb)
     _, s1, r1 = fitting.tank_phasors(t, v[0], v[1], ta, mid)
     _, s2, r2 = fitting.tank_phasors(t, v[0], v[1], mid, tb)
@@ -299,7 +301,7 @@ def osc_coils_results(setting):
     windows = _states(w, "steps", COIL_ENDS)
     codes = _states(w, "code", COIL_ENDS)
     out = []
-    expect = ((1, FS / 2, 8), (2, 0.0, 8), (3, -FS / 2, 8), (3, -FS / 2, 0))
+    expect = ((1, FS / 2, 0), (1, FS / 2, 8), (2, 0.0, 8), (3, -FS / 2, 8))
     for (ta, tb, level), (_, _, code), (steps, dl, want) in zip(windows, codes, expect):
         if abs(level - steps) > 0.2 or abs(code - want) > 0.2:
             raise FitError(f"coil state reads {level:.2f} steps at code {code:.1f}, expected "
@@ -642,7 +644,7 @@ def fit(setting, jobs=JOBS):
     p.update(tia_results(setting))
 
     # channel runs at f_exc: frozen mixers for the input phase, switching for the share
-    half = [s for s in coils if s["dl"] == FS / 2][0]
+    half = [s for s in coils if s["dl"] == FS / 2 and s["code"] == 8][0]
     f = half["f"]
     run_all([(run, (setting, "channels", channel_ac_deck(setting, f), [], True)),
              (run, (setting, "chanrun", channel_run_deck(setting, f, half["means"],
