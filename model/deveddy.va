@@ -43,7 +43,7 @@ module deveddy_va(VDD, VSS, IBIAS, EN, RANGE, B3, B2, B1, B0, LSEN, LREF, VOSP, 
     parameter real a0 = 0.66 from (0:inf);
     parameter real thetas = 0 from (-90:90);       // deg, lag of the current reaching the mixer
     parameter real thetar = 0 from (-90:90);
-    parameter real gs = 1 from (0:inf);            // share of the capacitor current reaching the mixer
+    parameter real gs = 1 from (0:inf);            // share of the demodulated current, switching
     parameter real gr = 1 from (0:inf);
     parameter real rts = 10e3 from (0:inf);        // V(VOSP,VOSN) per demodulated amp
     parameter real rtr = 10e3 from (0:inf);
@@ -52,12 +52,12 @@ module deveddy_va(VDD, VSS, IBIAS, EN, RANGE, B3, B2, B1, B0, LSEN, LREF, VOSP, 
     parameter real voffs = 0;
     parameter real voffr = 0;
     parameter real vcm = 0.6;
-    parameter real rout = 10 from (0:inf);
+    parameter real rout = 10 from (0:inf);         // output resistance, not fitted
 
-    real vdd, en, rng, code, itail, ls, lr, w, wn, k;
+    real vdd, en, rng, code, itail, ls, lr, w, k;
     real rq, d;
     real ysr, ysi, yrr, yri, ssr, ssi, ser, sei;
-    real ad, vsr, vsi, vrr, vri, lo, phase_s, phase_r;
+    real ad, vsr, vsi, vrr, vri, phi, phase_s, phase_r;
     real cref, ck, is, ir, fexc;
 
     // Admittance of a die node to ground: the coil behind its pin capacitance and bond wire,
@@ -148,14 +148,14 @@ module deveddy_va(VDD, VSS, IBIAS, EN, RANGE, B3, B2, B1, B0, LSEN, LREF, VOSP, 
         vri = -ad * (ysi * ssr - ysr * ssi) / d;
 
         // CLOCK PHASE, interpolated in ln A_d
-        lo = phi8 + (phi0 - phi8) * ln(max(ad, 1e-3) / a8) / ln(a0 / a8);
+        phi = phi8 + (phi0 - phi8) * ln(max(ad, 1e-3) / a8) / ln(a0 / a8);
 
         // DEMODULATED CURRENTS
         // 4 f Re{C V exp(j(phi - theta))}; the reference mixer has LO and LOB swapped
         cref = rng * crefb + (1 - rng) * crefa;
         ck = rng * ckb + (1 - rng) * cka;
-        phase_s = (lo - thetas) * `M_PI / 180;
-        phase_r = (lo - thetar) * `M_PI / 180;
+        phase_s = (phi - thetas) * `M_PI / 180;
+        phase_r = (phi - thetar) * `M_PI / 180;
         is = 4 * fexc * gs * ((cin * vsr + csoc * vrr) * cos(phase_s)
                               - (cin * vsi + csoc * vri) * sin(phase_s));
         ir = 4 * fexc * gr * ((ck * vsr - cref * vrr) * cos(phase_r)

@@ -28,20 +28,24 @@ JOBS = 3
 # CPU seconds of each ngspice run, by deck name
 CPU = {}
 
-# Oscillator runs: the tail codes with equal coils, then code 8 at +FS/2, 0 and -FS/2 (range A)
+# OSCILLATOR RUNS
+# the tail codes with equal coils, each state's end
 CODES = (0, 5, 8, 15)
 CODE_FIRST = 0.35e-6
 CODE_STATE = 0.2e-6
-# ends of the oscillator-run states: code 0 first, since the DAC settles slowly on a step down;
-# the split settles within 50 ns of a step up in code or of a coil step
+# With the comparator: +FS/2 at code 0, then +FS/2, 0 and -FS/2 at code 8 (range A). Code 0 comes
+# first because the DAC settles slowly on a step down; the split settles within 50 ns of a step
+# up in code or of a coil step.
 COIL_ENDS = (0.27e-6, 0.42e-6, 0.58e-6, 0.74e-6)
 WINDOW = 100e-9
 FS = 5e-9
-# channel run: length (the TIAs' pole is 2.3 MHz at ss_cold), and the window at its end
+
+# CHANNEL RUN
+# length (the TIAs' pole is 2.3 MHz at ss_cold), the window at its end, the node harmonics it
+# replays
 CHANNEL_TIME = 0.6e-6
-# harmonics of the node voltages that the channel run replays
-HARMONICS = 5
 CHANNEL_WINDOW = 100e-9
+HARMONICS = 5
 
 CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
               "rp", "i0", "istep", "ibnom", "rib", "cin", "csoc", "crefa", "crefb", "cka", "ckb",

@@ -93,6 +93,21 @@ def test_tank_phasors_known_sines():
     assert pr == pytest.approx(vr * rot, abs=1e-4)
 
 
+def test_node_harmonics_known_waves():
+    f = 118e6
+    t = np.linspace(0, 30 / f, 30 * 400 + 1)
+    x = 2 * np.pi * f * t
+    vs = 0.01 + 0.95 * np.sin(x) + 0.016 * np.sin(3 * x - 1.4) + 0.008 * np.sin(4 * x + 0.5)
+    vr = 0.01 - 0.92 * np.sin(x) + 0.015 * np.sin(3 * x + 1.8) + 0.008 * np.sin(4 * x + 0.5)
+    fm, means, h = fitting.node_harmonics(t, vs, vr, 5 / f, 29 / f, 5)
+    assert fm == pytest.approx(f, rel=1e-5)
+    assert means == pytest.approx([0.01, 0.01], abs=1e-4)
+    assert h[0][0] == pytest.approx(0.95, abs=1e-4) and h[0][1] == pytest.approx(-0.92, abs=1e-4)
+    assert h[2][0] == pytest.approx(0.016 * np.exp(-1.4j), abs=2e-4)
+    assert h[3][1] == pytest.approx(0.008 * np.exp(0.5j), abs=2e-4)
+    assert abs(h[1][0]) < 1e-4
+
+
 def test_tail_fit():
     codes = [0, 5, 8, 15]
     i0, istep = fitting.fit_tail(codes, [520e-6 + c * 109.3e-6 for c in codes])
@@ -174,6 +189,13 @@ def test_garbled_oscillator_output_fails(tmp_path):
         fit.osc_coils_results(s)
     with pytest.raises(FitError):
         fit.osc_codes_results(s)
+
+
+def test_missing_channel_run_fails(tmp_path):
+    with pytest.raises(FitError):
+        fit.channel_run_results(setting(tmp_path))
+    with pytest.raises(FitError):
+        fit.tia_results(setting(tmp_path))
 
 
 def test_dead_tank_fails():
