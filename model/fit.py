@@ -664,9 +664,12 @@ def fit(setting, jobs=JOBS):
     i_r = 4 * f * ((p["cka"] * vs - p["crefa"] * vr) * rot_r).real
     p["gs"] = (measured["vos"] - p["voffs"]) / (p["rts"] * i_s)
     p["gr"] = (measured["vor"] - p["voffr"]) / (p["rtr"] * i_r)
+    # A share far from 1 is a channel that does not carry its capacitors' current (a 171 fF
+    # curvature capacitor behind its range switch reads 0.5); the model keeps it, so the rows
+    # see it. Only a dead, reversed or garbled run stops the fit.
     for k in ("gs", "gr"):
-        if not 0.8 < p[k] < 1.2:
-            raise FitError(f"channel share {k} = {p[k]:.3f}: the channel run disagrees with its capacitors")
+        if not (math.isfinite(p[k]) and 0.05 < p[k] < 20):
+            raise FitError(f"channel share {k} = {p[k]:.3g}: the channel run is dead, reversed or garbled")
 
     code8 = [s for s in codes if s["code"] == 8][0]
     code0 = [s for s in codes if s["code"] == 0][0]
