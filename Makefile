@@ -103,7 +103,8 @@ check: test pex
 MODEL_CORNERS := tt,ss_cold,ff_hot
 MODEL_JOBS ?= 3
 
-# Each corner's bench runs up to three ngspice processes of its own.
+# Each corner's bench runs up to three ngspice processes of its own. signoff writes into folders of
+# its own under build/model, and the cards are copied up.
 model: pex
 	@set -e; mkdir -p build/model; \
 	if [ "$(MC)" = 1 ]; then \
@@ -115,10 +116,10 @@ model: pex
 	  $(PYTHON) -m model.cards build/model/*_sample_*.model; \
 	else \
 	  $(SIGNOFF) sim signoff/deveddy.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) \
-	    --out build/model > build/model.log 2>&1 || { tail -n 5 build/model.log; exit 1; }; \
+	    --out build/model/run > build/model.log 2>&1 || { tail -n 5 build/model.log; exit 1; }; \
 	  for c in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
-	    cp build/model/spec/model/$$c/deveddy.model build/model/$$c.model; done; \
-	  cp build/model/spec/model/tt/deveddy_va.osdi build/model/deveddy_va.osdi; \
+	    cp build/model/run/spec/model/$$c/deveddy.model build/model/$$c.model; done; \
+	  cp build/model/run/spec/model/tt/deveddy_va.osdi build/model/deveddy_va.osdi; \
 	  $(PYTHON) -m model.cards $$(for c in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 	    echo build/model/$$c.model; done); \
 	  grep -h "^row" build/model.log; \
