@@ -131,7 +131,8 @@ def main():
         return 1
     cpu = os.times()
     for k in fit.CARD_ORDER:
-        fit.emit(k, p[k])
+        if k not in fit.FIXED:
+            fit.emit(k, p[k])
     for k, v in figures.items():
         fit.emit(k, v)
     fit.emit("vos_model_mv", 1e3 * vos)

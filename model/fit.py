@@ -47,6 +47,8 @@ CHANNEL_TIME = 0.6e-6
 CHANNEL_WINDOW = 100e-9
 HARMONICS = 5
 
+# card parameters that are set, not fitted: never printed as figures
+FIXED = ("lscale", "q", "fq", "cpin", "lbond", "ibnom")
 CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
               "rp", "i0", "istep", "ibnom", "rib", "cin", "csoc", "crefa", "crefb", "cka", "ckb",
               "phi8", "phi0", "a8", "a0", "thetas", "thetar", "gs", "gr", "rts", "rtr", "fps",
@@ -705,7 +707,8 @@ def main():
         print(f"model.fit: {exc}", file=sys.stderr)
         return 1
     for k in CARD_ORDER:
-        emit(k, p[k])
+        if k not in FIXED:
+            emit(k, p[k])
     for k, v in figures.items():
         emit(k, v)
     emit("d_half_equations", check["d"])
