@@ -200,6 +200,8 @@ wrdata osc_codes.dat v(lsen) v(lref) v(ibias) v(vdd) icoil code
 
 
 def osc_coils_deck(setting):
+    # The 0.1 ns largest step against 10 ps moved the clock phase by 0.12 deg at code 0 and
+    # 0.04 deg at code 8 (tt), and the split by 5e-5.
     t1, t2, t3, t4 = COIL_ENDS
     body = OSC_BLOCKS.format(clock=CLOCK_COMP) + f"""
 XB3 B3 pin s0=0 s1=1 s2=1 s3=1 t1={t1} t2={t2} t3={t3}
