@@ -47,6 +47,8 @@ CHANNEL_TIME = 0.6e-6
 CHANNEL_WINDOW = 100e-9
 HARMONICS = 5
 
+# card parameters that are set, not fitted: never printed as figures
+FIXED = ("lscale", "q", "fq", "cpin", "lbond", "ibnom")
 CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
               "rp", "i0", "istep", "ibnom", "rib", "cin", "csoc", "crefa", "crefb", "cka", "ckb",
               "phi8", "phi0", "a8", "a0", "thetas", "thetar", "gs", "gr", "rts", "rtr", "fps",
@@ -198,6 +200,8 @@ wrdata osc_codes.dat v(lsen) v(lref) v(ibias) v(vdd) icoil code
 
 
 def osc_coils_deck(setting):
+    # The 0.1 ns largest step against 10 ps moved the clock phase by 0.12 deg at code 0 and
+    # 0.04 deg at code 8 (tt), and the split by 5e-5.
     t1, t2, t3, t4 = COIL_ENDS
     body = OSC_BLOCKS.format(clock=CLOCK_COMP) + f"""
 XB3 B3 pin s0=0 s1=1 s2=1 s3=1 t1={t1} t2={t2} t3={t3}
@@ -708,7 +712,8 @@ def main():
         print(f"model.fit: {exc}", file=sys.stderr)
         return 1
     for k in CARD_ORDER:
-        emit(k, p[k])
+        if k not in FIXED:
+            emit(k, p[k])
     for k, v in figures.items():
         emit(k, v)
     emit("d_half_equations", check["d"])
