@@ -12,6 +12,8 @@
 #   make test            the measurement code's tests (pytest)
 #   make check           test and layout, then `signoff run` on each configuration in signoff/
 #   make plots           doc/*.png from the last `signoff run` (needs matplotlib)
+#   make datasheet       doc/datasheet.md from the last `signoff run` and the model records
+#                        (RUN=folder of that run, COMMIT= and DATE= of the run when known)
 #
 # Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
@@ -20,13 +22,17 @@ SIGNOFF ?= signoff
 RANGE ?= A
 MC ?= 0
 JOBS ?= 8
+RUN ?= build/signoff
+COMMIT ?=
+DATE ?=
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := mixsw caps comp
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes \
            opamp_dc
 
-.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots clean
+.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots datasheet \
+        clean
 
 all: check
 
@@ -98,7 +104,10 @@ check: test pex
 	exit $$status
 
 plots:
-	$(PYTHON) doc/plots.py build/signoff/deveddy/spec doc
+	$(PYTHON) doc/plots.py $(RUN)/deveddy/spec doc
+
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE))
 
 clean:
 	rm -rf build

@@ -52,14 +52,41 @@ def loops(spec, out):
     fig.savefig(os.path.join(out, "tia_loops.png"))
 
 
+def startup(spec, out):
+    base = os.path.join(spec, "startup")
+    runs = sorted(d for d in os.listdir(base)) if os.path.isdir(base) else []
+    if not runs:
+        print("plots: no startup runs, startup.png skipped")
+        return
+    fig, ax = plt.subplots(figsize=(4.2, 3.0), dpi=110)
+    for run in runs:
+        w = read_wrdata(os.path.join(base, run, "startup.dat"), ("tank", "v(en)", "v(vdd)"))
+        t = w["time"]
+        t_en = core.crossings(t, w["v(en)"], 0.5 * float(np.median(w["v(vdd)"])), "rise")[0]
+        te, ve = core.envelope(t, w["tank"])
+        t90, _ = core.startup_time(t, w["tank"], t_en, 300e-9)
+        label = run.replace("_temp_", " ") + " C"
+        line, = ax.plot(1e6 * (te - t_en), ve, lw=0.9, label=label)
+        ax.axvline(1e6 * t90, color=line.get_color(), lw=0.5, ls=":")
+    ax.set_xlim(0, 1e6 * (t[-1] - t_en))
+    ax.set_xlabel("time after EN rises (us)")
+    ax.set_ylabel("envelope of V(LSEN,LREF) (V)")
+    ax.set_title("code 0, range A; dotted: 90% of final amplitude", fontsize=8)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "startup.png"))
+
+
 def main(argv):
     if len(argv) != 3:
-        print("usage: python3 doc/plots.py RUN_SPEC_DIR OUT_DIR (writes d_vs_dl.png, clock.png and "
-              "tia_loops.png, the PNGs committed in doc/)", file=sys.stderr)
+        print("usage: python3 doc/plots.py RUN_SPEC_DIR OUT_DIR (writes d_vs_dl.png, clock.png, "
+              "startup.png and tia_loops.png, the PNGs committed in doc/)", file=sys.stderr)
         return 2
     spec, out = argv[1], argv[2]
     os.makedirs(out, exist_ok=True)
     loops(spec, out)
+    startup(spec, out)
     if not os.path.isfile(os.path.join(spec, "lin_a", "tt", "lin.dat")):
         print("plots: no lin and quad runs, d_vs_dl.png and clock.png skipped")
         return 0
