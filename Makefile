@@ -12,6 +12,8 @@
 #   make test            the measurement code's tests (pytest)
 #   make check           test and layout, then `signoff run` on each configuration in signoff/
 #   make plots           doc/*.png from the last `signoff run` (needs matplotlib)
+#   make records         model records (41-step INL, codes, bias tone, seeds) in doc/records.md,
+#                        each held against a transistor point of the last `signoff run`
 #   make datasheet       doc/datasheet.md from the last `signoff run` and the model records
 #                        (RUN=folder of that run, COMMIT= and DATE= of the run when known)
 #
@@ -26,13 +28,14 @@ RUN ?= build/signoff
 COMMIT ?=
 DATE ?=
 
+comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := mixsw caps comp
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes \
            opamp_dc
 
-.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots datasheet \
-        clean
+.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots records \
+        datasheet clean
 
 all: check
 
@@ -89,7 +92,8 @@ test:
 
 # The drawn blocks' configurations run beside the whole circuit's, which leaves cores idle at its
 # end; each log is printed whole once all are done.
-BLOCK_CONFIGS := $(filter-out signoff/deveddy.toml,$(CONFIGS))
+BLOCK_comma := ,
+CONFIGS := $(filter-out signoff/deveddy.toml,$(CONFIGS))
 
 check: test pex
 	@mkdir -p build; status=0; \
@@ -105,6 +109,9 @@ check: test pex
 
 plots:
 	$(PYTHON) doc/plots.py $(RUN)/deveddy/spec doc
+
+records:
+	$(PYTHON) model/records.py --run $(RUN) $(if $(COMMIT),--run-name "signoff run of commit $(COMMIT)$(if $(DATE),$(comma) $(DATE))")
 
 datasheet:
 	$(PYTHON) doc/datasheet.py $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE))
