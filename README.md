@@ -32,7 +32,8 @@ Two things set this circuit apart from the plain architecture:
 - The tank is centre-tapped on TAIL (16 pF from each node), so the pair's even-harmonic current
   closes on chip. With the tank floating between the nodes it reached the coils, whose common
   mode resonates near 4 f_exc, and the mixer clock's duty asymmetry turned that into a residual
-  of up to 21.5% of range-A full scale. doc/residual.md has the contributors and the fix.
+  of up to 21.5% of range-A full scale. The note "Offset residual: what sets it" gives the
+  contributors (section Contributors) and the fix (section The fix).
 - lincomp adds k |V_s| (k = 0.09 of Cref) to the reference current with the sensor mixer's
   polarity. This cancels the bend that the nodes' capacitance puts into the split of the tank
   amplitude between the coils, and with it most of range B's INL and the gain error.
@@ -40,10 +41,10 @@ Two things set this circuit apart from the plain architecture:
 ## Results
 
 Every row's worst figure and where it fell, from the clean-clone CI run of `.ci/run` on commit
-2f48811 (2026-12-20, 8 cores): `make check`, that is the tests, the drawn core and its extraction,
-then `signoff run` on signoff/deveddy.toml (whole circuit) and, beside it, on comp, mixsw and caps
-(the drawn blocks alone). Verdicts: deveddy OPEN, comp OPEN, mixsw PASS, caps PASS. The planted
-faults were caught: a slipped decimal point in one Miller capacitor
+e185c0e (2026-12-20, 8 cores): `make check`, that is the tests, the drawn core and its
+extraction, then `signoff run` on signoff/deveddy.toml (whole circuit) and, beside it, on comp,
+mixsw and caps (the drawn blocks alone). Verdicts: deveddy OPEN, comp OPEN, mixsw PASS, caps
+PASS. The planted faults were caught: a slipped decimal point in one Miller capacitor
 (tests/cases/miller_cap_typo.patch) by the stability row, and a capacitor-array strip drawn one
 row low (tests/cases/cbal_row_slip.patch) by the Csoc/Cin row. Corners: tt (1.8 V, 27 C), ss_cold
 (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 85 C, res and cap low); "temp=" rows also
@@ -97,19 +98,23 @@ run's spec/table.md files.
 | Csoc/Cin after extraction, from the currents into XS at 126 MHz (design review R19) | at least -0.03, at most 0.03 | 0.0002053 | % | ss_cold | met | extracted |
 | Capacitance that LSEN and LREF each see at 126 MHz, their difference, worse range | at least -10, at most 10 | -0.19669 | fF | ff_hot | met | extracted |
 
-![D against dL](doc/d_vs_dl.png) ![clock against the tank](doc/clock.png)
+![D against dL](doc/d_vs_dl.png) ![start-up](doc/startup.png) ![clock against the tank](doc/clock.png)
 
-Plots from that run's tt runs (`make plots`): D against dL in both ranges at code 8, and LO against
-the tank at code 0. The drawn core: doc/comp_layout.png, doc/mixsw_layout.png and
-doc/caps_layout.png (`make layout-png`).
+Plots from that run (`make plots`): D against dL in both ranges at code 8, tt; the start-up
+envelope at code 0 at every corner and both ends of the temperature range; LO against the tank at
+code 0, tt. The drawn core: doc/comp_layout.png, doc/mixsw_layout.png and doc/caps_layout.png
+(`make layout-png`).
 
-Not met, each with its reason and attempts in signoff/pending (figures from the same run):
+The datasheet (`make datasheet`, generated from the same run) adds the pins, the operating
+conditions, the typical figure of every row, the source of every figure, the seeded records and
+the model records. Not met, each with its reason and attempts in signoff/pending:
 
 - residual and residual_code0: one of the 24 seeded runs is over the 10% limit (ff_hot seed 7,
   23.7% of range-A full scale at code 0; the same seed reads 9.95% at tt), and four first states
-  did not settle within 0.1% of full scale; the other runs read at most 8.7% at code 0 and 1.6% at
-  code 8. The comparator's preamp and latch mismatch sets the worst seeds (doc/residual.md).
-  Before the comparator was drawn the worst of the 24 runs was 3.6%.
+  did not settle within 0.1% of full scale; the other runs read at most 8.7% at code 0 and 4.0%
+  at code 8. The comparator's preamp and latch mismatch sets the worst seeds ("Offset residual:
+  what sets it", section With the drawn comparator). Before the comparator was drawn the worst of
+  the 24 runs was 3.6%. The datasheet lists every seed (section Seeded records).
 - ratiometric: 0.16% of full scale at tt and 0.73% at ss_cold; no figure at ff_hot, where the
   first state does not settle (the ratio beats by ~0.1% of full scale).
 - tank_cm_4f: the tank common mode at 4 f_exc reads 9 to 14 mV at code 15 against the 6 mV
@@ -118,67 +123,49 @@ Not met, each with its reason and attempts in signoff/pending (figures from the 
   voltage-limited there since it was centre-tapped.
 - comp_phase (the drawn comparator alone): 44.9 deg at ss_cold, 0.33 V and 130 MHz, against the
   38 deg budget; the whole circuit's phase row reads 34.9 deg.
-- model_agreement and model_function: the Verilog-A model is the next piece of work.
+- model_agreement and model_function: the Verilog-A model did not exist at commit e185c0e, so
+  these rows were not measured, and neither were the model records (41-step linearity, codes 0 to
+  15, bias-tone suppression, seeded ratiometric spread), which `make records` makes from it.
 
-Seeded records (design review R5). The residual over the 8 mismatch seeds is part of CI (the same
-runs as `make corners MC=1 BENCHES=residual`): the residual and residual_code0 rows judge every
-seed. Their figures, in % of range-A full scale, from the CI run above ("not settled": the first
-state's ratio moved by more than 0.1% of full scale between the halves of its window, so the run
-gives no figure, and the row counts it as a miss):
+Offsets are not ratiometric, so the ratiometric row was also run over the 8 mismatch seeds, as a
+record that gates nothing: up to 8.7% of full scale at tt on the seed with the largest residual
+("Corners beyond the locked ones", section Seeded ratiometric record). The crossed corners (ss with
+low passives, ff with the low supply, ff with high passives; `make crossed`) hold every row but
+the tank common mode at 4 f_exc and the drawn comparator's own phase (same note, section Crossed
+corners).
 
-| Corner | code | seed 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | -0.68 | -2.64 | -1.65 | not settled | -1.21 | 0.67 | -9.95 | 2.01 |
-| tt | 8 | -0.19 | -0.92 | -0.63 | | 0.12 | 0.96 | -1.55 | 1.24 |
-| ss_cold | 0 | -1.97 | -1.11 | -1.47 | not settled | -2.49 | -0.00 | -4.06 | 0.80 |
-| ss_cold | 8 | -0.58 | -0.53 | -0.41 | | -0.45 | 1.01 | -0.56 | 1.23 |
-| ff_hot | 0 | -0.90 | -8.72 | not settled | not settled | -3.36 | 0.47 | -23.75 | 2.30 |
-| ff_hot | 8 | -0.23 | -1.40 | | | 0.12 | 0.82 | -3.98 | 1.61 |
-
-The ratiometric figure over the same 8 seeds, in % of range-B full scale (the specification's row
-is nominal; the seeded row is a stretch record and gates nothing), from corners/seeded.toml as
-`make corners MC=1 BENCHES=ratiometric` runs it (tt in one run, ss_cold and ff_hot in a second),
-on the circuit of commit 414c3bf, which later commits leave unchanged:
-
-| Corner | nominal | seed 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.16 | 0.27 | 2.10 | 0.26 | 2.33 | 1.33 | 0.75 | 8.67 | 1.34 |
-| ss_cold | 0.73 | not settled | 0.48 | 0.44 | 0.43 | 0.82 | 0.80 | 2.13 | 0.81 |
-| ff_hot | not settled | 0.95 | 7.98 | 1.43 | not settled | 5.54 | 0.42 | not settled | 0.65 |
-
-"Not settled": the first state's ratio beats by just over 0.1% of full scale, the post's
-settling test, so the run gives no figure. Offsets are not ratiometric: seed 7 at tt and seed 2 at
-ff_hot, which carry large residuals, carry the largest ratiometric errors there too (seed 7 at
-ff_hot, the largest residual of all, gives no ratiometric figure).
-
-Crossed corners (`make crossed`, doc/corners.md): every block works at ss with low passives, at
-ff with the low supply and at ff with high passives, and every row holds there but the tank
-common mode at 4 f_exc and the drawn comparator's own phase (40.0 deg at ss with low passives).
-
-CI time: `make check` took 1628 s and the whole `.ci/run` 1642 s on the 8 cores of this machine
-(the run above), under the 30 minutes the project allows. Clean-clone runs of commits 74d81f0 and
-e185c0e (documents and configuration files changed only) took 1590 and 1760 s: the margin is one
-to four minutes.
+CI time: clean-clone runs of `.ci/run` on commits 2f48811, 74d81f0 and e185c0e took 1642, 1590
+and 1760 s on the 8 cores of this machine (`make check` 1742 s of the last), under the 30 minutes
+that the project allows; the margin is one to four minutes.
 
 ## Use
 
-    make typ RANGE=A     # the whole circuit at typical: both baseband outputs and D at five steps
-    make check           # tests, the drawn core and its extraction, then `signoff run` on each
-                         # configuration in signoff/
+Two commands:
 
-Also: `make layout` (GDS of comp, mixsw and caps in build/gds), `make pex` (their Magic extraction
-matched by netgen, fingers merged into one device each for the whole-circuit runs), `make
-layout-png`, `make tables` and `make sizing` (gm/ID and delay tables, first-cut sizes), `make
-corners [MC=1]` (the benches at tt, ss_cold and ff_hot; MC=1 adds the 8 mismatch seeds, with
-the ratiometric row over the seeds as a record), `make crossed` (each block's shortest bench at
-the corners that cross the locked ones), `make test`, `make plots`. Only `make check` is part of
-CI.
+    .ci/run              # what CI runs: checks that the machine's tools are there, installs the
+                         # Python packages of requirements.txt in a venv, then runs make check
+    make check           # the test command: the tests, the drawn core and its extraction, then
+                         # `signoff run` on each configuration in signoff/
 
-Tools it needs: ngspice (45), Magic, netgen and KLayout (used by signoff), `signoff` (the
-project's sign-off command; `signoff help`), GNU make, Python 3 with numpy, pytest and gdstk
-(`.ci/run` installs them in a venv from requirements.txt), and the SKY130 kit under $PDK_ROOT.
-Only a last line of **SIGNOFF PASS** from `signoff run` is signed off; SIGNOFF OPEN means that
-everything that failed stands in signoff/pending with its reason.
+While designing: `make typ RANGE=A` (the whole circuit at typical: both baseband outputs and D at
+the five steps), `make layout` (GDS of comp, mixsw and caps in build/gds), `make pex` (their Magic
+extraction matched by netgen, fingers merged into one device each for the whole-circuit runs),
+`make layout-png`, `make tables` and `make sizing` (gm/ID and delay tables, first-cut sizes),
+`make corners [MC=1]` (the benches at tt, ss_cold and ff_hot; MC=1 adds the 8 mismatch seeds),
+`make crossed` (each block's shortest bench at the corners that cross the locked ones), `make
+test`, and from the last `signoff run`: `make plots`, `make records` (model records held against
+its transistor figures) and `make datasheet` (RUN= names the run's folder, COMMIT= and DATE= the
+run's commit and date, which signoff does not keep; the generator checks the commit against the
+run's source files). Only `make check` is part of CI.
+
+## Tools
+
+ngspice (45), Magic, netgen and KLayout (used by signoff), `signoff` (the project's sign-off
+command; `signoff help`), OpenVAF (the model), GNU make, Python 3 with numpy, pytest and gdstk
+(`.ci/run` installs them in a venv from requirements.txt), matplotlib for the plots
+(requirements-plots.txt), and the SKY130 kit under $PDK_ROOT. Only a last line of **SIGNOFF
+PASS** from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed stands in
+signoff/pending with its reason.
 
 ## Layout of the project
 
@@ -188,8 +175,9 @@ everything that failed stands in signoff/pending with its reason.
 | layout/ | draw.py (the drawn core), its device generators (mos.py, mim.py, res.py, tech.py), the cells' placements (comp.py, mixsw.py, caps.py), merge.py (fingers of an extraction merged), extract.toml (the configuration `make pex` extracts with) |
 | benches/ | ngspice decks; sensorhead.spice models the coils, package and pad ESD (bench only) |
 | meas/ | measurement code that the benches' post scripts run (ratio, INL, phase, harmonics, start-up) |
+| model/ | records.py, the model records (`make records`) |
 | sizing/ | tables.py (make tables), size.py (first-cut sizes), offset.py (the op-amp's offset by device) |
 | signoff/ | deveddy.toml (whole circuit), comp.toml, mixsw.toml, caps.toml (drawn blocks), the locked limits, pending |
 | corners/ | configurations for `make corners` and `make crossed` (not part of CI) |
-| tests/ | pytest tests of meas/ and sizing/; tests/cases holds the planted faults' patches |
-| doc/ | design_review.rst, residual.md, corners.md, failures.md, a note for each drawn block and the op-amp, plots |
+| tests/ | pytest tests of meas/, sizing/, the datasheet generator and the records; tests/cases holds the planted faults' patches |
+| doc/ | the datasheet and its generator, the model records, engineering notes (design review, offset residual, corners, design failures, one for each drawn block and the op-amp), plots |

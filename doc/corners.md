@@ -51,3 +51,22 @@ couplings at 40 kohm):
 
 Its phase misses at ss with low passives as it does at ss_cold (44.9 deg, CI run of commit 2f48811); the duty and the
 current hold.
+
+## Seeded ratiometric record
+
+The specification's ratiometric row is nominal, and offsets are not ratiometric, so we also ran
+the ratiometric testbench over the 8 mismatch seeds (`make corners MC=1 BENCHES=ratiometric`,
+corners/seeded.toml: tt in one run, ss_cold and ff_hot in a second). The figures are the ratio
+change from code 0 to code 5 at +FS/2, in % of range-B full scale, on the circuit
+of commit 414c3bf, which later commits leave unchanged. This record gates nothing.
+
+| Corner | nominal | seed 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.16 | 0.27 | 2.10 | 0.26 | 2.33 | 1.33 | 0.75 | 8.67 | 1.34 |
+| ss_cold | 0.73 | not settled | 0.48 | 0.44 | 0.43 | 0.82 | 0.80 | 2.13 | 0.81 |
+| ff_hot | not settled | 0.95 | 7.98 | 1.43 | not settled | 5.54 | 0.42 | not settled | 0.65 |
+
+"Not settled": the first state's ratio beats by just over 0.1% of full scale, the settling test of
+the measurement code, so the run gives no figure. The seeds that carry large offset residuals
+carry the largest ratiometric errors too (seed 7 at tt, seed 2 at ff_hot); seed 7 at ff_hot, the
+largest residual of all, gives no ratiometric figure.
