@@ -107,7 +107,9 @@ code 0, tt. The drawn core: doc/comp_layout.png, doc/mixsw_layout.png and doc/ca
 
 The datasheet (`make datasheet`, generated from the same run) adds the pins, the operating
 conditions, the typical figure of every row, the source of every figure, the seeded records and
-the model records. Not met, each with its reason and attempts in signoff/pending:
+the model records.
+
+Not met, each with its reason and attempts in signoff/pending:
 
 - residual and residual_code0: one of the 24 seeded runs is over the 10% limit (ff_hot seed 7,
   23.7% of range-A full scale at code 0; the same seed reads 9.95% at tt), and four first states
