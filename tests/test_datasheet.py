@@ -155,3 +155,20 @@ def test_commit_check(tmp_path):
     bad = {"inputs": {"cells/mixsw.spice": "0" * 64}}
     with pytest.raises(ds.DatasheetError):
         ds.verify_commit(bad, "HEAD")
+
+
+# SEEDED RUNS
+
+def test_seeded_residual_reads_each_run(tmp_path):
+    base = tmp_path / "deveddy" / "spec" / "residual"
+    for folder, text in (("tt_sample_1", "residual_c0_signed_pct = -0.68\nresidual_c8_signed_pct = "
+                                         "-0.185\n"),
+                         ("tt_sample_4", "meas.post residual: ratio not settled: halves differ\n"),
+                         ("ff_hot_sample_7", "residual_c0_signed_pct = -23.7487\n"
+                                             "residual_c8_signed_pct = -3.979\n")):
+        (base / folder).mkdir(parents=True)
+        (base / folder / "post.log").write_text(text)
+    seeds = ds.residual_seeds(str(tmp_path))
+    assert seeds["tt"][0] == {1: "-0.68", 4: "not settled"}
+    assert seeds["tt"][8] == {1: "-0.185", 4: ""}
+    assert seeds["ff_hot"][0][7] == "-23.75"
