@@ -497,23 +497,22 @@ def write_sheet(out, entries, runs, records, seeds, pending, corners):
             seed_rows.append([c, code] + [cells.get(k, "") for k in range(1, 9)])
     w.append(md_table(["Corner", "Code"] + [f"seed {k}" for k in range(1, 9)], seed_rows))
     w.append("")
+    w.append("The ratiometric figure over the mismatch seeds is not part of the sign-off run "
+             "(the specification's row is nominal). It was run on transistors by `make corners "
+             "MC=1 BENCHES=ratiometric` and is recorded in \"Corners beyond the locked ones\" "
+             "(section Seeded ratiometric record).\n")
     seeded = [r for r in (records or {}).get("records", []) if r.get("group") == "seeded"]
     if seeded:
-        w.append("Ratiometric figure over the mismatch seeds, from model cards fitted at each seed "
-                 "(model records below).\n")
+        w.append("From model cards fitted at each seed, each held against that seed's transistor "
+                 "residual at code 0:\n")
         w.append(records_table(seeded))
     else:
-        w.append("The ratiometric figure over the mismatch seeds is not part of the sign-off run "
-                 "(the specification's row is nominal). It was run on transistors by `make corners "
-                 "MC=1 BENCHES=ratiometric`, recorded in \"Corners beyond the locked ones\" "
-                 "(section Seeded ratiometric record), and not from model cards at the seeds, "
-                 "which the model does not provide yet.")
+        w.append("The model records hold no figure at the mismatch seeds.")
     w.append("")
 
     w.append("## Model records\n")
     if records is None:
-        w.append("Not made: `make records` has not been run, since the model (`make model`) is not "
-                 "built yet. The model's rows above are not measured for the same reason.\n")
+        w.append("None: the generator was given no model records (`make records` writes them).\n")
     else:
         run = records["run"]
         w.append(f"Made by `make records` on commit {run.get('commit', 'not given')} "

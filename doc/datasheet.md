@@ -158,11 +158,13 @@ Offset residual over the 8 mismatch seeds, in % of range-A full scale, from the 
 | ff_hot | 0 | -0.9041 | -8.72 | not settled | not settled | -3.36 | 0.4678 | -23.75 | 2.303 |
 | ff_hot | 8 | -0.2318 | -1.397 |  |  | 0.1183 | 0.8183 | -3.979 | 1.615 |
 
-The ratiometric figure over the mismatch seeds is not part of the sign-off run (the specification's row is nominal). It was run on transistors by `make corners MC=1 BENCHES=ratiometric`, recorded in "Corners beyond the locked ones" (section Seeded ratiometric record), and not from model cards at the seeds, which the model does not provide yet.
+The ratiometric figure over the mismatch seeds is not part of the sign-off run (the specification's row is nominal). It was run on transistors by `make corners MC=1 BENCHES=ratiometric` and is recorded in "Corners beyond the locked ones" (section Seeded ratiometric record).
+
+The model records hold no figure at the mismatch seeds.
 
 ## Model records
 
-Not made: `make records` has not been run, since the model (`make model`) is not built yet. The model's rows above are not measured for the same reason.
+None: the generator was given no model records (`make records` writes them).
 
 ## Plots
 
