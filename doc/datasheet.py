@@ -552,9 +552,12 @@ def records_table(recs):
     body = []
     for r in recs:
         cmp = r.get("compare") or {}
+        missing = "no figure" if cmp else ""
         body.append((r["name"], r.get("where", ""), fmt(r["value"]), r.get("unit", ""),
-                     cmp.get("point", "none"), fmt(cmp.get("transistor")), fmt(cmp.get("model")),
-                     fmt(cmp.get("error")) if cmp else ""))
+                     cmp.get("point", "none"),
+                     fmt(cmp["transistor"]) if cmp.get("transistor") is not None else missing,
+                     fmt(cmp.get("model")),
+                     fmt(cmp["error"]) if cmp.get("error") is not None else missing))
     return md_table(["Record", "Where", "Model", "Unit", "Transistor point", "Transistors",
                      "Model there", "Error (% FS)"], body)
 
@@ -606,7 +609,10 @@ def main(argv=None):
                   f"{e['config']} run, {where}]")
     for r in (records or {}).get("records", []):
         cmp = r.get("compare") or {}
-        extra = f"; transistors {fmt(cmp['transistor'])} at {cmp['point']}" if cmp else ""
+        extra = ""
+        if cmp:
+            got = fmt(cmp["transistor"]) if cmp.get("transistor") is not None else "no figure"
+            extra = f"; transistors {got} at {cmp['point']}"
         print(f"records:{r['name']}  {r.get('where', '')}  {fmt(r['value'])} {r.get('unit', '')}  "
               f"[model{extra}; make records, commit {records['run'].get('commit', 'not given')}]")
     print(f"datasheet: wrote {os.path.relpath(args.out)}")
