@@ -428,6 +428,7 @@ def main(argv=None):
     ap.add_argument("--run", default=os.path.join(ROOT, "build", "signoff"),
                     help="folder of the signoff run whose transistor figures the records meet")
     ap.add_argument("--run-name", default=None, help="how the records name that run")
+    ap.add_argument("--model-name", default=None, help="how the records name the cards' fit")
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "records"))
     ap.add_argument("--out", default=os.path.join(ROOT, "doc"))
     args = ap.parse_args(argv)
@@ -455,7 +456,7 @@ def main(argv=None):
     notes = [
         f"The tone is a {TONE_HZ / 1e3:g} kHz sine of {100 * TONE_FRACTION:g}% on the 10 uA IBIAS "
         f"source, like the 80 uA switched on 1.12 mA in \"A 19.8-mW Eddy-Current Displacement "
-        f"Sensor Interface with Sub-Nanometer Resolution\" (IEEE JSSC 2018, section V), which "
+        f"Sensor Interface with Sub-Nanometer Resolution\" (IEEE JSSC 2018, section IV.C), which "
         f"reports {REFERENCE_DB:g} dB. Suppression is the tone in V(VOR) over the tone in D, each "
         f"relative to its mean. No transistor run carries the tone, so each tone record is held "
         f"against the nearest transistor figure, the ratiometric step from code 0 to 5.",
@@ -467,7 +468,8 @@ def main(argv=None):
                      "fitted at the mismatch seeds (CORNER_sample_N.model, from `make model MC=1`).")
     info = {"commit": git_commit(),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-            "cards": cards, "transistor_run": args.run_name or os.path.relpath(args.run, ROOT)}
+            "cards": [args.model_name] if args.model_name else cards,
+            "transistor_run": args.run_name or os.path.relpath(args.run, ROOT)}
     os.makedirs(args.out, exist_ok=True)
     write_md(os.path.join(args.out, "records.md"), info, recs, series, failures, notes)
     with open(os.path.join(args.out, "records.json"), "w") as fh:
