@@ -220,7 +220,7 @@ class Model:
         rows = self.run(title, self.deck(title, rng, code, x, analysis, ibias=ibias),
                         f"{title}.dat", 3)
         t, vos, vor = rows[:, 0], rows[:, 1], rows[:, 2]
-        # the last two periods; the first three let the IBIAS pin's 10 us pole settle
+        # the last two of five periods, well past the channels' settling
         ta, tb = 3 * period, 5 * period
         if t[-1] < tb * (1 - 1e-9):
             raise RecordError(f"{title}: run ends at {t[-1]:.4g} s")
