@@ -25,19 +25,27 @@ from .tank import FitError, APPLICATION, ratio
 ROOT = Path(__file__).resolve().parent.parent
 VA = ROOT / "model" / "deveddy.va"
 JOBS = 3
+# CPU seconds of each ngspice run, by deck name
+CPU = {}
 
-# Oscillator runs: the tail codes with equal coils, then code 8 at +FS/2, 0 and -FS/2 (range A)
+# OSCILLATOR RUNS
+# the tail codes with equal coils, each state's end
 CODES = (0, 5, 8, 15)
-CODE_FIRST = 0.4e-6
-CODE_STATE = 0.25e-6
-# ends of the oscillator-run states: the split settles within 50 ns of a coil step, and the
-# amplitude takes longer after the step down to code 0
-COIL_ENDS = (0.25e-6, 0.42e-6, 0.59e-6, 0.89e-6)
+CODE_FIRST = 0.35e-6
+CODE_STATE = 0.2e-6
+# With the comparator: +FS/2 at code 0, then +FS/2, 0 and -FS/2 at code 8 (range A). Code 0 comes
+# first because the DAC settles slowly on a step down; the split settles within 50 ns of a step
+# up in code or of a coil step.
+COIL_ENDS = (0.27e-6, 0.42e-6, 0.58e-6, 0.74e-6)
 WINDOW = 100e-9
 FS = 5e-9
-# channel run: length (the TIAs' pole is 2.3 MHz at ss_cold), and the window at its end
+
+# CHANNEL RUN
+# length (the TIAs' pole is 2.3 MHz at ss_cold), the window at its end, the node harmonics it
+# replays
 CHANNEL_TIME = 0.6e-6
 CHANNEL_WINDOW = 100e-9
+HARMONICS = 5
 
 CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
               "rp", "i0", "istep", "ibnom", "rib", "cin", "csoc", "crefa", "crefb", "cka", "ckb",
@@ -82,15 +90,18 @@ def run(setting, name, text, outputs, transient_op=False):
     for out in outputs:
         (setting.dir / out).unlink(missing_ok=True)
     with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.dir, stdout=fh,
-                              stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setting.dir, stdout=fh,
+                                stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    CPU[name] = usage.ru_utime + usage.ru_stime
     text_log = log.read_text(errors="replace")
     patterns = r".*\berror\b.*|.*aborted.*|.*singular matrix.*|.*timestep too small.*"
     if not transient_op:
         patterns += r"|.*transient op.*"
     bad = re.search(rf"^({patterns})$", text_log, re.M | re.I)
-    if proc.returncode != 0 or bad:
-        reason = bad.group(1).strip() if bad else f"exit status {proc.returncode}"
+    if returncode != 0 or bad:
+        reason = bad.group(1).strip() if bad else f"exit status {returncode}"
         raise FitError(f"{name}: ngspice failed ({reason}), see {log}")
     for out in outputs:
         if not (setting.dir / out).is_file():
@@ -189,15 +200,15 @@ wrdata osc_codes.dat v(lsen) v(lref) v(ibias) v(vdd) icoil code
 def osc_coils_deck(setting):
     t1, t2, t3, t4 = COIL_ENDS
     body = OSC_BLOCKS.format(clock=CLOCK_COMP) + f"""
-XB3 B3 pin s0=1 s1=1 s2=1 s3=0 t1={t1} t2={t2} t3={t3}
+XB3 B3 pin s0=0 s1=1 s2=1 s3=1 t1={t1} t2={t2} t3={t3}
 XB2 B2 pin
 XB1 B1 pin
 XB0 B0 pin
 XLS LSEN VDD 0 C1 C2 C3 C4 coilstep l0=100n fs={FS}
 XLR LREF VDD 0 coil lc=100n
 VC1 C1 0 1
-VC2 C2 0 PWL(0 0 {t1} 0 {t1 + 1e-9} 1)
-VC3 C3 0 PWL(0 0 {t2} 0 {t2 + 1e-9} 1)
+VC2 C2 0 PWL(0 0 {t2} 0 {t2 + 1e-9} 1)
+VC3 C3 0 PWL(0 0 {t3} 0 {t3 + 1e-9} 1)
 VC4 C4 0 0
 .option reltol=1e-4 klu
 """ + CONTROL.format(body=f"""
@@ -207,8 +218,8 @@ let steps = v(c1)+v(c2)+v(c3)+v(c4)
 let code = 8*v(xb3.p)/{setting.vdd}
 wrdata osc_coils.dat v(lsen) v(lref) v(vdd) v(lo) v(lob) steps code
 """)
-    return deck(setting, "osc_coils: oscillator block with the comparator, sensor coil +FS/2, 0, "
-                "-FS/2 at code 8, then -FS/2 at code 0", body,
+    return deck(setting, "osc_coils: oscillator block with the comparator, sensor coil +FS/2 at "
+                "code 0, then +FS/2, 0 and -FS/2 at code 8", body,
                 ("benches/sensorhead.spice", "benches/pins.spice"))
 
 
@@ -245,9 +256,12 @@ def _states(w, column, ends):
     return out
 
 
-def _settled(t, v, ta, tb, amp_tol=0.01, split_tol=5e-5):
+def _settled(t, v, ta, tb, amp_tol=0.03, split_tol=2e-4):
     """The two halves of the window agree: tank amplitude within amp_tol, and V_s / V_r (which
-    carries the sensor signal, 0.027 away from -1 at FS/2) within split_tol."""
+    carries the sensor signal, 0.027 away from -1 at FS/2) within split_tol. After a step up in
+    code the DAC overshoots and the amplitude takes ~0.3 us to settle within 1%, while the split
+    settles in 50 ns; the amplitude only places the clock phase. At ff_hot the split beats by
+    ~1e-4 with a period near 150 ns, which the window's mean takes out."""
     mid = 0.5 * (ta + tb)
     _, s1, r1 = fitting.tank_phasors(t, v[0], v[1], ta, mid)
     _, s2, r2 = fitting.tank_phasors(t, v[0], v[1], mid, tb)
@@ -291,7 +305,7 @@ def osc_coils_results(setting):
     windows = _states(w, "steps", COIL_ENDS)
     codes = _states(w, "code", COIL_ENDS)
     out = []
-    expect = ((1, FS / 2, 8), (2, 0.0, 8), (3, -FS / 2, 8), (3, -FS / 2, 0))
+    expect = ((1, FS / 2, 0), (1, FS / 2, 8), (2, 0.0, 8), (3, -FS / 2, 8))
     for (ta, tb, level), (_, _, code), (steps, dl, want) in zip(windows, codes, expect):
         if abs(level - steps) > 0.2 or abs(code - want) > 0.2:
             raise FitError(f"coil state reads {level:.2f} steps at code {code:.1f}, expected "
@@ -301,8 +315,11 @@ def osc_coils_results(setting):
         f, vs, vr = fitting.tank_phasors(t, w["v(lsen)"], w["v(lref)"], ta, tb)
         phi, worst, duty = lo_phase(t, w["v(lo)"], w["v(lob)"], w["v(lsen)"] - w["v(lref)"],
                                     vdd, ta, tb)
+        _, means, harmonics = fitting.node_harmonics(t, w["v(lsen)"], w["v(lref)"], ta, tb,
+                                                     HARMONICS)
         out.append({"dl": dl, "code": want, "f": f, "vs": vs, "vr": vr, "ls": 100e-9 + dl,
-                    "lr": 100e-9, "phi": phi, "phi_worst": worst, "duty": duty})
+                    "lr": 100e-9, "phi": phi, "phi_worst": worst, "duty": duty,
+                    "means": means, "harmonics": harmonics})
     return out
 
 
@@ -478,16 +495,32 @@ ac lin 1 {f} {f}
                 ("cells/tia.spice", "benches/pins.spice"))
 
 
-def channel_run_deck(setting, f, vs, vr, tstop=CHANNEL_TIME):
-    """Both channels switching on the comparator's own clock: the tank nodes as sine sources with
-    the given phasors (phase reference V(LSEN,LREF), a positive real phasor is a sine). The
-    comparator's input stage moves CP and CN by ~0.1 V, which reaches the mixer inputs through
-    the array's wiring: with a bench stand-in for it the ratio read 0.4% of full scale high."""
+def harmonic_source(name, node, f, mean, phasors):
+    """Series sine sources from node to ground: the mean value and each harmonic."""
+    lines, prev = [], "0"
+    for n, p in enumerate(phasors, start=1):
+        nxt = node if n == len(phasors) else f"{node}_h{n}"
+        offset = mean if n == 1 else 0
+        lines.append(f"V{name}{n} {nxt} {prev} SIN({offset} {abs(p)} {n * f} 0 0 "
+                     f"{math.degrees(np.angle(p))})")
+        prev = nxt
+    return "\n".join(lines)
+
+
+def channel_run_deck(setting, f, means, harmonics, tstop=CHANNEL_TIME):
+    """Both channels switching on the comparator's own clock, the tank nodes driven through
+    1 ohm with an oscillator run's waveforms: mean and harmonics as node_harmonics gives them.
+    The harmonics matter to the clock: the comparator senses the capacitor current, which
+    carries the tank's third harmonic three times over, and pure sines moved the clock by 2.7
+    deg at tt. Its input stage moves CP and CN by ~0.1 V, which reaches the mixer inputs
+    through the array's wiring: with a bench stand-in for it the ratio read 0.4% of full scale
+    high."""
+    sources = "\n".join([harmonic_source("LS", "LSS", f, means[0], [h[0] for h in harmonics]),
+                          harmonic_source("LR", "LRS", f, means[1], [h[1] for h in harmonics])])
     body = CHANNEL_BLOCKS.format() + nodesets() + f"""
 
 VRG RANGE 0 0
-VLS LSS 0 SIN(0 {abs(vs)} {f} 0 0 {math.degrees(np.angle(vs))})
-VLR LRS 0 SIN(0 {abs(vr)} {f} 0 0 {math.degrees(np.angle(vr))})
+{sources}
 RLS LSS LSEN 1
 RLR LRS LREF 1
 XCAPS LSEN LREF XS XR CP CN RANGE VDD 0 caps
@@ -503,7 +536,8 @@ let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
 wrdata chanrun.dat vos vor v(lsen) v(lref) v(lo) v(lob) v(vdd)
 """)
-    return deck(setting, "chanrun: comparator and both channels on sine tank nodes", body,
+    return deck(setting, "chanrun: comparator and both channels on an oscillator run's tank nodes",
+                body,
                 ("cells/tia.spice", "benches/pins.spice"))
 
 
@@ -614,10 +648,11 @@ def fit(setting, jobs=JOBS):
     p.update(tia_results(setting))
 
     # channel runs at f_exc: frozen mixers for the input phase, switching for the share
-    half = [s for s in coils if s["dl"] == FS / 2][0]
+    half = [s for s in coils if s["dl"] == FS / 2 and s["code"] == 8][0]
     f = half["f"]
     run_all([(run, (setting, "channels", channel_ac_deck(setting, f), [], True)),
-             (run, (setting, "chanrun", channel_run_deck(setting, f, half["vs"], half["vr"]),
+             (run, (setting, "chanrun", channel_run_deck(setting, f, half["means"],
+                                                         half["harmonics"]),
                     ["chanrun.dat"], True))], jobs)
     chan = channel_ac_results(setting, f, caps)
     p.update({k: chan[k] for k in ("thetas", "thetar")})
