@@ -137,8 +137,11 @@ model: pex
 plots:
 	$(PYTHON) doc/plots.py $(RUN)/deveddy/spec doc
 
+# CARDS= says where the cards in build/model came from, when another tree fitted them
 records:
-	$(PYTHON) model/records.py --run $(RUN) $(if $(COMMIT),--run-name "signoff run of commit $(COMMIT)$(if $(DATE),$(comma) $(DATE))")
+	$(PYTHON) model/records.py --run $(RUN) \
+	  $(if $(COMMIT),--run-name "signoff run of commit $(COMMIT)$(if $(DATE),$(comma) $(DATE))") \
+	  $(if $(CARDS),--model-name "$(CARDS)")
 
 datasheet:
 	$(PYTHON) doc/datasheet.py $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE))
