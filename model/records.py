@@ -367,7 +367,7 @@ def write_md(path, info, recs, series, failures, notes):
     w.append(f"The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI. Made by "
              f"`make records` on commit {info['commit']}, {info['date']}, with the cards "
              f"{', '.join(info['cards']) or 'none'}. Each record is held against one transistor "
-             f"point of the sign-off run in {info['transistor_run']}; the error is the model's "
+             f"point of the {info['transistor_run']}; the error is the model's "
              f"figure minus the transistors', in % of full scale.")
     w.append("")
     w.append("| Record | Corner | Model | Unit | Transistor point | Transistors | Model there | "
@@ -469,7 +469,8 @@ def main(argv=None):
     info = {"commit": git_commit(),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "cards": [args.model_name] if args.model_name else cards,
-            "transistor_run": args.run_name or os.path.relpath(args.run, ROOT)}
+            "transistor_run": args.run_name
+            or f"signoff run in {os.path.relpath(args.run, ROOT)}"}
     os.makedirs(args.out, exist_ok=True)
     write_md(os.path.join(args.out, "records.md"), info, recs, series, failures, notes)
     with open(os.path.join(args.out, "records.json"), "w") as fh:
