@@ -62,6 +62,7 @@ Every figure is taken at three corners. Rows marked temp=-40 and temp=85 were al
 | comp | signoff run signoff/comp.toml | 1.6c | OPEN | e185c0e | 2026-12-20 | 3 equal to the commit, 2 built by the run |
 | mixsw | signoff run signoff/mixsw.toml | 1.6c | PASS | e185c0e | 2026-12-20 | 3 equal to the commit, 1 built by the run |
 | caps | signoff run signoff/caps.toml | 1.6c | PASS | e185c0e | 2026-12-20 | 3 equal to the commit, 1 built by the run |
+| records | make records |  |  | b85ba01 | 2026-12-20 18:40 UTC |  |
 
 Sources: the run's source files (report.json lists each with its SHA-256) compared with the commit; files that the run built itself (GDS, extraction) are not in git.
 
@@ -160,11 +161,67 @@ Offset residual over the 8 mismatch seeds, in % of range-A full scale, from the 
 
 The ratiometric figure over the mismatch seeds is not part of the sign-off run (the specification's row is nominal). It was run on transistors by `make corners MC=1 BENCHES=ratiometric` and is recorded in "Corners beyond the locked ones" (section Seeded ratiometric record).
 
-The model records hold no figure at the mismatch seeds.
+From model cards fitted at each seed, each held against that seed's transistor residual at code 0:
+
+| Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
+|---|---|---|---|---|---|---|---|
+| ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.523%, range B 0.254% | tt | 0.5227 | % FS | residual, code 0, seed 1 (% FS) | -0.68 | 0.6993 | 1.379 |
+| ratiometric, code 0 -> 5, +FS/2, seed 2, range A 0.363%, range B 0.184% | tt | 0.3633 | % FS | residual, code 0, seed 2 (% FS) | -2.637 | 0.4527 | 3.09 |
+| ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.456%, range B 0.245% | tt | 0.456 | % FS | residual, code 0, seed 3 (% FS) | -1.653 | 0.5556 | 2.209 |
+| ratiometric, code 0 -> 5, +FS/2, seed 4, range A 0.189%, range B 0.043% | tt | 0.1895 | % FS | residual, code 0, seed 4 (% FS) | no figure | -0.6269 | no figure |
+| ratiometric, code 0 -> 5, +FS/2, seed 5, range A 0.313%, range B 0.175% | tt | 0.3129 | % FS | residual, code 0, seed 5 (% FS) | -1.212 | 0.3852 | 1.597 |
+| ratiometric, code 0 -> 5, +FS/2, seed 6, range A 0.281%, range B 0.083% | tt | 0.2811 | % FS | residual, code 0, seed 6 (% FS) | 0.6725 | -0.9348 | -1.607 |
+| ratiometric, code 0 -> 5, +FS/2, seed 7, range A 0.150%, range B 0.041% | tt | 0.1498 | % FS | residual, code 0, seed 7 (% FS) | -9.95 | -0.6587 | 9.291 |
+| ratiometric, code 0 -> 5, +FS/2, seed 8, range A 0.157%, range B 0.085% | tt | 0.1566 | % FS | residual, code 0, seed 8 (% FS) | 2.012 | -0.6261 | -2.638 |
 
 ## Model records
 
-None: the generator was given no model records (`make records` writes them).
+Made by `make records` on commit b85ba01 (2026-12-20 18:40 UTC), with the model cards build/model of make model (tt, ss_cold, ff_hot) and make model MC=1 (tt seeds), both on commit cfdc276, 2026-12-20. Each record is compared with the transistor point named beside it, from the sign-off run above; the error is model minus transistors, in % of full scale.
+
+### Transfer and INL, 41 steps
+
+| Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
+|---|---|---|---|---|---|---|---|
+| INL over 41 steps, range A, code 8 | tt | 0.1239 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.06659 | 0.09448 | -0.4714 |
+| D at +FS/2, range A, code 8 | tt | 0.4972 |  | lin_a D at +FS/2 | 0.4989 | 0.4972 | -0.1686 |
+| INL over 41 steps, range B, code 8 | tt | 0.5168 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.1999 | 0.3845 | -0.3649 |
+| D at +FS/2, range B, code 8 | tt | 0.4962 |  | lin_b D at +FS/2 | 0.4967 | 0.4962 | -0.05254 |
+| INL over 41 steps, range A, code 8 | ss_cold | 0.15 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.2107 | 0.1146 | 0.3225 |
+| D at +FS/2, range A, code 8 | ss_cold | 0.4976 |  | lin_a D at +FS/2 | 0.496 | 0.4976 | 0.1602 |
+| INL over 41 steps, range B, code 8 | ss_cold | 0.5289 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.4344 | 0.3935 | 1.099 |
+| D at +FS/2, range B, code 8 | ss_cold | 0.4997 |  | lin_b D at +FS/2 | 0.4938 | 0.4997 | 0.5915 |
+| INL over 41 steps, range A, code 8 | ff_hot | 0.0891 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.1508 | 0.06768 | -0.5074 |
+| D at +FS/2, range A, code 8 | ff_hot | 0.5148 |  | lin_a D at +FS/2 | 0.5139 | 0.5148 | 0.08961 |
+| INL over 41 steps, range B, code 8 | ff_hot | 0.4701 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.259 | 0.3481 | -1.413 |
+| D at +FS/2, range B, code 8 | ff_hot | 0.5108 |  | lin_b D at +FS/2 | 0.5115 | 0.5108 | -0.07408 |
+
+### D over the bias codes
+
+| Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
+|---|---|---|---|---|---|---|---|
+| D at code 0, range A, +FS/2 | tt | 0.4989 |  | ratiometric D, range A, code 0 | 0.5014 | 0.4989 | -0.2474 |
+| D at code 5, range A, +FS/2 | tt | 0.4976 |  | ratiometric D, range A, code 5 | 0.5004 | 0.4976 | -0.2798 |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | tt | 0.212 | % FS | none |  |  |  |
+| D at code 0, range A, +FS/2 | ss_cold | 0.5014 |  | ratiometric D, range A, code 0 | 0.5076 | 0.5014 | -0.618 |
+| D at code 5, range A, +FS/2 | ss_cold | 0.4985 |  | ratiometric D, range A, code 5 | 0.5003 | 0.4985 | -0.1852 |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ss_cold | 0.4751 | % FS | none |  |  |  |
+| D at code 0, range A, +FS/2 | ff_hot | 0.5161 |  | ratiometric D, range A, code 0 | no figure | 0.5161 | no figure |
+| D at code 5, range A, +FS/2 | ff_hot | 0.5151 |  | ratiometric D, range A, code 5 | no figure | 0.5151 | no figure |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ff_hot | 0.1563 | % FS | none |  |  |  |
+
+### Bias-current tone
+
+| Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
+|---|---|---|---|---|---|---|---|
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.35%) | tt | 47.83 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.09942 | 0.1318 | 0.03236 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.35%) | tt | 47.57 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.1627 | 0.1355 | -0.02719 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.93%) | ss_cold | 41.93 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.7268 | 0.294 | -0.4328 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.93%) | ss_cold | 41.86 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.4939 | 0.2975 | -0.1964 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 3.88%) | ff_hot | 50 | dB | ratiometric, range A, code 0 -> 5 (% FS) | no figure | 0.09891 | no figure |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 3.88%) | ff_hot | 49.66 | dB | ratiometric, range B, code 0 -> 5 (% FS) | no figure | 0.102 | no figure |
+
+- The tone is a 2 kHz sine of 7% on the 10 uA IBIAS source, like the 80 uA switched on 1.12 mA in "A 19.8-mW Eddy-Current Displacement Sensor Interface with Sub-Nanometer Resolution" (IEEE JSSC 2018, section IV.C), which reports 34 dB. Suppression is the tone in V(VOR) over the tone in D, each relative to its mean. No transistor run carries the tone, so each tone record is held against the nearest transistor figure, the ratiometric step from code 0 to 5.
+- INL is the largest residual from the least-squares line, over its slope, in % of full scale.
 
 ## Plots
 
