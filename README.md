@@ -126,8 +126,26 @@ Not met, each with its reason and attempts in signoff/pending:
 - comp_phase (the drawn comparator alone): 44.9 deg at ss_cold, 0.33 V and 130 MHz, against the
   38 deg budget; the whole circuit's phase row reads 34.9 deg.
 - model_agreement and model_function: the Verilog-A model did not exist at commit e185c0e, so
-  these rows were not measured, and neither were the model records (41-step linearity, codes 0 to
-  15, bias-tone suppression, seeded ratiometric spread), which `make records` makes from it.
+  these rows were not measured in that run.
+
+The model records (`make records`, in the datasheet and its own note "Model records") sweep
+the Verilog-A model where the transistors are too slow for CI, each record held against a
+transistor point of the run above. They were made with the cards of `make model` (tt, ss_cold,
+ff_hot) and `make model MC=1` (the 8 seeds at tt only) on commit cfdc276; that `make model`, not a
+sign-off run, printed model_agreement at most 0.20% of full scale (ss_cold). In short:
+
+- D at +FS/2, code 8, agrees with the transistors within 0.17% of full scale in range A and
+  0.59% in range B at every corner, but at the ends of range B it differs by 1.1% of full scale
+  (ss_cold, +FS) and 1.4% (ff_hot, -FS).
+- INL over 41 steps: 0.09 to 0.15% in range A and 0.47 to 0.53% in range B, against the
+  specification's 0.5% over five steps; the model's own five-step INL in range B is 0.35 to 0.39%.
+- D over codes 0 to 15 at +FS/2 spans 0.16 to 0.48% of full scale.
+- A 2 kHz tone of 7% on IBIAS is suppressed in D by 42 to 50 dB (the reference design reports
+  34 dB). The model moves D by 0.29% from code 0 to code 5 at ss_cold where the transistors move
+  it by 0.73%, so that corner's figure is optimistic.
+- The cards at the mismatch seeds give a ratiometric spread of 0.15 to 0.52%, but their offset
+  residual misses the transistors' by up to 9.3% of full scale, with the opposite sign on 6 of 7
+  seeds, so that record does not stand for the transistors.
 
 Offsets are not ratiometric, so the ratiometric row was also run over the 8 mismatch seeds, as a
 record that gates nothing: up to 8.7% of full scale at tt on the seed with the largest residual
