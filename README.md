@@ -195,9 +195,9 @@ signoff/pending with its reason.
 | layout/ | draw.py (the drawn core), its device generators (mos.py, mim.py, res.py, tech.py), the cells' placements (comp.py, mixsw.py, caps.py), merge.py (fingers of an extraction merged), extract.toml (the configuration `make pex` extracts with) |
 | benches/ | ngspice decks; sensorhead.spice models the coils, package and pad ESD (bench only) |
 | meas/ | measurement code that the benches' post scripts run (ratio, INL, phase, harmonics, start-up) |
-| model/ | records.py, the model records (`make records`) |
+| model/ | deveddy.va (the Verilog-A model), fit.py with capacitors.py, tank.py and fitting.py (its fit from block runs, `make model`), bench.py (the model bench), cards.py (cards side by side), records.py (`make records`) |
 | sizing/ | tables.py (make tables), size.py (first-cut sizes), offset.py (the op-amp's offset by device) |
 | signoff/ | deveddy.toml (whole circuit), comp.toml, mixsw.toml, caps.toml (drawn blocks), the locked limits, pending |
 | corners/ | configurations for `make corners` and `make crossed` (not part of CI) |
-| tests/ | pytest tests of meas/, sizing/, the datasheet generator and the records; tests/cases holds the planted faults' patches |
+| tests/ | pytest tests of meas/, sizing/, the model's fit, the datasheet generator and the records; tests/cases holds the planted faults' patches |
 | doc/ | the datasheet and its generator, the model records, engineering notes (design review, offset residual, corners, design failures, one for each drawn block and the op-amp), plots |
