@@ -15,6 +15,10 @@
 #   make model [MC=1]    the Verilog-A model fitted at tt, ss_cold and ff_hot and held against the
 #                        transistors (build/model/CORNER.model, deveddy_va.osdi); MC=1: cards at
 #                        the 8 mismatch seeds from the fit alone (build/model/CORNER_sample_N.model)
+#   make records         model records (41-step INL, codes, bias tone, seeds) in doc/records.md,
+#                        each held against a transistor point of the last `signoff run`
+#   make datasheet       doc/datasheet.md from the last `signoff run` and the model records
+#                        (RUN=folder of that run, COMMIT= and DATE= of the run when known)
 #
 # Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
@@ -23,13 +27,18 @@ SIGNOFF ?= signoff
 RANGE ?= A
 MC ?= 0
 JOBS ?= 8
+RUN ?= build/signoff
+COMMIT ?=
+DATE ?=
 
+comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := mixsw caps comp
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes \
            opamp_dc
 
-.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots model clean
+.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots model \
+        records datasheet clean
 
 all: check
 
@@ -86,7 +95,8 @@ test:
 
 # The drawn blocks' configurations run beside the whole circuit's, which leaves cores idle at its
 # end; each log is printed whole once all are done.
-BLOCK_CONFIGS := $(filter-out signoff/deveddy.toml,$(CONFIGS))
+BLOCK_comma := ,
+CONFIGS := $(filter-out signoff/deveddy.toml,$(CONFIGS))
 
 check: test pex
 	@mkdir -p build; status=0; \
@@ -126,7 +136,16 @@ model: pex
 	fi
 
 plots:
-	$(PYTHON) doc/plots.py build/signoff/deveddy/spec doc
+	$(PYTHON) doc/plots.py $(RUN)/deveddy/spec doc
+
+# CARDS= says where the cards in build/model came from, when another tree fitted them
+records:
+	$(PYTHON) model/records.py --run $(RUN) \
+	  $(if $(COMMIT),--run-name "signoff run of commit $(COMMIT)$(if $(DATE),$(comma) $(DATE))") \
+	  $(if $(CARDS),--model-name "$(CARDS)")
+
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE))
 
 clean:
 	rm -rf build
