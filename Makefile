@@ -20,7 +20,7 @@
 #   make datasheet       doc/datasheet.md from the last `signoff run` and the model records
 #                        (RUN=folder of that run, COMMIT= and DATE= of the run when known)
 #
-# Tools: ngspice, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
+# Tools: ngspice, OpenVAF, signoff, Python 3 with numpy and pytest (.ci/run builds a venv for them).
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
