@@ -221,3 +221,34 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     from 1.0 to 0.8 us (to save CI time), tt seed 2 failed the settling test (halves 0.102% of
     full scale apart) and seed 3's code-8 figure moved by 0.1%; the ratiometric bench's states of
     0.8 us moved its figures by up to 0.04%. Fix: both benches keep their 1.0 us states.
+
+## Model and its fit
+
+59. **A frozen-mixer .ac misread the channel gain**: it gave the sensor channel a 2.1% current
+    loss (share 0.979) that the switching channel does not show, and the model read D 1.4% of
+    full scale low. The cause was not confirmed; the commutated TIA inputs most likely present
+    another impedance than the frozen .ac sees. Fix: each channel's share (gs, gr) comes from a
+    switching channel run; the .ac is kept for the input phase only.
+60. **A stand-in for the comparator moved the split**: with 300 ohm across CP/CN and 20 kohm to a
+    bias, the fitted node capacitance was 1.11 pF; with the comparator itself, 1.27 pF. Its input
+    common-mode impedance near 118 MHz is not high, so part of Ccomp loads each node to ground.
+    Fix: the oscillator run that fits the split has the comparator in place.
+61. **Pure sines shifted the clock**: the comparator senses the capacitor current, which carries
+    the tank's 1.6% third harmonic three times over. Driven by sines it read 15.9 to 16.2 deg of
+    phase at tt against 13.0 deg in place. Fix: the clock phase is read in the oscillator run, and
+    the channel run is driven with that run's node waveforms (mean and harmonics 1 to 5), where it
+    reads 12.9 deg.
+62. **A bench clock in the channel run read D high** by about 0.4% of full scale at ss_cold. The
+    likely path, not verified, is the CP/CN swing coupled into XR through 0.56 fF of wiring. Fix:
+    the comparator itself drives the mixers in the channel run.
+63. **The TIA's operating point fails at ss_cold**: gmin and source stepping both fail and ngspice
+    falls back to a transient operating point. Fix: the fit takes it only where its results check
+    the state reached (output common mode 0.3 to 0.9 V, transimpedance 5 to 20 kohm); presetting
+    the outputs with .ic failed the same way.
+64. **The DAC's settling set the order of the oscillator states**: a step down in code settles
+    slowly and a step up overshoots by ~1% for ~0.3 us, while the split settles in 50 ns. Fix:
+    code 0 first, then code 8 at +FS/2, 0 and -FS/2.
+65. **The fit stopped on the planted lincomp fault** instead of printing a figure: its guard took
+    a channel share outside 0.8 to 1.2 for a garbled run, and a 171 fF curvature capacitor behind
+    its range switch reads 0.50. Fix: the model carries any positive share; only a dead, reversed
+    or garbled channel run stops the fit, and the fault is caught by model_function (D = 0.175).
