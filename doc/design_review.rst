@@ -131,7 +131,7 @@ would report a false figure.
      - The model's split formula misses node loads and the tank-side phase: 3.3% FS.
      - binding
      - Fit node capacitance, conductance and tank phase from an oscillator run at +-FS/2.
-     - Row model_agreement (pending: the model is the next piece of work).
+     - Row model_agreement: the node loads and conductances are fitted from the oscillator run with the comparator in place at +FS/2, 0 and -FS/2 (the Verilog-A model note, section Fit).
    * - R19
      - Block limits as written sum to 17.9% FS at code 0.
      - binding
