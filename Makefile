@@ -95,11 +95,11 @@ test:
 
 # The drawn blocks' configurations run beside the whole circuit's, which leaves cores idle at its
 # end; each log is printed whole once all are done.
-BLOCK_comma := ,
-CONFIGS := $(filter-out signoff/deveddy.toml,$(CONFIGS))
+BLOCK_CONFIGS := $(filter-out signoff/deveddy.toml,$(CONFIGS))
 
 check: test pex
 	@mkdir -p build; status=0; \
+	[ -n "$(BLOCK_CONFIGS)" ] || { echo "check: no block configuration in signoff/"; exit 1; }; \
 	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); \
 	  ( $(SIGNOFF) run $$c > build/check.$$n.log 2>&1; echo $$? > build/check.$$n.rc ) & \
 	done; \
