@@ -252,3 +252,7 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     a channel share outside 0.8 to 1.2 for a garbled run, and a 171 fF curvature capacitor behind
     its range switch reads 0.50. Fix: the model carries any positive share; only a dead, reversed
     or garbled channel run stops the fit, and the fault is caught by model_function (D = 0.175).
+66. **make check ran only the whole circuit's configuration**: an edit to the Makefile, made
+    while adding `make records`, renamed the list of the drawn blocks' configurations, so the loop
+    that runs them was empty and CI passed without them (clean-clone run of 140504a). Fix: the
+    list restored, and `make check` stops when it is empty.
