@@ -118,12 +118,13 @@ MODEL_JOBS ?= 3
 model: pex
 	@set -e; mkdir -p build/model; \
 	if [ "$(MC)" = 1 ]; then \
+	  status=0; rm -f build/model/*_sample_*.model; \
 	  $(SIGNOFF) sim corners/model_fit.toml model_fit --corner $(MODEL_CORNERS) --samples 8 \
-	    -j $(MODEL_JOBS) --out build/model/seeded > build/model.seeded.log 2>&1 \
-	    || { tail -n 5 build/model.seeded.log; exit 1; }; \
-	  for d in build/model/seeded/spec/model_fit/*_sample_*; do \
+	    -j $(MODEL_JOBS) --out build/model/seeded > build/model.seeded.log 2>&1 || status=1; \
+	  for d in build/model/seeded/spec/model_fit/*_sample_*; do [ -f $$d/deveddy.model ] && \
 	    cp $$d/deveddy.model build/model/$$(basename $$d).model; done; \
 	  $(PYTHON) -m model.cards build/model/*_sample_*.model; \
+	  grep -h "runs failed" build/model.seeded.log || true; exit $$status; \
 	else \
 	  $(SIGNOFF) sim signoff/deveddy.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) \
 	    --out build/model/run > build/model.log 2>&1 || { tail -n 5 build/model.log; exit 1; }; \

@@ -10,7 +10,8 @@ JUDGED = {
     "ratiometric": "extracted core", "lin_a": "extracted core", "lin_b": "extracted core",
     "power": "extracted core", "noise": "extracted core", "comp_start": "extracted",
     "comp_phase": "extracted", "caps_match": "extracted",
-    "ron": "extracted", "model": "-", "stab": "schematic", "stab_ref": "schematic",
+    "ron": "extracted", "model": "model, against the extracted core", "stab": "schematic",
+    "stab_ref": "schematic",
     "opamp_dc": "schematic", "dac_codes": "schematic",
 }
 

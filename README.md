@@ -41,17 +41,21 @@ Two things set this circuit apart from the plain architecture:
 ## Results
 
 Every row's worst figure and where it fell, from the clean-clone CI run of `.ci/run` on commit
-e185c0e (2026-12-20, 8 cores): `make check`, that is the tests, the drawn core and its
-extraction, then `signoff run` on signoff/deveddy.toml (whole circuit) and, beside it, on comp,
-mixsw and caps (the drawn blocks alone). Verdicts: deveddy OPEN, comp OPEN, mixsw PASS, caps
-PASS. The planted faults were caught: a slipped decimal point in one Miller capacitor
-(tests/cases/miller_cap_typo.patch) by the stability row, and a capacitor-array strip drawn one
-row low (tests/cases/cbal_row_slip.patch) by the Csoc/Cin row. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 85 C, res and cap low); "temp=" rows also
-ran at the other end of the temperature range. "Extracted core" means that the comparator, the
-mixers and the capacitor array were simulated as extracted from their layout (capacitance only)
-and every other block as its schematic. The table is written by doc/results_table.py from that
-run's spec/table.md files.
+140504a (2026-12-20, 8 cores): `make check`, that is the tests, the drawn core and its
+extraction, then `signoff run` on signoff/deveddy.toml (the whole circuit and the model). The
+Makefile of that commit left the drawn blocks' own configurations out of `make check` (failure
+note 66), so `signoff run` on comp, mixsw and caps was run by hand in the same clone right after
+it. Verdicts: deveddy OPEN, comp OPEN, mixsw PASS, caps PASS. The planted faults were caught: a
+slipped decimal point in one Miller capacitor (tests/cases/miller_cap_typo.patch) by the stability
+row, a slipped decimal point in lincomp's range-A curvature capacitor
+(tests/cases/cka_decimal_slip.patch) by the model's function row (D at +FS/2 read 0.110 to 0.372
+instead of 0.497 to 0.515), and a capacitor-array strip drawn one row low
+(tests/cases/cbal_row_slip.patch) by the Csoc/Cin row. Corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 85 C, res and cap low); "temp=" rows also ran
+at the other end of the temperature range. "Extracted core" means that the comparator, the mixers
+and the capacitor array were simulated as extracted from their layout (capacitance only) and every
+other block as its schematic; the model rows compare the fitted model with one such whole-circuit
+run. The table is written by doc/results_table.py from that run's spec/table.md files.
 
 | Row | Limit | Worst | Unit | Where | Status | Judged on |
 |---|---|---|---|---|---|---|
@@ -69,9 +73,9 @@ run's spec/table.md files.
 | Main function at typical: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.45, at most 0.55 | 0.4989 |  | tt | met | extracted core |
 | Main function at every corner: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.4, at most 0.6 | 0.51394 |  | ff_hot | met | extracted core |
 | Phase margin of every TIA feedback loop, differential and common mode, with its real networks | at least 45 | 63.171 | deg | ff_hot | met | schematic |
-| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | 0.086485 | us | ff_hot | met | extracted |
-| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 |  | % |  | not measured | - |
-| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 |  |  |  | not measured | - |
+| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | 0.086483 | us | ff_hot | met | extracted |
+| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 | 0.19793 | % | ss_cold | met | model, against the extracted core |
+| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 | 0.51484 |  | ff_hot | met | model, against the extracted core |
 | Offset residual at the lowest bias code (code 0, range A full scale 36 mV), before trim (second review of the plan, case 2) | at most 10 |  | % |  | not measured | extracted core |
 | TIAs leave the latched state (inputs and outputs at VDD while unbiased) after EN rises (second review of the plan, case 1) | at most 2 | 1.5985 | us | ss_cold temp=-40 | met | extracted core |
 | V(TAIL) before oscillation at code 0, within the DAC's compliance (design review R7) | at most 1.3 | 1.2204 | V | ss_cold temp=-40 | met | extracted core |
@@ -91,9 +95,9 @@ run's spec/table.md files.
 | Tank common mode at 4 f_exc, larger node, code 15 (design review R16) | at most 6 | 14.26 | mV | tt temp=-40 | missed | extracted core |
 | Phase margin of the reference TIA's loops, differential and common mode, with its own input network | at least 45 | 58.675 | deg | ff_hot | met | schematic |
 | Pair headroom at the node peaks, code 8, range B, +-FS: V(TAIL) above the higher node (design review R3) | at least 0.2 | 0.026754 | V | ff_hot | missed | extracted core |
-| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | 44.934 | deg | ss_cold | missed | extracted |
-| LO duty cycle, worst case of the four drives | at least 48, at most 52 | 48.197 | % | ff_hot | met | extracted |
-| Supply current, largest of the four drives | at most 2 | 1.8648 | mA | ff_hot | met | extracted |
+| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | 44.99 | deg | ss_cold | missed | extracted |
+| LO duty cycle, worst case of the four drives | at least 48, at most 52 | 48.193 | % | ff_hot | met | extracted |
+| Supply current, largest of the four drives | at most 2 | 1.8652 | mA | ff_hot | met | extracted |
 | Switch on-resistance, X to OP and X to ON, gate at VDD, nodes at 0.6 V, worse switch and direction | at most 40 | 34.222 | ohm | ss_cold | met | extracted |
 | Csoc/Cin after extraction, from the currents into XS at 126 MHz (design review R19) | at least -0.03, at most 0.03 | 0.0002053 | % | ss_cold | met | extracted |
 | Capacitance that LSEN and LREF each see at 126 MHz, their difference, worse range | at least -10, at most 10 | -0.19669 | fF | ff_hot | met | extracted |
@@ -116,17 +120,21 @@ Not met, each with its reason and attempts in signoff/pending:
   did not settle within 0.1% of full scale; the other runs read at most 8.7% at code 0 and 4.0%
   at code 8. The comparator's preamp and latch mismatch sets the worst seeds ("Offset residual:
   what sets it", section With the drawn comparator). Before the comparator was drawn the worst of
-  the 24 runs was 3.6%. The datasheet lists every seed (section Seeded records).
+  the 24 runs was 3.6%. The datasheet lists every seed (section Seeded records). The worst seeds
+  are not resolved to better than about 1.5% of full scale: tt seed 7 read -9.3, -11.0, -10.0 and
+  -8.5% at code 0 with reltol 1e-3, 3e-4, 1e-4 and 5e-5 (failure note 57).
 - ratiometric: 0.16% of full scale at tt and 0.73% at ss_cold; no figure at ff_hot, where the
   first state does not settle (the ratio beats by ~0.1% of full scale).
 - tank_cm_4f: the tank common mode at 4 f_exc reads 9 to 14 mV at code 15 against the 6 mV
   budget, after four attempts.
 - pair_headroom: the pair keeps 27 to 47 mV above the node peaks at code 8; the tank is
   voltage-limited there since it was centre-tapped.
-- comp_phase (the drawn comparator alone): 44.9 deg at ss_cold, 0.33 V and 130 MHz, against the
+- comp_phase (the drawn comparator alone): 45.0 deg at ss_cold, 0.33 V and 130 MHz, against the
   38 deg budget; the whole circuit's phase row reads 34.9 deg.
-- model_agreement and model_function: the Verilog-A model did not exist at commit e185c0e, so
-  these rows were not measured in that run.
+
+The Verilog-A model (the note "Verilog-A model") is fitted at each corner from block runs and
+agrees with the whole circuit at +FS/2, range A, code 8, within 0.20% of full scale (tt 0.17%,
+ss_cold 0.20%, ff_hot 0.09%) in the run above.
 
 The model records (`make records`, in the datasheet and its own note "Model records") sweep
 the Verilog-A model where the transistors are too slow for CI, each record held against a
