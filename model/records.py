@@ -325,9 +325,19 @@ def corner_records(model, points, corner, series, failures):
     return recs
 
 
-def seeded_records(osdi, model_dir, run, corners, work, failures):
+def seeded_records(osdi, model_dir, run, corners, work, failures, seeds=8):
     cards = sorted(glob.glob(os.path.join(model_dir, "*_sample_*.model")))
     recs = []
+
+    # seeds whose fit left no card
+    for corner in corners:
+        mine = [c for c in cards if os.path.basename(c).startswith(f"{corner}_sample_")]
+        if not mine:
+            continue
+        for seed in range(1, seeds + 1):
+            if not os.path.isfile(os.path.join(model_dir, f"{corner}_sample_{seed}.model")):
+                failures.append(f"seeded, {corner} seed {seed}: no card (its fit failed in "
+                                f"`make model MC=1`; build/model.seeded.log says why)")
     for card in cards:
         m = re.match(r"^(\w+?)_sample_(\d+)\.model$", os.path.basename(card))
         if not m or m.group(1) not in corners:
