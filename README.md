@@ -138,9 +138,10 @@ ss_cold 0.20%, ff_hot 0.09%) in the run above.
 
 The model records (`make records`, in the datasheet and its own note "Model records") sweep
 the Verilog-A model where the transistors are too slow for CI, each record held against a
-transistor point of the run above. They were made with the cards of `make model` (tt, ss_cold,
-ff_hot) and `make model MC=1` (the 8 seeds at tt only) on commit cfdc276; that `make model`, not a
-sign-off run, printed model_agreement at most 0.20% of full scale (ss_cold). In short:
+transistor point of the run above. They were made with the cards that the run's model bench
+fitted (tt, ss_cold, ff_hot) and with `make model MC=1` on commit 6a72d68 (cards at the 8 seeds
+of each corner; 5 of the 24 fits stopped because the tank split did not settle, and the records
+list them). In short:
 
 - D at +FS/2, code 8, agrees with the transistors within 0.17% of full scale in range A and
   0.59% in range B at every corner, but at the ends of range B it differs by 1.1% of full scale
@@ -151,9 +152,10 @@ sign-off run, printed model_agreement at most 0.20% of full scale (ss_cold). In 
 - A 2 kHz tone of 7% on IBIAS is suppressed in D by 42 to 50 dB (the reference design reports
   34 dB). The model moves D by 0.29% from code 0 to code 5 at ss_cold where the transistors move
   it by 0.73%, so that corner's figure is optimistic.
-- The cards at the mismatch seeds give a ratiometric spread of 0.15 to 0.52%, but their offset
-  residual misses the transistors' by up to 9.3% of full scale, with the opposite sign on 6 of 7
-  seeds, so that record does not stand for the transistors.
+- The cards at the mismatch seeds give a ratiometric change of 0.13 to 0.71% of full scale, but
+  their offset residual misses the transistors' by up to 9.4% of full scale, often with the
+  opposite sign: a card holds nominal capacitors and folds the comparator's part of the residual
+  into the channel shares, so that record does not stand for the transistors.
 
 Offsets are not ratiometric, so the ratiometric row was also run over the 8 mismatch seeds, as a
 record that gates nothing: up to 8.7% of full scale at tt on the seed with the largest residual

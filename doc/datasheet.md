@@ -58,11 +58,11 @@ Every figure is taken at three corners. Rows marked temp=-40 and temp=85 were al
 
 | Run | Command | signoff | Verdict | Commit | Date | Sources |
 |---|---|---|---|---|---|---|
-| deveddy | signoff run signoff/deveddy.toml | 1.6c | OPEN | e185c0e | 2026-12-20 | 38 equal to the commit, 6 built by the run |
-| comp | signoff run signoff/comp.toml | 1.6c | OPEN | e185c0e | 2026-12-20 | 3 equal to the commit, 2 built by the run |
-| mixsw | signoff run signoff/mixsw.toml | 1.6c | PASS | e185c0e | 2026-12-20 | 3 equal to the commit, 1 built by the run |
-| caps | signoff run signoff/caps.toml | 1.6c | PASS | e185c0e | 2026-12-20 | 3 equal to the commit, 1 built by the run |
-| records | make records |  |  | b85ba01 | 2026-12-20 18:40 UTC |  |
+| deveddy | signoff run signoff/deveddy.toml | 1.6c | OPEN | 140504a | 2026-12-20 | 39 equal to the commit, 6 built by the run |
+| comp | signoff run signoff/comp.toml | 1.6c | OPEN | 140504a | 2026-12-20 | 3 equal to the commit, 2 built by the run |
+| mixsw | signoff run signoff/mixsw.toml | 1.6c | PASS | 140504a | 2026-12-20 | 3 equal to the commit, 1 built by the run |
+| caps | signoff run signoff/caps.toml | 1.6c | PASS | 140504a | 2026-12-20 | 3 equal to the commit, 1 built by the run |
+| records | make records |  |  | 5cd331d | 2026-12-20 19:28 UTC |  |
 
 Sources: the run's source files (report.json lists each with its SHA-256) compared with the commit; files that the run built itself (GDS, extraction) are not in git.
 
@@ -91,9 +91,9 @@ Typical is the tt corner, at both temperatures where the row asks for them. Wors
 | Main function at typical: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.45, at most 0.55 |  | 0.4989 | 0.4989 | tt | met | extracted core | deveddy |
 | Main function at every corner: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.4, at most 0.6 |  | 0.4989 | 0.5139 | ff_hot | met | extracted core | deveddy |
 | Phase margin of every TIA feedback loop, differential and common mode, with its real networks | at least 45 | deg | 77.16 | 63.17 | ff_hot | met | schematic | deveddy |
-| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | us | 0.08114 | 0.08649 | ff_hot | met | extracted | deveddy |
-| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 | % |  | not measured |  | not measured, on the pending list | model | deveddy |
-| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 |  |  | not measured |  | not measured, on the pending list | model | deveddy |
+| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | us | 0.08114 | 0.08648 | ff_hot | met | extracted | deveddy |
+| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 | % | 0.1749 | 0.1979 | ss_cold | met | model | deveddy |
+| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 |  | 0.4972 | 0.5148 | ff_hot | met | model | deveddy |
 | Offset residual at the lowest bias code (code 0, range A full scale 36 mV), before trim (second review of the plan, case 2) | at most 10 | % |  | not measured |  | not measured, on the pending list | extracted core | deveddy |
 | TIAs leave the latched state (inputs and outputs at VDD while unbiased) after EN rises (second review of the plan, case 1) | at most 2 | us | 1.278 (temp=-40), 1.334 (temp=85) | 1.598 | ss_cold temp=-40 | met | extracted core | deveddy |
 | V(TAIL) before oscillation at code 0, within the DAC's compliance (design review R7) | at most 1.3 | V | 1.164 (temp=-40), 0.98 (temp=85) | 1.22 | ss_cold temp=-40 | met | extracted core | deveddy |
@@ -113,8 +113,8 @@ Typical is the tt corner, at both temperatures where the row asks for them. Wors
 | Tank common mode at 4 f_exc, larger node, code 15 (design review R16) | at most 6 | mV | 14.26 (temp=-40), 10.09 (temp=85) | 14.26 | tt temp=-40 | missed, on the pending list | extracted core | deveddy |
 | Phase margin of the reference TIA's loops, differential and common mode, with its own input network | at least 45 | deg | 73.17 | 58.67 | ff_hot | met | schematic | deveddy |
 | Pair headroom at the node peaks, code 8, range B, +-FS: V(TAIL) above the higher node (design review R3) | at least 0.2 | V | 0.03588 | 0.02675 | ff_hot | missed, on the pending list | extracted core | deveddy |
-| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | deg | 26.08 | 44.93 | ss_cold | missed, on the pending list | extracted | comp |
-| LO duty cycle, worst case of the four drives | at least 48, at most 52 | % | 49.19 | 48.2 | ff_hot | met | extracted | comp |
+| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | deg | 26.14 | 44.99 | ss_cold | missed, on the pending list | extracted | comp |
+| LO duty cycle, worst case of the four drives | at least 48, at most 52 | % | 49.18 | 48.19 | ff_hot | met | extracted | comp |
 | Supply current, largest of the four drives | at most 2 | mA | 1.248 | 1.865 | ff_hot | met | extracted | comp |
 | Switch on-resistance, X to OP and X to ON, gate at VDD, nodes at 0.6 V, worse switch and direction | at most 40 | ohm | 23.69 | 34.22 | ss_cold | met | extracted | mixsw |
 | Csoc/Cin after extraction, from the currents into XS at 126 MHz (design review R19) | at least -0.03, at most 0.03 | % | 8.461e-05 | 2.053e-04 | ss_cold | met | extracted | caps |
@@ -126,25 +126,18 @@ signoff gives a row a figure only when every one of its runs gives one. What eac
 
 - residual (deveddy): 4 of 24 runs gave no value. 20 runs gave a figure, from 0.68 to 23.75 %. No figure: ff_hot sample 3 (not settled), ff_hot sample 4 (not settled), ss_cold sample 4 (not settled), tt sample 4 (not settled).
 - ratiometric (deveddy): 1 of 3 runs gave no value. Runs with a figure (%): ss_cold 0.7268, tt 0.1627. No figure: ff_hot (not settled).
-- model_agreement (deveddy): there is no [[bench]] named model yet.
-- model_function (deveddy): there is no [[bench]] named model yet.
 - residual_code0 (deveddy): 4 of 24 runs gave no value. 20 runs gave a figure, from 0.004971 to 23.75 %. No figure: ff_hot sample 3 (not settled), ff_hot sample 4 (not settled), ss_cold sample 4 (not settled), tt sample 4 (not settled).
 
 ### Not met
 
 These rows and parts stand on the pending list, so the sign-off verdict is OPEN and no release is cut:
 
-- residual: missed with mismatch, at code 0: of 24 runs 20 settled, worst 23.7% of range-A full scale (ff_hot seed 7), 9.95% (tt seed 7) and 8.7% (ff_hot seed 2); code 8 at most 4.0%. Four runs (tt seed 4, ss_cold seed 4, ff_hot seeds 3 and 4) did not settle within 0.1% of full scale in the 1.0 us code-0 state. Attempts: (1) tank centre-tapped on TAIL, which made the duty and common-mode term 8 times smaller (worst seed 21.5% -> 3.6% with the comparator as its schematic); (2) op-amp offset sigma 0.19 -> 0.10 mV; (3) the drawn comparator's couplings at 60, 40 and 25 kohm (25 kohm: 11.3% worst at tt; 40 kohm: 23.7% at ff_hot). With the comparator's preamp and latch nMOS matched the worst tt seed reads 1.4% (doc/residual.md); the path from that mismatch into the sensor channel is not found
+- residual: missed with mismatch, at code 0: of 24 runs 20 settled, worst 23.7% of range-A full scale (ff_hot seed 7), 9.95% (tt seed 7) and 8.7% (ff_hot seed 2); code 8 at most 4.0%. Four runs (tt seed 4, ss_cold seed 4, ff_hot seeds 3 and 4) did not settle within 0.1% of full scale in the 1.0 us code-0 state. Attempts: (1) tank centre-tapped on TAIL, which made the duty and common-mode term 8 times smaller (worst seed 21.5% -> 3.6% with the comparator as its schematic); (2) op-amp offset sigma 0.19 -> 0.10 mV; (3) the drawn comparator's couplings at 60, 40 and 25 kohm (25 kohm: 11.3% worst at tt; 40 kohm: 23.7% at ff_hot). With the comparator's preamp and latch nMOS matched the worst tt seed reads 1.4% (doc/residual.md); the path from that mismatch into the sensor channel is not found. The worst seeds are not resolved to better than about 1.5% of full scale: tt seed 7 read -9.3, -11.0, -10.0 and -8.5% at code 0 with reltol 1e-3, 3e-4, 1e-4 and 5e-5
 - ratiometric: no figure at ff_hot: the first state (range B, code 0) fails the settling test, the ratio beating by ~0.1% of full scale with a ~150 ns period; tt 0.16%, ss_cold 0.73%. On deck copies at ff_hot it read 6.9% with the comparator's couplings at 25 kohm, 3.7% at 40 kohm and 2.1% at 60 kohm: the clock's phase changes with the amplitude, and the ratio follows it
-- model_agreement: the Verilog-A model is not built yet (model/deveddy.va, its fit from block runs at each corner, and its bench come with the model); it must carry the curvature capacitors' k |V_s| term in the reference current
-- model_function: the Verilog-A model is not built yet (as model_agreement)
 - residual_code0: as residual: the outliers are at code 0 (23.7% at ff_hot seed 7)
 - tank_cm_4f: missed: 9 to 14 mV a node at code 15 over the corners (limit 6 mV; 7.4 mV at code 8, tt). Attempts, each a whole-circuit run at tt, code 8, on the worst residual seed: tank centre-tapped on TAIL with 2 pF a side (36 mV), 4 pF (22 mV), 8 pF (13 mV), 16 pF, the tank's full value (8 mV, kept). With an ideal tail current source the common mode still reads 5.8 mV at code 8, and 7.1 mV with the pad diodes made linear, so what is left is driven at the nodes; the residual's duty term it feeds is 3.0% of range-A full scale per % of duty (doc/residual.md)
 - pair_headroom: missed: the pair keeps 27 to 47 mV of V(TAIL) above the higher node peak at code 8, range B, +-FS (limit 0.2 V): with the tank centre-tapped on TAIL, TAIL no longer follows the peaks and code 8 is voltage-limited. Both nodes limit alike and the linearity rows hold; restoring current limiting (R_p,diff ~1.4 kohm) would cost a third of the code-0 amplitude. No attempt yet
-- comp_phase: missed on the extracted cell: 44.9 deg at ss_cold, 0.33 V at 130 MHz (limit 38); 14.6 deg at tt. The whole circuit's phase row reads 34.9 deg at ss_cold (f_exc 112 MHz). The drawn wiring adds 14 to 20 deg; more lead in the couplings (25 kohm: 37.0 deg) moved the ratio with the code, so 40 kohm stands (doc/comp.md)
-- datasheet: make datasheet (every figure with its source: model, schematic or extracted) is not built yet
-- model: the Verilog-A model (model/deveddy.va), its fit (make model) and its bench are not built yet
-- model_fault: the circuit fault that moves a model figure comes with the model
+- comp_phase: missed on the extracted cell: 45.0 deg at ss_cold, 0.33 V at 130 MHz (limit 38; 44.9 deg with 5 ps steps); 14.6 deg at tt. The whole circuit's phase row reads 34.9 deg at ss_cold (f_exc 112 MHz). The drawn wiring adds 14 to 20 deg; more lead in the couplings (25 kohm: 37.0 deg) moved the ratio with the code, so 40 kohm stands (doc/comp.md)
 
 ## Seeded records
 
@@ -165,6 +158,17 @@ From model cards fitted at each seed, each held against that seed's transistor r
 
 | Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
 |---|---|---|---|---|---|---|---|
+| ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.489%, range B 0.211% | ff_hot | 0.4889 | % FS | residual, code 0, seed 1 (% FS) | -0.9041 | 0.7617 | 1.666 |
+| ratiometric, code 0 -> 5, +FS/2, seed 2, range A 0.369%, range B 0.181% | ff_hot | 0.3691 | % FS | residual, code 0, seed 2 (% FS) | -8.72 | 0.6937 | 9.414 |
+| ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.414%, range B 0.196% | ff_hot | 0.4145 | % FS | residual, code 0, seed 3 (% FS) | no figure | 0.3678 | no figure |
+| ratiometric, code 0 -> 5, +FS/2, seed 6, range A 0.303%, range B 0.034% | ff_hot | 0.3027 | % FS | residual, code 0, seed 6 (% FS) | 0.4678 | -0.9995 | -1.467 |
+| ratiometric, code 0 -> 5, +FS/2, seed 8, range A 0.182%, range B 0.041% | ff_hot | 0.1815 | % FS | residual, code 0, seed 8 (% FS) | 2.303 | -0.665 | -2.968 |
+| ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.714%, range B 0.427% | ss_cold | 0.714 | % FS | residual, code 0, seed 1 (% FS) | -1.967 | 0.6562 | 2.623 |
+| ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.648%, range B 0.410% | ss_cold | 0.6478 | % FS | residual, code 0, seed 3 (% FS) | -1.468 | 0.5754 | 2.043 |
+| ratiometric, code 0 -> 5, +FS/2, seed 4, range A 0.131%, range B 0.134% | ss_cold | 0.1339 | % FS | residual, code 0, seed 4 (% FS) | no figure | -0.6331 | no figure |
+| ratiometric, code 0 -> 5, +FS/2, seed 5, range A 0.492%, range B 0.330% | ss_cold | 0.4923 | % FS | residual, code 0, seed 5 (% FS) | -2.491 | 0.4589 | 2.95 |
+| ratiometric, code 0 -> 5, +FS/2, seed 6, range A 0.161%, range B 0.294% | ss_cold | 0.2943 | % FS | residual, code 0, seed 6 (% FS) | -0.004971 | -1.107 | -1.102 |
+| ratiometric, code 0 -> 5, +FS/2, seed 8, range A 0.051%, range B 0.233% | ss_cold | 0.2335 | % FS | residual, code 0, seed 8 (% FS) | 0.8023 | -0.5775 | -1.38 |
 | ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.523%, range B 0.254% | tt | 0.5227 | % FS | residual, code 0, seed 1 (% FS) | -0.68 | 0.6993 | 1.379 |
 | ratiometric, code 0 -> 5, +FS/2, seed 2, range A 0.363%, range B 0.184% | tt | 0.3633 | % FS | residual, code 0, seed 2 (% FS) | -2.637 | 0.4527 | 3.09 |
 | ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.456%, range B 0.245% | tt | 0.456 | % FS | residual, code 0, seed 3 (% FS) | -1.653 | 0.5556 | 2.209 |
@@ -176,7 +180,7 @@ From model cards fitted at each seed, each held against that seed's transistor r
 
 ## Model records
 
-Made by `make records` on commit b85ba01 (2026-12-20 18:40 UTC), with the model cards build/model of make model (tt, ss_cold, ff_hot) and make model MC=1 (tt seeds), both on commit cfdc276, 2026-12-20. Each record is compared with the transistor point named beside it, from the sign-off run above; the error is model minus transistors, in % of full scale.
+Made by `make records` on commit 5cd331d (2026-12-20 19:28 UTC), with the model cards make model of the clean-clone CI run of 140504a (tt, ss_cold, ff_hot) and make model MC=1 on commit 6a72d68 (19 of the 24 seeds fitted). Each record is compared with the transistor point named beside it, from the sign-off run above; the error is model minus transistors, in % of full scale.
 
 ### Transfer and INL, 41 steps
 
@@ -222,6 +226,14 @@ Made by `make records` on commit b85ba01 (2026-12-20 18:40 UTC), with the model 
 
 - The tone is a 2 kHz sine of 7% on the 10 uA IBIAS source, like the 80 uA switched on 1.12 mA in "A 19.8-mW Eddy-Current Displacement Sensor Interface with Sub-Nanometer Resolution" (IEEE JSSC 2018, section IV.C), which reports 34 dB. Suppression is the tone in V(VOR) over the tone in D, each relative to its mean. No transistor run carries the tone, so each tone record is held against the nearest transistor figure, the ratiometric step from code 0 to 5.
 - INL is the largest residual from the least-squares line, over its slope, in % of full scale.
+
+Failures of that run:
+
+- seeded, ss_cold seed 2: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- seeded, ss_cold seed 7: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- seeded, ff_hot seed 4: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- seeded, ff_hot seed 5: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- seeded, ff_hot seed 7: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
 
 ## Plots
 

@@ -1,6 +1,6 @@
 # Model records
 
-The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI. Made by `make records` on commit b85ba01, 2026-12-20 18:40 UTC, with the cards build/model of make model (tt, ss_cold, ff_hot) and make model MC=1 (tt seeds), both on commit cfdc276, 2026-12-20. Each record is held against one transistor point of the signoff run of commit e185c0e, 2026-12-20; the error is the model's figure minus the transistors', in % of full scale.
+The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI. Made by `make records` on commit 5cd331d, 2026-12-20 19:28 UTC, with the cards make model of the clean-clone CI run of 140504a (tt, ss_cold, ff_hot) and make model MC=1 on commit 6a72d68 (19 of the 24 seeds fitted). Each record is held against one transistor point of the signoff run of commit 140504a, 2026-12-20; the error is the model's figure minus the transistors', in % of full scale.
 
 | Record | Corner | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
 |---|---|---|---|---|---|---|---|
@@ -31,6 +31,17 @@ The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI
 | D over codes 0 to 15, range A, +FS/2, largest minus smallest | ff_hot | 0.1563 | % FS | none | none | none |  |
 | 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 3.88%) | ff_hot | 50 | dB | ratiometric, range A, code 0 -> 5 (% FS) | none | 0.09891 | none |
 | 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 3.88%) | ff_hot | 49.66 | dB | ratiometric, range B, code 0 -> 5 (% FS) | none | 0.102 | none |
+| ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.489%, range B 0.211% | ff_hot | 0.4889 | % FS | residual, code 0, seed 1 (% FS) | -0.9041 | 0.7617 | 1.67 |
+| ratiometric, code 0 -> 5, +FS/2, seed 2, range A 0.369%, range B 0.181% | ff_hot | 0.3691 | % FS | residual, code 0, seed 2 (% FS) | -8.72 | 0.6937 | 9.41 |
+| ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.414%, range B 0.196% | ff_hot | 0.4145 | % FS | residual, code 0, seed 3 (% FS) | none | 0.3678 | none |
+| ratiometric, code 0 -> 5, +FS/2, seed 6, range A 0.303%, range B 0.034% | ff_hot | 0.3027 | % FS | residual, code 0, seed 6 (% FS) | 0.4678 | -0.9995 | -1.47 |
+| ratiometric, code 0 -> 5, +FS/2, seed 8, range A 0.182%, range B 0.041% | ff_hot | 0.1815 | % FS | residual, code 0, seed 8 (% FS) | 2.303 | -0.665 | -2.97 |
+| ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.714%, range B 0.427% | ss_cold | 0.714 | % FS | residual, code 0, seed 1 (% FS) | -1.967 | 0.6562 | 2.62 |
+| ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.648%, range B 0.410% | ss_cold | 0.6478 | % FS | residual, code 0, seed 3 (% FS) | -1.468 | 0.5754 | 2.04 |
+| ratiometric, code 0 -> 5, +FS/2, seed 4, range A 0.131%, range B 0.134% | ss_cold | 0.1339 | % FS | residual, code 0, seed 4 (% FS) | none | -0.6331 | none |
+| ratiometric, code 0 -> 5, +FS/2, seed 5, range A 0.492%, range B 0.330% | ss_cold | 0.4923 | % FS | residual, code 0, seed 5 (% FS) | -2.491 | 0.4589 | 2.95 |
+| ratiometric, code 0 -> 5, +FS/2, seed 6, range A 0.161%, range B 0.294% | ss_cold | 0.2943 | % FS | residual, code 0, seed 6 (% FS) | -0.004971 | -1.107 | -1.1 |
+| ratiometric, code 0 -> 5, +FS/2, seed 8, range A 0.051%, range B 0.233% | ss_cold | 0.2335 | % FS | residual, code 0, seed 8 (% FS) | 0.8023 | -0.5775 | -1.38 |
 | ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.523%, range B 0.254% | tt | 0.5227 | % FS | residual, code 0, seed 1 (% FS) | -0.68 | 0.6993 | 1.38 |
 | ratiometric, code 0 -> 5, +FS/2, seed 2, range A 0.363%, range B 0.184% | tt | 0.3633 | % FS | residual, code 0, seed 2 (% FS) | -2.637 | 0.4527 | 3.09 |
 | ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.456%, range B 0.245% | tt | 0.456 | % FS | residual, code 0, seed 3 (% FS) | -1.653 | 0.5556 | 2.21 |
@@ -114,4 +125,8 @@ The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI
 
 ## Failures
 
-None in this run.
+- seeded, ss_cold seed 2: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- seeded, ss_cold seed 7: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- seeded, ff_hot seed 4: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- seeded, ff_hot seed 5: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- seeded, ff_hot seed 7: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
