@@ -41,21 +41,19 @@ Two things set this circuit apart from the plain architecture:
 ## Results
 
 Every row's worst figure and where it fell, from the clean-clone CI run of `.ci/run` on commit
-140504a (2026-12-20, 8 cores): `make check`, that is the tests, the drawn core and its
-extraction, then `signoff run` on signoff/deveddy.toml (the whole circuit and the model). The
-Makefile of that commit left the drawn blocks' own configurations out of `make check` (failure
-note 66), so `signoff run` on comp, mixsw and caps was run by hand in the same clone right after
-it. Verdicts: deveddy OPEN, comp OPEN, mixsw PASS, caps PASS. The planted faults were caught: a
-slipped decimal point in one Miller capacitor (tests/cases/miller_cap_typo.patch) by the stability
-row, a slipped decimal point in lincomp's range-A curvature capacitor
-(tests/cases/cka_decimal_slip.patch) by the model's function row (D at +FS/2 read 0.110 to 0.372
-instead of 0.497 to 0.515), and a capacitor-array strip drawn one row low
-(tests/cases/cbal_row_slip.patch) by the Csoc/Cin row. Corners: tt (1.8 V, 27 C), ss_cold (ss,
-1.7 V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 85 C, res and cap low); "temp=" rows also ran
-at the other end of the temperature range. "Extracted core" means that the comparator, the mixers
-and the capacitor array were simulated as extracted from their layout (capacitance only) and every
-other block as its schematic; the model rows compare the fitted model with one such whole-circuit
-run. The table is written by doc/results_table.py from that run's spec/table.md files.
+00075f5 (2026-12-20, 8 cores): `make check`, that is the tests, the drawn core and its extraction,
+then `signoff run` on signoff/deveddy.toml (the whole circuit and the model) and, beside it, on
+comp, mixsw and caps (the drawn blocks alone). Verdicts: deveddy OPEN, comp OPEN, mixsw PASS, caps
+PASS. The planted faults were caught: a slipped decimal point in one Miller capacitor
+(tests/cases/miller_cap_typo.patch) by the stability row, a slipped decimal point in lincomp's
+range-A curvature capacitor (tests/cases/cka_decimal_slip.patch) by the model's function row (D at
++FS/2 read 0.110 to 0.372 instead of 0.497 to 0.515), and a capacitor-array strip drawn one row low
+(tests/cases/cbal_row_slip.patch) by the Csoc/Cin row. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7
+V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 85 C, res and cap low); "temp=" rows also ran at the
+other end of the temperature range. "Extracted core" means that the comparator, the mixers and the
+capacitor array were simulated as extracted from their layout (capacitance only) and every other
+block as its schematic; the model rows compare the fitted model with one such whole-circuit run. The
+table is written by doc/results_table.py from that run's spec/table.md files.
 
 | Row | Limit | Worst | Unit | Where | Status | Judged on |
 |---|---|---|---|---|---|---|
@@ -164,9 +162,12 @@ low passives, ff with the low supply, ff with high passives; `make crossed`) hol
 the tank common mode at 4 f_exc and the drawn comparator's own phase (same note, section Crossed
 corners).
 
-CI time: clean-clone runs of `.ci/run` on commits 2f48811, 74d81f0 and e185c0e took 1642, 1590
-and 1760 s on the 8 cores of this machine (`make check` 1742 s of the last), under the 30 minutes
-that the project allows; the margin is one to four minutes.
+CI time: the clean-clone run of `.ci/run` on 00075f5 took 1517 s on the 8 cores of this machine
+(`make check` 1501 s), under the 30 minutes that the project allows. The model bench adds about
+200 s of one core a corner, and its planted fault runs it once more at every corner after the
+rest (125 s of the run's end). An earlier run on 140504a took 1644 s while leaving the drawn
+blocks' configurations out (failure note 66); runs of the same tree before the model varied
+between 1590 and 1760 s, so the margin is a few minutes.
 
 ## Use
 

@@ -58,11 +58,11 @@ Every figure is taken at three corners. Rows marked temp=-40 and temp=85 were al
 
 | Run | Command | signoff | Verdict | Commit | Date | Sources |
 |---|---|---|---|---|---|---|
-| deveddy | signoff run signoff/deveddy.toml | 1.6c | OPEN | 140504a | 2026-12-20 | 39 equal to the commit, 6 built by the run |
-| comp | signoff run signoff/comp.toml | 1.6c | OPEN | 140504a | 2026-12-20 | 3 equal to the commit, 2 built by the run |
-| mixsw | signoff run signoff/mixsw.toml | 1.6c | PASS | 140504a | 2026-12-20 | 3 equal to the commit, 1 built by the run |
-| caps | signoff run signoff/caps.toml | 1.6c | PASS | 140504a | 2026-12-20 | 3 equal to the commit, 1 built by the run |
-| records | make records |  |  | 5cd331d | 2026-12-20 19:28 UTC |  |
+| deveddy | signoff run signoff/deveddy.toml | 1.6c | OPEN | 00075f5 | 2026-12-20 | 39 equal to the commit, 6 built by the run |
+| comp | signoff run signoff/comp.toml | 1.6c | OPEN | 00075f5 | 2026-12-20 | 3 equal to the commit, 2 built by the run |
+| mixsw | signoff run signoff/mixsw.toml | 1.6c | PASS | 00075f5 | 2026-12-20 | 3 equal to the commit, 1 built by the run |
+| caps | signoff run signoff/caps.toml | 1.6c | PASS | 00075f5 | 2026-12-20 | 3 equal to the commit, 1 built by the run |
+| records | make records |  |  | 00075f5 | 2026-12-20 19:54 UTC |  |
 
 Sources: the run's source files (report.json lists each with its SHA-256) compared with the commit; files that the run built itself (GDS, extraction) are not in git.
 
@@ -180,7 +180,7 @@ From model cards fitted at each seed, each held against that seed's transistor r
 
 ## Model records
 
-Made by `make records` on commit 5cd331d (2026-12-20 19:28 UTC), with the model cards make model of the clean-clone CI run of 140504a (tt, ss_cold, ff_hot) and make model MC=1 on commit 6a72d68 (19 of the 24 seeds fitted). Each record is compared with the transistor point named beside it, from the sign-off run above; the error is model minus transistors, in % of full scale.
+Made by `make records` on commit 00075f5 (2026-12-20 19:54 UTC), with the model cards make model of the clean-clone CI run of 00075f5 (tt, ss_cold, ff_hot) and make model MC=1 on commit 6a72d68 (19 of the 24 seeds fitted). Each record is compared with the transistor point named beside it, from the sign-off run above; the error is model minus transistors, in % of full scale.
 
 ### Transfer and INL, 41 steps
 

@@ -55,7 +55,8 @@ over.
 The model bench (model/bench.py) runs the fit beside one whole-circuit transient at +FS/2, range
 A, code 8 (1 us, the kick start of the other benches). It prints the model's D as ratio_half
 and |D_model - D_transistors| in % of full scale as err_pct, and checks that the compiled model
-and the fit's own equations agree within 1e-4. It costs 170 to 210 s of one core a corner.
+and the fit's own equations agree within 1e-4. It costs 170 to 290 s of one core a corner, the
+more when the machine is loaded.
 
 ## Cards
 
@@ -78,7 +79,8 @@ Fitted by `make model` on commit 586d908 (2026-12-20), nominal at each corner:
 | fps, fpr (MHz) | 2.99, 3.33 | 2.23, 2.49 | 4.32, 4.73 |
 
 In that run the model read D = 0.4972, 0.4976 and 0.5148 against the transistors' 0.4990,
-0.4956 and 0.5140 (tt, ss_cold, ff_hot), that is within 0.20% of full scale.
+0.4956 and 0.5140 (tt, ss_cold, ff_hot), that is within 0.20% of full scale. The clean-clone CI
+run of 00075f5 gave the same cards and err_pct = 0.17, 0.20 and 0.09%.
 
 ## Limits of the model
 

@@ -1,6 +1,6 @@
 # Model records
 
-The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI. Made by `make records` on commit 5cd331d, 2026-12-20 19:28 UTC, with the cards make model of the clean-clone CI run of 140504a (tt, ss_cold, ff_hot) and make model MC=1 on commit 6a72d68 (19 of the 24 seeds fitted). Each record is held against one transistor point of the signoff run of commit 140504a, 2026-12-20; the error is the model's figure minus the transistors', in % of full scale.
+The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI. Made by `make records` on commit 00075f5, 2026-12-20 19:54 UTC, with the cards make model of the clean-clone CI run of 00075f5 (tt, ss_cold, ff_hot) and make model MC=1 on commit 6a72d68 (19 of the 24 seeds fitted). Each record is held against one transistor point of the signoff run of commit 00075f5, 2026-12-20; the error is the model's figure minus the transistors', in % of full scale.
 
 | Record | Corner | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
 |---|---|---|---|---|---|---|---|
