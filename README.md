@@ -162,12 +162,13 @@ low passives, ff with the low supply, ff with high passives; `make crossed`) hol
 the tank common mode at 4 f_exc and the drawn comparator's own phase (same note, section Crossed
 corners).
 
-CI time: the clean-clone run of `.ci/run` on 00075f5 took 1517 s on the 8 cores of this machine
-(`make check` 1501 s), under the 30 minutes that the project allows. The model bench adds about
-200 s of one core a corner, and its planted fault runs it once more at every corner after the
-rest (125 s of the run's end). An earlier run on 140504a took 1644 s while leaving the drawn
-blocks' configurations out (failure note 66); runs of the same tree before the model varied
-between 1590 and 1760 s, so the margin is a few minutes.
+CI time: clean-clone runs of `.ci/run` on 00075f5 and on ef5066e (the same code and checks, ef5066e
+adds only documents) took 1517 s and 1758 s on the 8 cores of this machine (`make check` 1501 and
+1746 s), under the 30 minutes that the project allows but with a margin of only 40 s in the slower
+run. The model bench adds about 200 s of one core a corner, and its planted fault runs it once more
+at every corner after the rest (125 s of the run's end). An earlier run on 140504a took 1644 s while
+leaving the drawn blocks' configurations out (failure note 66); runs of the tree before the model
+took 1590 to 1760 s.
 
 ## Use
 
