@@ -9,9 +9,9 @@ from meas import MeasureError
 from .tank import FitError, coil_admittance, series, APPLICATION
 
 
-def tank_phasors(t, vs, vr, ta, tb, pts=64):
-    """Fundamental phasors of the two node voltages over the whole cycles of V(s) - V(r) in
-    [ta, tb], phase reference V(s) - V(r). Returns (f, Vs, Vr)."""
+def _tank_cycles(t, vs, vr, ta, tb, pts):
+    """Both node voltages resampled at pts points a cycle over the whole cycles of V(s) - V(r) in
+    [ta, tb]. Returns (edges, phase in cycles, V(s), V(r))."""
     try:
         t, vs, vr = core._check(t, vs, vr)
         vd = vs - vr
@@ -22,43 +22,38 @@ def tank_phasors(t, vs, vr, ta, tb, pts=64):
         raise FitError(str(exc)) from None
     if len(edges) < 4:
         raise FitError("fewer than three whole tank cycles in the window")
-    period = np.diff(edges)
-    if period.max() > 1.02 * period.min():
-        raise FitError("tank period moves by more than 2% within the window")
     n = len(edges) - 1
     phase = np.concatenate([np.linspace(k, k + 1, pts, endpoint=False) for k in range(n)])
     tu = np.interp(phase, np.arange(n + 1), edges)
+    return edges, phase, np.interp(tu, t, vs), np.interp(tu, t, vr)
+
+
+def tank_phasors(t, vs, vr, ta, tb, pts=64):
+    """Fundamental phasors of the two node voltages over the whole cycles of V(s) - V(r) in
+    [ta, tb], phase reference V(s) - V(r). Returns (f, Vs, Vr)."""
+    edges, phase, ys, yr = _tank_cycles(t, vs, vr, ta, tb, pts)
+    period = np.diff(edges)
+    if period.max() > 1.02 * period.min():
+        raise FitError("tank period moves by more than 2% within the window")
     basis = np.exp(-2j * np.pi * phase)
-    ps = 2 * np.mean(np.interp(tu, t, vs) * basis)
-    pr = 2 * np.mean(np.interp(tu, t, vr) * basis)
+    ps = 2 * np.mean(ys * basis)
+    pr = 2 * np.mean(yr * basis)
     rot = np.exp(-1j * np.angle(ps - pr))
-    return n / (edges[-1] - edges[0]), ps * rot, pr * rot
+    return (len(edges) - 1) / (edges[-1] - edges[0]), ps * rot, pr * rot
 
 
 def node_harmonics(t, vs, vr, ta, tb, count, pts=64):
     """Mean value and the first `count` harmonics of both node voltages over the whole tank
     cycles in [ta, tb], as sine phasors (a positive real phasor is a sine) with the fundamental of
     V(s) - V(r) real. Returns (f, [mean_s, mean_r], [(Vs_n, Vr_n) for n = 1..count])."""
-    try:
-        t, vs, vr = core._check(t, vs, vr)
-        vd = vs - vr
-        vd = vd - core.mean_over(t, vd, ta, tb)
-        m = (t >= ta) & (t <= tb)
-        edges = core.crossings(t[m], vd[m], 0.0, "rise")
-    except MeasureError as exc:
-        raise FitError(str(exc)) from None
-    if len(edges) < 4:
-        raise FitError("fewer than three whole tank cycles in the window")
-    n_cyc = len(edges) - 1
-    phase = np.concatenate([np.linspace(k, k + 1, pts, endpoint=False) for k in range(n_cyc)])
-    tu = np.interp(phase, np.arange(n_cyc + 1), edges)
-    ys, yr = np.interp(tu, t, vs), np.interp(tu, t, vr)
+    edges, phase, ys, yr = _tank_cycles(t, vs, vr, ta, tb, pts)
     raw = [(2 * np.mean(ys * np.exp(-2j * np.pi * n * phase)),
             2 * np.mean(yr * np.exp(-2j * np.pi * n * phase))) for n in range(1, count + 1)]
     theta = np.angle(1j * (raw[0][0] - raw[0][1]))
     out = [(1j * a * np.exp(-1j * n * theta), 1j * b * np.exp(-1j * n * theta))
            for n, (a, b) in enumerate(raw, start=1)]
-    return n_cyc / (edges[-1] - edges[0]), [float(np.mean(ys)), float(np.mean(yr))], out
+    return ((len(edges) - 1) / (edges[-1] - edges[0]), [float(np.mean(ys)), float(np.mean(yr))],
+            out)
 
 
 def fit_node_loads(states, app=APPLICATION):
