@@ -162,13 +162,15 @@ low passives, ff with the low supply, ff with high passives; `make crossed`) hol
 the tank common mode at 4 f_exc and the drawn comparator's own phase (same note, section Crossed
 corners).
 
-CI time: clean-clone runs of `.ci/run` on 00075f5 and on ef5066e (the same code and checks, ef5066e
-adds only documents) took 1517 s and 1758 s on the 8 cores of this machine (`make check` 1501 and
-1746 s), under the 30 minutes that the project allows but with a margin of only 40 s in the slower
-run. The model bench adds about 200 s of one core a corner, and its planted fault runs it once more
-at every corner after the rest (125 s of the run's end). An earlier run on 140504a took 1644 s while
-leaving the drawn blocks' configurations out (failure note 66); runs of the tree before the model
-took 1590 to 1760 s.
+CI time: clean-clone runs of `.ci/run` on 00075f5, ef5066e and 8ea0283 (the same checks and figures;
+ef5066e adds only documents, 8ea0283 a refactor of the fit's resampling) took 1517, 1758 and 1922 s
+on the 8 cores of this machine (`make check` 1501, 1746 and 1911 s). The same work thus spans 25 to
+32 minutes here, and the 30 minutes that the project aims at is not met reliably. The model bench
+adds about 200 s of one core a corner, and its planted fault runs it once more at every corner after
+the rest (125 to 184 s of the run's end). The 24 seeded residual runs are about 43% of the whole;
+making them cheaper moved their figures (failure notes 56 to 58). An earlier run on 140504a took
+1644 s while leaving the drawn blocks' configurations out (failure note 66); runs of the tree before
+the model took 1590 to 1760 s.
 
 ## Use
 
