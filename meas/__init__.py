@@ -8,3 +8,12 @@ post    the post scripts of the benches: `python3 -m meas.post BENCH` prints `na
 
 class MeasureError(Exception):
     """A measurement that cannot be made: missing or garbled input, or a guard that failed."""
+
+
+class Unsettled(MeasureError):
+    """A ratio whose window halves differ by more than the settling test allows."""
+
+    def __init__(self, message, d, change):
+        super().__init__(message)
+        self.d = d
+        self.change = change

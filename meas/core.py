@@ -5,7 +5,7 @@ default in its place.
 """
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, Unsettled
 
 
 def _check(t, *ys):
@@ -123,7 +123,8 @@ def settled_ratio(t, vos, vor, edges, ta, tb, tol):
     d2 = ratio(t, vos, vor, mid, e[-1])
     change = d2 - d1
     if abs(change) > tol:
-        raise MeasureError(f"ratio not settled: halves differ by {change:.3g} (limit {tol:.3g})")
+        raise Unsettled(f"ratio not settled: halves differ by {change:.3g} (limit {tol:.3g})",
+                        d, change)
     return d, change
 
 

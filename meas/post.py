@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, Unsettled
 from . import core
 from .wave import read_wrdata
 
@@ -105,8 +105,8 @@ def post_lin(w):
     xs, ds = [], []
     label = {0: "p100", 1: "p50", 2: "0", 3: "m50", 4: "m100"}
     t = w["time"]
-    for seg in segs:
-        d, ta, tb = ratio_at(w, seg)
+    measured = ratios(w, segs, [f"step {label[s[2]]}" for s in segs])
+    for seg, (d, ta, tb) in zip(segs, measured):
         x = 1.0 - 0.5 * seg[2]
         xs.append(x)
         ds.append(d)
@@ -151,10 +151,23 @@ def _by_state(w, want):
     got = [(s[3], s[4]) for s in segs]
     if got != list(want):
         raise MeasureError(f"expected code/range states {list(want)}, found {got}")
-    out = []
-    for seg in segs:
-        d, ta, tb = ratio_at(w, seg)
+    return ratios(w, segs, [f"range {'AB'[s[4]]}, code {s[3]}" for s in segs])
+
+
+def ratios(w, segs, names):
+    """(D, ta, tb) of each segment. Every state is measured before a failure is raised, so that
+    the log gives the figures of the states that settled and of those that did not."""
+    out, unsettled = [], []
+    for seg, name in zip(segs, names):
+        try:
+            d, ta, tb = ratio_at(w, seg)
+        except Unsettled as exc:
+            unsettled.append(f"{name}: D {exc.d:.5f}, halves differ by {exc.change:.3g}")
+            continue
+        print(f"state {name}: D {d:.5f}", file=sys.stderr)
         out.append((d, ta, tb))
+    if unsettled:
+        raise MeasureError(f"not settled within {SETTLE_TOL:g} of full scale: " + "; ".join(unsettled))
     return out
 
 

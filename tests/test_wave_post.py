@@ -207,3 +207,20 @@ def test_lin_pair_headroom_is_tail_above_the_higher_peak(tmp_path, capsys, amp):
     rc, figs = run_post(tmp_path, "lin", top_run(d, amp=amp), capsys)
     assert rc == 0
     assert figs["pair_vsd_v"] == pytest.approx(1.0 - amp, abs=0.005)
+
+
+def test_unsettled_state_prints_no_figure_but_logs_every_state(tmp_path, capsys):
+    cols = residual_run(0.03, -0.08)
+    t = cols["time"]
+    drift = np.where(t >= 1.2e-6, 0.004 * (t - 1.2e-6) / 0.6e-6, 0.0)
+    cols["vos"] = cols["vos"] + drift * 0.1
+    cols["v(vosp)"] = 0.6 + cols["vos"] / 2
+    cols["v(vosn)"] = 0.6 - cols["vos"] / 2
+    f = tmp_path / "x.dat"
+    write(f, cols)
+    rc = post.main(["residual", str(f)])
+    cap = capsys.readouterr()
+    assert rc == 1
+    assert " = " not in cap.out
+    assert "state range A, code 0: D 0.03000" in cap.err
+    assert "range A, code 8: D -0.07" in cap.err and "halves differ by 0.00" in cap.err
