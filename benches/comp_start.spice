@@ -24,8 +24,8 @@ XCAPS LSEN LREF XS XR CP CN RANGE vdd 0 caps
 XDUT vdd 0 en CP CN lo lob comp
 * Both mixers on LO and LOB (the reference one swapped), their outputs held at the TIAs' 0.6 V
 * common mode by bench sources.
-XMIXS XS lo lob SOP SON 0 mixsw
-XMIXR XR lob lo ROP RON 0 mixsw
+XMIXS XS lo lob SOP SON vdd 0 mixsw
+XMIXR XR lob lo ROP RON vdd 0 mixsw
 VTS SOP 0 0.6
 VTN SON 0 0.6
 VRS ROP 0 0.6

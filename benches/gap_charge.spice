@@ -70,8 +70,8 @@ VST state 0 PWL(0 0 {t1} 0 {t1+tramp} 1 {t2} 1 {t2+tramp} 2 {t3} 2 {t3+tramp} 3)
 * BLOCKS
 XCAPS lsen lref xs xr cp cn rng vdd 0 caps
 XCOMP vdd 0 en cp cn lo lob comp
-XMIXS xs lo lob sop son 0 mixsw
-XMIXR xr lob lo rop ron 0 mixsw
+XMIXS xs lo lob sop son vdd 0 mixsw
+XMIXR xr lob lo rop ron vdd 0 mixsw
 XLIN lsen lref lo lob rop ron rng vdd 0 lincomp
 
 * AC GROUNDS FOR THE CSOC/CIN RUN

@@ -6,21 +6,21 @@
 VDD vdd 0 {vdd}
 
 * X TO OP (LO high)
-XPF xpf vdd 0 opf onf 0 mixsw
+XPF xpf vdd 0 opf onf vdd 0 mixsw
 VXPF xpf 0 {vcm}
 VONPF onf 0 {vcm}
 IPF 0 opf {itest}
-XPR xpr vdd 0 opr onr 0 mixsw
+XPR xpr vdd 0 opr onr vdd 0 mixsw
 VXPR xpr 0 {vcm}
 VONPR onr 0 {vcm}
 IPR opr 0 {itest}
 
 * X TO ON (LOB high)
-XNF xnf 0 vdd opnf nnf 0 mixsw
+XNF xnf 0 vdd opnf nnf vdd 0 mixsw
 VXNF xnf 0 {vcm}
 VOPNF opnf 0 {vcm}
 INF 0 nnf {itest}
-XNR xnr 0 vdd opnr nnr 0 mixsw
+XNR xnr 0 vdd opnr nnr vdd 0 mixsw
 VXNR xnr 0 {vcm}
 VOPNR opnr 0 {vcm}
 INR nnr 0 {itest}

@@ -38,7 +38,7 @@ VCLK CK 0 PULSE({vdd} 0 0.5n 50p 50p {0.5/fexc-50p} {1/fexc})
 VCLKB CKB 0 PULSE(0 {vdd} 0.5n 50p 50p {0.5/fexc-50p} {1/fexc})
 RCK CK LO 50
 RCKB CKB LOB 50
-XMIX XS LO LOB MOP SON 0 mixsw
+XMIX XS LO LOB MOP SON VDD 0 mixsw
 VOFS MOP SOP PWL(0 0 0.6u 0 0.601u 2m 1.2u 2m 1.201u -2m)
 XTIA VDD 0 IOTS SOP SON VOSP VOSN tia
 CL1 VOSP 0 4p

@@ -12,8 +12,8 @@ XCOMP VDD VSS EN CP CN LO LOB comp
 * MIXERS
 * The reference mixer has LO and LOB swapped (design review R1): its current is anti-phase to the
 * compensated sensor current for dL > 0, so D > 0 for dL > 0.
-XMIXS XS LO LOB SOP SON VSS mixsw
-XMIXR XR LOB LO ROP RON VSS mixsw
+XMIXS XS LO LOB SOP SON VDD VSS mixsw
+XMIXR XR LOB LO ROP RON VDD VSS mixsw
 XLIN LSEN LREF LO LOB ROP RON RANGE VDD VSS lincomp
 
 * TIAS
