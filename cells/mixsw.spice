@@ -16,14 +16,14 @@ XMN X LOB ON VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=10.44 as=9.28 pd=74
 * 5% of range-A full scale per degree of gap difference at code 0 with the output-side dummies
 * this cell had. A half-width device on X, both ends on X, gated by the opening switch's own
 * clock inverted here, draws the same charge from X as the clock falls and tracks the switch's
-* overdrive at every corner, so X stays put through the gap. Output-side dummies moved no DC
-* figure and are gone, which takes 64 fF off each clock line.
+* overdrive at every corner, so X stays put through the gap. Output-side dummies did not change
+* that sensitivity and are gone, which takes 64 fF off each clock line.
 XCP X LOX X VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 XCN X LOBX X VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 
 * CLOCK INVERTERS
-* 4/8 um: the compensation lands ~20 ps after the switch opens, well inside the ~80 ps gap; 2/4 um
-* came too late and left 2.1% per degree. Each adds ~15 fF to its clock line.
+* 4/8 um, so the compensation lands well inside the ~80 ps gap: with 2/4 um it came late and left
+* 2.1% of full scale per degree (bench clocks). Each adds ~15 fF to its clock line.
 XINP LOX LO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XINN LOX LO VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIBP LOBX LOB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

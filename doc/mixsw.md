@@ -3,48 +3,65 @@
 The sensor and reference channels each have one mixsw, a single-balanced passive current mixer.
 Two nMOS switches commutate the current of node X (the capacitor array's low-impedance node) into
 the TIA inputs OP and ON at f_exc. LO high connects X to OP and LOB high connects X to ON. The
-reference instance gets LO and LOB swapped at the top level. Each output has a half-width dummy
-clocked by the opposite phase, which takes the charge that its switch releases when it opens.
+reference instance gets LO and LOB swapped at the top level.
+
+The clock is break-before-make, so X floats twice a cycle, in gap A (LO falls, then LOB rises)
+and gap B (LOB falls, then LO rises). Two half-width devices with both ends on X hold its charge
+through the gaps. Each is gated by the inverse of one switch's clock, made by a small inverter in
+the cell, so it draws from X the charge that the opening switch leaves there, as the switch
+opens. The reasons and the figures are in the note "Offset residual: what sets it", section Clock
+gaps.
 
 | Port | Direction | Function |
 |---|---|---|
 | X | in | current from the capacitor array |
 | LO, LOB | in | full-swing mixer clocks from comp, 126 MHz |
 | OP, ON | out | to the TIA inputs, 0.6 V common mode |
-| VSS | supply | body of every device, substrate tap ring |
+| VDD | supply | the two clock inverters |
+| VSS | supply | body of every nMOS, substrate tie ring |
 
 | Device | Size | Nets |
 |---|---|---|
 | MP, MN | nfet_01v8, W = 64 um (8 x 8 um), L = 0.15 um | X-OP on LO, X-ON on LOB |
-| DP, DN | nfet_01v8, W = 32 um (4 x 8 um), L = 0.15 um | OP on LOB, ON on LO |
+| CP, CN | nfet_01v8, W = 32 um (4 x 8 um), L = 0.15 um | both ends on X, gates LOX and LOBX |
+| inverters | nfet_01v8 4 um and pfet_01v8 8 um, L = 0.15 um | LO to LOX, LOB to LOBX |
+
+The cell has no output-side dummies. They did not change the channels' sensitivity to the gaps,
+and removing them takes 64 fF off each clock line, while the inverters add ~15 fF.
 
 ## Layout
 
-The cell is 13.7 um x 10.8 um (148 um2), drawn by layout/mixsw.py with the device generator in
+The cell is 25.8 um x 12.7 um (328 um2), drawn by layout/mixsw.py with the device generator in
 layout/mos.py. MP and MN share one diffusion row of 16 fingers in pairs around shared X strips
 (X LO OP LO X LOB ON LOB X ...), so each X strip serves one MP and one MN finger and the two
-switches see the same gradients. DP sits beside MP's end finger, DN beside MN's. LO gates are
-contacted by a poly bar above the row and LOB gates by one below it. The cell maps onto itself
-under a half turn with LO and LOB, OP and ON exchanged, so both clock lines and both outputs have
-the same wiring.
+switches see the same gradients. CN sits at the left end of the row and CP at the right end, all
+their strips on X. LO gates are contacted by a poly bar above the row and LOB gates by one below
+it. A substrate tap ring on M1 surrounds the three devices.
 
-Every source and drain strip carries li, M1 and M2 over its full 8 um. Three M3 bands across the
-cell collect OP (top), X (middle) and ON (bottom) through via2 on their own strips. LO and LOB are
-M2 lines along the top and bottom edges. A substrate tap ring on M1 carries VSS.
+The LO inverter stands right of the ring, its nMOS and pMOS side by side in their own tie rings.
+LO reaches its gates on M3 from the end of the LO line, and LOX returns on M2 to CP's bar. The
+LOB inverter is the same drawing turned half a turn about the ring's centre, so the cell still
+maps onto itself under a half turn with LO and LOB, OP and ON, LOX and LOBX exchanged. The two
+n-well ties meet on an M4 line across the cell, which carries the VDD port.
+
+Every source and drain strip of the row carries li, M1 and M2 over its full 8 um. Three M3 bands
+across the ring collect OP (top), X (middle) and ON (bottom) through via2 on their own strips. LO
+and LOB are M2 lines over their poly bars.
 
 ![mixsw layout](mixsw_layout.png)
 
 ## Results
 
-From `signoff run signoff/mixsw.toml` (DRC clean in KLayout and Magic, LVS match). The row is
-judged on the extracted netlist. The bench (benches/mixsw_ron.spice) holds X and the idle output
-at 0.6 V, drives 100 uA into and out of the measured output, and reports the worse direction.
+From `signoff run signoff/mixsw.toml` on commit f3ce9ae (DRC clean in KLayout and Magic, LVS
+match). The row is judged on the extracted netlist. The bench (benches/mixsw_ron.spice) holds X
+and the idle output at 0.6 V, drives 100 uA into and out of the measured output, and reports the
+worse direction.
 
-| Corner | R_on, schematic | R_on, extracted | Limit |
-|---|---|---|---|
-| tt | 23.7 ohm | 23.7 ohm | |
-| ss_cold | 34.0 ohm | 34.2 ohm | at most 40 ohm |
-| ff_hot | 21.1 ohm | 21.0 ohm | |
+| Corner | R_on, extracted | Limit |
+|---|---|---|
+| tt | 23.7 ohm | |
+| ss_cold | 34.2 ohm | at most 40 ohm |
+| ff_hot | 21.0 ohm | |
 
 The two switches read the same to four digits. The 40 ohm limit leaves 10 ohm for the TIA's input
 within the 50 ohm of R_on + R_X.
@@ -53,9 +70,10 @@ Extracted wiring capacitance (capacitance only, every coupling summed per net):
 
 | Net | Wiring | Largest part |
 |---|---|---|
-| X | 49.9 fF | 23.2 fF to each of OP and ON |
-| OP, ON | 31.1 fF each | 23.2 fF to X |
-| LO, LOB | 8.9 fF each | 3.8 fF to VSS |
+| X | 55.2 fF | 22.2 fF to each of OP and ON |
+| OP, ON | 26.1 fF each | 22.2 fF to X |
+| LO, LOB | 8.6 fF each | 3.9 fF to VSS |
+| LOX, LOBX | 7.5 fF each | 2.9 fF to VDD |
 
 Most of the X to output coupling lies between neighbouring strips, which carry stacked M1 and M2.
 It is shorted by the on switch and, through the off switch's side, carries about 0.1% of the

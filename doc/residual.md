@@ -78,3 +78,167 @@ So the preamp and latch of the comparator set this seed's residual. Its LO duty 
 near 4 mV, so neither the duty term nor the common mode above explains it; what path carries the
 latch's mismatch into the sensor channel is not found yet. The residual rows stand in
 signoff/pending with these figures.
+
+## Clock gaps
+
+The mixers switch break-before-make, so the sensor mixer's X node floats twice a cycle, in gap A
+(LO falls, then LOB rises) and gap B (LOB falls, then LO rises). The gap-charge testbench
+(benches/gap_charge.spice, post meas/gap.py) reads what the clock does to each channel as a DC
+current between the TIA inputs, in % of that code's full scale, which is the reference channel's
+current with equal coils since D = I_s / I_r.
+
+### The testbench
+
+It holds caps, comp and both mixers as extracted, the reference mixer with LO and LOB swapped,
+and lincomp on the clock lines. The mixer outputs reach the TIAs' virtual grounds through 0 V
+probes. We hold the virtual grounds with sources at the TIA's 0.6 V for two reasons:
+
+- The commutated capacitors form R_sc between the TIA inputs (~4 kohm for the sensor mixer), so
+  the current a channel delivers depends on the voltage between the inputs. A virtual ground made
+  of the TIA's own network (Rf and Cf to a held output) is not one: it lost a third of the
+  reference current.
+- With the TIAs themselves, in an early version of the testbench, the sensor term agreed within
+  0.02% of full scale (tt, code 0), but the probe currents took ~0.4 us to settle against 30 ns.
+
+The tank stand-in is the oscillator's tank capacitors and the sensor head's coils, driven by a
+floating differential source through 10 ohm in place of the pair. The tank's common mode then has
+the chip's coils and node capacitance, and that path carries most of the clock's effect (see
+below). On copies of the testbench at the whole circuit's amplitude and frequency (0.44 V,
+118.6 MHz, tt, code 0), a stand-in with 0.5 pF a node and 1 kohm to ground read 0.5% of full
+scale per degree of gap difference where the whole circuit read 5.0 (next section). With the
+coils it read 3.8, and the tank's common mode at 2 and 4 f_exc matched the whole circuit's within
+7% (0.64 and 3.59 mV against 0.66 and 3.63 mV). The split of
+the node amplitudes at +FS/2 of range A also comes from the coils, a bench switch shorting 2.5 nH
+of the sensor coil: 1.0269 at tt against 1.0270 in the whole circuit's ratiometric testbench.
+
+One transient holds four states of 120 ns: code 0 at +FS/2, code 5 at +FS/2, code 5 and code 0
+with equal coils (0.33 and 0.68 V a node, the deck's parameters amp0 and amp5, 117.3 MHz). Each
+state is read over its last 40 ns of whole LO cycles, whose halves must agree within 0.05% of
+full scale. With 2.5 ps steps in place of 5 ps the figures at tt moved by 0.004% of full scale
+(sensor term at code 0 0.508 against 0.505%, change of D -0.101 against -0.098%). A run takes
+2.4 to 3 minutes of one core.
+
+In a seeded run the sensor's current with equal coils also holds the Csoc/Cin mismatch, which has
+its own row. An AC run before the transient reads Csoc/Cin of the sample from the voltage of the
+floating X node with EN low (both switches off), once with the tank driven differentially and once
+in common mode. XR, CP and CN are held by 1 uF during that run only, because the array's 1.2 fF
+from XR to XS read 0.031% on Csoc/Cin with XR floating. Cin's demodulated current follows from the
+step to +FS/2, and the capacitors' term (1 - Csoc/Cin) x I_Cin / I_r is taken out of the clock
+term.
+
+| Figure | What |
+|---|---|
+| clock_c0_pct, clock_c5_pct | sensor channel with equal coils, Csoc/Cin's term taken out, in % of FS |
+| clock_nominal_pct | the magnitude of clock_c0_pct |
+| sensor_c0_pct, capterm_c0_pct | the sensor channel's current and the capacitors' share of it |
+| d_half_c0, d_half_c5, ratio_change_pct | D at +FS/2 and its change from code 0 to 5, both channels |
+| fs_c0_ua, fs_c5_ua | full scale: the reference channel's current with equal coils |
+| gap_a, gap_b, gap_diff (deg), duty_lo, duty_lob (%) | diagnostics at codes 0 and 5; gaps read at 1.1 V |
+| lo_off_max_v | LO and LOB with EN low |
+
+### Sensitivity before the change
+
+Each channel's term against the gap difference B - A, from +4 fF forced on the first inverter of
+the LO line (xcomp.a1) and of the LOB line (xcomp.b1) on copies of the deck, a line fitted
+through these and the nominal run. Commit 294ce3c, `signoff sim signoff/deveddy.toml gap_charge
+--corner tt,ff_hot`, forcing lines before the final .end. Sensitivities in % of FS per degree.
+
+| Corner | Code | B - A (deg) | Sensor term (% FS) | Sensor | Reference | D at +FS/2, both channels |
+|---|---|---|---|---|---|---|
+| tt | 0 | +0.033 | +0.51 | -4.80 | +0.75 | -5.92 |
+| tt | 5 | +0.025 | +0.42 | -2.21 | +0.29 | -2.74 |
+| ff_hot | 0 | +0.833 | -1.94 | -3.17 | +0.43 | -3.65 |
+| ff_hot | 5 | +0.161 | +0.24 | -1.16 | -0.99 | -0.84 |
+
+The forcing moved B - A by +0.15 and -0.05 deg at tt and by +2.29 and -0.64 deg at ff_hot, code 0.
+D at +FS/2 moved by -0.10% of FS from code 0 to 5 at tt and by +3.30% at ff_hot. The same forcing on
+copies of the whole circuit's ratiometric deck at commit 6b559ba (tt, code 0, equal coils,
+0.44 V, 5 ps steps, 0.8 us) read -5.2% of FS per degree from the TIA outputs and -5.0 with the
+TIAs' inputs held by sources, where the design review's table (R20, 0.2 ns steps) had 7.4.
+
+### What the transferred charge depends on
+
+On decks derived from the testbench we drove both mixers from bench clocks with set gaps and
+linear edges (caps, both mixers as extracted at commit 294ce3c, lincomp, the same stand-in, tt,
+0.33 V, 117.3 MHz, LO 20 deg after the trough as the comparator puts it) and read the sensor's
+sensitivity from gap B set 5 ps either side of gap A. Gaps are read at 1.1 V; the comparator's are
+~80 ps with 60 ps edges. The figures carry about 0.3% of FS per degree of settling noise.
+
+| Change | Sensor (% FS/deg) |
+|---|---|
+| none (gaps 80 ps, edges 60 ps) | -5.4 |
+| stand-in with 0.5 pF and 1 kohm in place of the coils | +0.1 |
+| gaps 40 ps, 160 ps | -4.5, -6.5 |
+| gaps 20, 10, 0 ps | +5.2, +29, +45 |
+| edges 30 ps, 120 ps; 30 ps edges with 40 ps gaps | -5.3, -5.0, -4.8 |
+| switches 48 um, 96 um | -4.3, -6.8 |
+| output-side dummies removed | -5.4 |
+| the dummies moved to X, same clocks | -8.9 |
+| 0.5 pF, 1 pF from X to ground | -3.7, -2.7 |
+| V(X) 0.5 V, 0.7 V | -5.1, -5.0 |
+| reference mixer and lincomp removed | -4.6 |
+| half-width devices on X, gated by ideal inverse clocks | -0.4 |
+| the same from inverters in the cell, 4/8 um, 2/4 um | +0.5, -2.1 |
+
+So neither the gap length nor the edge rate sets the sensitivity, as long as the gaps do not
+close (below ~20 ps the switches overlap and it rises tenfold). It scales with the charge that
+the opening switch leaves on X (switch width, X's capacitance, dummies on X) and it needs the
+coils. As the clock falls X dips by ~30 mV for the gap, through the switch's overlap and half its
+channel charge, and Cin and Csoc carry the dip onto both tank nodes as common mode. The coils
+integrate it. With equal gaps this is a drive at 2 f_exc and its harmonics; a gap difference
+adds a part at f_exc, which Cin and Csoc return into X in phase with the clock, where the mixer
+rectifies it. Faster edges do not help, because the dip lasts for the gap whatever the edge, and
+only a charge on X that cancels the dip as it forms does.
+
+### The change
+
+mixsw now has a half-width device on X for each switch, both ends on X, gated by the inverse of
+that switch's clock from an inverter in the cell (4/8 um). As the clock falls, the device's gate
+rises and it draws from X the charge that the switch leaves there, and since both are nMOS of the
+same length at the same V(X), it tracks the switch's overdrive at every corner. The output-side
+dummies went, since they moved nothing. The cell gets a VDD port for the inverters (doc/mixsw.md).
+R_on is unchanged (34.2 ohm at ss_cold).
+
+After the change, commit f3ce9ae, the same runs:
+
+| Corner | Code | B - A (deg) | Sensor term (% FS) | Sensor | Reference | D at +FS/2, both channels |
+|---|---|---|---|---|---|---|
+| tt | 0 | +0.036 | +0.66 | -0.89 | +1.17 | -1.79 |
+| tt | 5 | +0.024 | +0.48 | -0.31 | +0.51 | -0.75 |
+| ff_hot | 0 | +0.858 | +1.21 | +0.58 | +0.29 | +0.43 |
+| ff_hot | 5 | +0.172 | +0.36 | -0.17 | +0.12 | -0.27 |
+
+At ss_cold the comparator's gaps are equal within 0.005 deg, and the nominal runs read a sensor
+term of -0.15% at code 0 and a change of D of +0.14% before the change, +0.16% and -0.04% after
+it (`--corner ss_cold` at the two commits).
+
+The sensor's sensitivity fell 5.4 to 7 times and that of D at +FS/2 3.1 to 8.5 times. The
+reference channel's rose at tt, because its X node is ten times lighter and the compensation,
+sized for the switch's charge, does not hold it as well. D at +FS/2 moved by -0.22% of FS from
+code 0 to 5 at tt and by -0.85% at ff_hot (+3.30% before). The whole circuit's D at +FS/2, range
+A, code 8 reads 0.5019 at tt (`signoff sim signoff/deveddy.toml lin_a --corner tt`, INL 0.090%).
+
+The whole circuit's ratiometric testbench (`signoff sim signoff/deveddy.toml ratiometric`) reads:
+
+| Corner | Range | Before (commit 294ce3c) | After (commit f3ce9ae) |
+|---|---|---|---|
+| tt | A | 0.099% | 0.021% |
+| tt | B | 0.163% | 0.153% |
+| ff_hot | A | 4.13% | 1.33% |
+| ff_hot | B | 2.69% | 1.02% |
+
+At ff_hot its first state (range B, code 0) still fails the settling test by 0.12 to 0.13% of
+full scale, so those figures are read without it. The tt figure before the change comes from
+commit 6b559ba, whose circuit is that of 294ce3c.
+
+### What is left
+
+At zero gap difference the sensor term still reads about +0.7% of FS at code 0, at tt and at
+ff_hot, before the change and after it. A LO/LOB duty difference explains little of it: the bench
+clocks read -0.8% of FS per % of duty difference, and the comparator's LO and LOB duties differ by
+0.28% at tt and 0.02% at ff_hot. With ideal symmetric clocks the bench reads -0.2% (it read -1.1%
+with the cell as it was). What sets the rest lies in the comparator's clock or its input current
+and is not found yet. With it, the nominal term at code 0 reads 0.66% at tt and 1.21% at ff_hot
+against the 0.5% of the comparator's budget, and the change of D from code 0 to 5 reads 0.22% and
+0.85% against 0.2%. At ff_hot the gap difference itself (0.86 deg at code 0, 0.17 deg at code 5)
+carries 0.5% of it, which equal gaps from the comparator would take away.
