@@ -16,10 +16,17 @@ XMN X LOB ON VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=10.44 as=9.28 pd=74
 * 5% of range-A full scale per degree of gap difference at code 0 with the output-side dummies
 * this cell had. A half-width device on X, both ends on X, gated by the opening switch's own
 * clock inverted here, draws the same charge from X as the clock falls and tracks the switch's
-* overdrive at every corner, so X stays put through the gap. Output-side dummies did not change
-* that sensitivity and are gone, which takes 64 fF off each clock line.
+* overdrive at every corner, so X stays put through the gap.
 XCP X LOX X VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 XCN X LOBX X VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+
+* OUTPUT DUMMIES
+* Half width, shorted on the output, on the opposite phase: they take the charge that the switch
+* puts on its output as it opens, and they load LO and LOB equally. They do not change the
+* sensitivity to the gaps, but without them the clock lines lose 64 fF, the comparator's edges
+* move, and the model's channel run parted from the whole circuit by 1.0% of full scale at tt.
+XDP OP LOB OP VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XDN ON LO ON VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * CLOCK INVERTERS
 * 4/8 um, so the compensation lands well inside the ~80 ps gap: with 2/4 um it came late and left

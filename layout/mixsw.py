@@ -104,21 +104,31 @@ def draw(lib):
     dummy_width = snap(DUMMY_FINGERS * pitch + SD)
 
     # DEVICES
-    # The compensation devices flank the row, both ends on X, so that the cell maps onto itself
-    # under a half turn with LO and LOB, OP and ON, LOX and LOBX exchanged.
+    # Outward from the row: the output-side dummies, whose bars join the row's clock bars, then
+    # the compensation devices, whose own clocks come from the inverters beyond them. The cell
+    # maps onto itself under a half turn with LO and LOB, OP and ON, LOX and LOBX exchanged.
     nf, gates, strips, heads = switch_row()
     x = 0.0
-    left = mos(cell, "nfet_01v8", DUMMY_FINGERS * FINGER, LENGTH, DUMMY_FINGERS, x=x, y=0.0,
-               gates=["LOBX"] * DUMMY_FINGERS, strips=["X"] * (DUMMY_FINGERS + 1), heads="bottom",
-               top=MET2, bar_gap=BAR_FAR)
+    comp_left = mos(cell, "nfet_01v8", DUMMY_FINGERS * FINGER, LENGTH, DUMMY_FINGERS, x=x, y=0.0,
+                    gates=["LOBX"] * DUMMY_FINGERS, strips=["X"] * (DUMMY_FINGERS + 1),
+                    heads="bottom", top=MET2, bar_gap=BAR_FAR)
+    x = snap(x + dummy_width + ROW_GAP)
+    dummy_left = mos(cell, "nfet_01v8", DUMMY_FINGERS * FINGER, LENGTH, DUMMY_FINGERS, x=x, y=0.0,
+                     gates=["LOB"] * DUMMY_FINGERS, strips=["OP"] * (DUMMY_FINGERS + 1),
+                     heads="bottom", top=MET2, bar_gap=BAR_FAR)
     x = snap(x + dummy_width + ROW_GAP)
     row = mos(cell, "nfet_01v8", nf * FINGER, LENGTH, nf, x=x, y=0.0, gates=gates, strips=strips,
               heads=heads, top=MET2, bar_gap=BAR_FAR)
     x = snap(row["diff"][2] + ROW_GAP)
+    dummy_right = mos(cell, "nfet_01v8", DUMMY_FINGERS * FINGER, LENGTH, DUMMY_FINGERS, x=x, y=0.0,
+                      gates=["LO"] * DUMMY_FINGERS, strips=["ON"] * (DUMMY_FINGERS + 1),
+                      heads="top", top=MET2, bar_gap=BAR_FAR)
+    x = snap(x + dummy_width + ROW_GAP)
     right = mos(cell, "nfet_01v8", DUMMY_FINGERS * FINGER, LENGTH, DUMMY_FINGERS, x=x, y=0.0,
                 gates=["LOX"] * DUMMY_FINGERS, strips=["X"] * (DUMMY_FINGERS + 1), heads="top",
                 top=MET2, bar_gap=BAR_FAR)
-    devices = (left, row, right)
+    left = comp_left
+    devices = (comp_left, dummy_left, row, dummy_right, right)
 
     # one implant over the three rows; the gaps between them are under the nsdm spacing
     rect(cell, NSDM, left["diff"][0] - 0.125, -0.125, right["diff"][2] + 0.125, FINGER + 0.125)
@@ -134,11 +144,12 @@ def draw(lib):
     centre = (snap((x0 + x1) / 2), snap((y0 + y1) / 2))
 
     # CLOCK LINES
-    # M1 bars of the row joined, then an M2 line over them for the port. The compensation
-    # devices' bars stay apart: their clocks come from the inverters.
+    # M1 bars of the row and its dummies joined, then an M2 line over them for the port. The
+    # compensation devices' bars stay apart: their clocks come from the inverters.
     clocks = {}
     for net, side in (("LO", "top"), ("LOB", "bottom")):
-        bars = [h["m1"] for h in row["heads"] if h["net"] == net and h["side"] == side]
+        bars = [h["m1"] for d in (dummy_left, row, dummy_right) for h in d["heads"]
+                if h["net"] == net and h["side"] == side]
         by0, by1 = bars[0][1], bars[0][3]
         bx0, bx1 = min(b[0] for b in bars), max(b[2] for b in bars)
         rect(cell, MET1, bx0, by0, bx1, by1)
