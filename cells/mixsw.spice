@@ -24,7 +24,7 @@ XCN X LOBX X VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.45
 * Half width, shorted on the output, on the opposite phase: they take the charge that the switch
 * puts on its output as it opens, and they load LO and LOB equally. They do not change the
 * sensitivity to the gaps, but without them the clock lines lose 64 fF, the comparator's edges
-* move, and the model's channel run parted from the whole circuit by 1.0% of full scale at tt.
+* move, and the model's agreement with the transistors read 1.01% of full scale at tt (limit 1%).
 XDP OP LOB OP VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XDN ON LO ON VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 

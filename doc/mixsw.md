@@ -24,19 +24,24 @@ gaps.
 |---|---|---|
 | MP, MN | nfet_01v8, W = 64 um (8 x 8 um), L = 0.15 um | X-OP on LO, X-ON on LOB |
 | CP, CN | nfet_01v8, W = 32 um (4 x 8 um), L = 0.15 um | both ends on X, gates LOX and LOBX |
+| DP, DN | nfet_01v8, W = 32 um (4 x 8 um), L = 0.15 um | OP on LOB, ON on LO |
 | inverters | nfet_01v8 4 um and pfet_01v8 8 um, L = 0.15 um | LO to LOX, LOB to LOBX |
 
-The cell has no output-side dummies. They did not change the channels' sensitivity to the gaps,
-and removing them takes 64 fF off each clock line, while the inverters add ~15 fF.
+Each output keeps a half-width dummy clocked by the opposite phase, which takes the charge that
+its switch releases onto the output when it opens. The dummies do not change the sensitivity to
+the gaps. Without them each clock line lost 64 fF, the comparator's edges moved, and the model's
+agreement with the transistors read 1.01% of full scale at tt (limit 1%) against 0.48% with them.
+The inverters add ~15 fF to each clock line.
 
 ## Layout
 
-The cell is 25.8 um x 12.7 um (328 um2), drawn by layout/mixsw.py with the device generator in
+The cell is 30.5 um x 12.7 um (388 um2), drawn by layout/mixsw.py with the device generator in
 layout/mos.py. MP and MN share one diffusion row of 16 fingers in pairs around shared X strips
 (X LO OP LO X LOB ON LOB X ...), so each X strip serves one MP and one MN finger and the two
-switches see the same gradients. CN sits at the left end of the row and CP at the right end, all
-their strips on X. LO gates are contacted by a poly bar above the row and LOB gates by one below
-it. A substrate tap ring on M1 surrounds the three devices.
+switches see the same gradients. DP sits beside MP's end finger and DN beside MN's, and outside
+them CN (left) and CP (right), all their strips on X. LO gates are contacted by a poly bar above
+the row and LOB gates by one below it, joined with the dummies' bars. A substrate tap ring on M1
+surrounds the five devices.
 
 The LO inverter stands right of the ring, its nMOS and pMOS side by side in their own tie rings.
 LO reaches its gates on M3 from the end of the LO line, and LOX returns on M2 to CP's bar. The
@@ -52,7 +57,7 @@ and LOB are M2 lines over their poly bars.
 
 ## Results
 
-From `signoff run signoff/mixsw.toml` on commit f3ce9ae (DRC clean in KLayout and Magic, LVS
+From `signoff run signoff/mixsw.toml` on commit 7356f5c (DRC clean in KLayout and Magic, LVS
 match). The row is judged on the extracted netlist. The bench (benches/mixsw_ron.spice) holds X
 and the idle output at 0.6 V, drives 100 uA into and out of the measured output, and reports the
 worse direction.
@@ -70,10 +75,11 @@ Extracted wiring capacitance (capacitance only, every coupling summed per net):
 
 | Net | Wiring | Largest part |
 |---|---|---|
-| X | 55.2 fF | 22.2 fF to each of OP and ON |
-| OP, ON | 26.1 fF each | 22.2 fF to X |
-| LO, LOB | 8.6 fF each | 3.9 fF to VSS |
+| X | 64.9 fF | 26.6 fF to each of OP and ON |
+| OP, ON | 33.7 fF each | 26.6 fF to X |
+| LO, LOB | 11.0 fF each | 4.8 fF to VSS |
 | LOX, LOBX | 7.5 fF each | 2.9 fF to VDD |
+| VDD | 20.9 fF | 10.8 fF to VSS |
 
 Most of the X to output coupling lies between neighbouring strips, which carry stacked M1 and M2.
 It is shorted by the on switch and, through the off switch's side, carries about 0.1% of the

@@ -107,9 +107,9 @@ below). On copies of the testbench at the whole circuit's amplitude and frequenc
 118.6 MHz, tt, code 0), a stand-in with 0.5 pF a node and 1 kohm to ground read 0.5% of full
 scale per degree of gap difference where the whole circuit read 5.0 (next section). With the
 coils it read 3.8, and the tank's common mode at 2 and 4 f_exc matched the whole circuit's within
-7% (0.64 and 3.59 mV against 0.66 and 3.63 mV). The split of
-the node amplitudes at +FS/2 of range A also comes from the coils, a bench switch shorting 2.5 nH
-of the sensor coil: 1.0269 at tt against 1.0270 in the whole circuit's ratiometric testbench.
+7% (0.64 and 3.59 mV against 0.66 and 3.63 mV). The split of the node amplitudes at +FS/2 of
+range A also comes from the coils, a bench switch shorting 2.5 nH of the sensor coil: 1.0269 at
+tt against 1.0270 in the whole circuit's ratiometric testbench.
 
 One transient holds four states of 120 ns: code 0 at +FS/2, code 5 at +FS/2, code 5 and code 0
 with equal coils (0.33 and 0.68 V a node, the deck's parameters amp0 and amp5, 117.3 MHz). Each
@@ -195,50 +195,65 @@ only a charge on X that cancels the dip as it forms does.
 mixsw now has a half-width device on X for each switch, both ends on X, gated by the inverse of
 that switch's clock from an inverter in the cell (4/8 um). As the clock falls, the device's gate
 rises and it draws from X the charge that the switch leaves there, and since both are nMOS of the
-same length at the same V(X), it tracks the switch's overdrive at every corner. The output-side
-dummies went, since they moved nothing. The cell gets a VDD port for the inverters (doc/mixsw.md).
-R_on is unchanged (34.2 ohm at ss_cold).
+same length at the same V(X), it tracks the switch's overdrive at every corner. The cell gets a
+VDD port for the inverters (doc/mixsw.md). R_on is unchanged (34.2 ohm at ss_cold).
 
-After the change, commit f3ce9ae, the same runs:
+We first took the output-side dummies out as well, since they did not change the sensitivity
+(commit f3ce9ae). That took 64 fF off each clock line, the comparator's edges moved, and the
+model's agreement with the transistors went from 0.17% to 1.01% of full scale at tt (limit 1%).
+With the dummies back (commit 7356f5c) it reads 0.48% (`signoff sim signoff/deveddy.toml model
+--corner tt`).
+
+After the change, commit 7356f5c, the same runs:
 
 | Corner | Code | B - A (deg) | Sensor term (% FS) | Sensor | Reference | D at +FS/2, both channels |
 |---|---|---|---|---|---|---|
-| tt | 0 | +0.036 | +0.66 | -0.89 | +1.17 | -1.79 |
-| tt | 5 | +0.024 | +0.48 | -0.31 | +0.51 | -0.75 |
-| ff_hot | 0 | +0.858 | +1.21 | +0.58 | +0.29 | +0.43 |
-| ff_hot | 5 | +0.172 | +0.36 | -0.17 | +0.12 | -0.27 |
+| tt | 0 | +0.036 | +0.65 | -0.67 | +0.73 | -1.22 |
+| tt | 5 | +0.023 | +0.47 | -0.16 | +0.25 | -0.50 |
+| ff_hot | 0 | +0.856 | +1.19 | +0.61 | +0.30 | +0.46 |
+| ff_hot | 5 | +0.176 | +0.46 | +0.26 | -0.82 | +0.65 |
 
-At ss_cold the comparator's gaps are equal within 0.005 deg, and the nominal runs read a sensor
-term of -0.15% at code 0 and a change of D of +0.14% before the change, +0.16% and -0.04% after
-it (`--corner ss_cold` at the two commits).
+The sensor's sensitivity fell 4.5 to 14 times. That of D at +FS/2 fell 4.9 to 7.9 times, except at
+ff_hot, code 5, where the reference channel's -0.82% per degree, which the change did not touch,
+leaves it at 1.3 times. The reference's X node is ten times lighter than the sensor's, and its
+term comes less from the coils' path. D at +FS/2 moved by -0.22% of FS from code 0 to 5 at tt and
+by -0.59% at ff_hot (+3.30% before). At ss_cold the comparator's gaps are equal within 0.005 deg,
+and the nominal runs read a sensor term of -0.15% at code 0 and a change of D of +0.14% before the
+change, +0.07% and -0.01% after it (`--corner ss_cold` at the two commits).
 
-The sensor's sensitivity fell 5.4 to 7 times and that of D at +FS/2 3.1 to 8.5 times. The
-reference channel's rose at tt, because its X node is ten times lighter and the compensation,
-sized for the switch's charge, does not hold it as well. D at +FS/2 moved by -0.22% of FS from
-code 0 to 5 at tt and by -0.85% at ff_hot (+3.30% before). The whole circuit's D at +FS/2, range
-A, code 8 reads 0.5019 at tt (`signoff sim signoff/deveddy.toml lin_a --corner tt`, INL 0.090%).
+The whole circuit's D at +FS/2, range A, code 8 reads 0.5018 at tt after the change, INL 0.094%
+(`signoff sim signoff/deveddy.toml lin_a --corner tt`). Its ratiometric testbench (`signoff sim
+signoff/deveddy.toml ratiometric`) reads, in % of full scale:
 
-The whole circuit's ratiometric testbench (`signoff sim signoff/deveddy.toml ratiometric`) reads:
-
-| Corner | Range | Before (commit 294ce3c) | After (commit f3ce9ae) |
+| Corner | Range | Before (commit 294ce3c) | After (commit 7356f5c) |
 |---|---|---|---|
-| tt | A | 0.099% | 0.021% |
-| tt | B | 0.163% | 0.153% |
-| ff_hot | A | 4.13% | 1.33% |
-| ff_hot | B | 2.69% | 1.02% |
+| tt | A | 0.099 | 0.341 |
+| tt | B | 0.163 | 0.166 |
+| ff_hot | A | 4.13 | 0.377 |
+| ff_hot | B | 2.69 | 0.992 |
+| ss_cold | A | | 0.535 |
+| ss_cold | B | | 0.608 |
 
-At ff_hot its first state (range B, code 0) still fails the settling test by 0.12 to 0.13% of
-full scale, so those figures are read without it. The tt figure before the change comes from
-commit 6b559ba, whose circuit is that of 294ce3c.
+At ff_hot, before the change, range A at code 5 failed the settling test by 0.13% of full scale,
+so those figures are read without it. The tt figures before the change come from commit 6b559ba,
+whose circuit is that of 294ce3c. We did not run ss_cold before the change (the sign-off run of
+00075f5 in the README read 0.73%). Without the output-side dummies (commit f3ce9ae) tt read 0.021
+and 0.153%, and ff_hot 1.33 and 1.02% with range B at code 0 unsettled.
 
 ### What is left
 
 At zero gap difference the sensor term still reads about +0.7% of FS at code 0, at tt and at
-ff_hot, before the change and after it. A LO/LOB duty difference explains little of it: the bench
-clocks read -0.8% of FS per % of duty difference, and the comparator's LO and LOB duties differ by
-0.28% at tt and 0.02% at ff_hot. With ideal symmetric clocks the bench reads -0.2% (it read -1.1%
-with the cell as it was). What sets the rest lies in the comparator's clock or its input current
-and is not found yet. With it, the nominal term at code 0 reads 0.66% at tt and 1.21% at ff_hot
-against the 0.5% of the comparator's budget, and the change of D from code 0 to 5 reads 0.22% and
-0.85% against 0.2%. At ff_hot the gap difference itself (0.86 deg at code 0, 0.17 deg at code 5)
-carries 0.5% of it, which equal gaps from the comparator would take away.
+ff_hot, before the change and after it (within 0.15% at ss_cold). A LO/LOB duty difference
+explains little of it: the bench clocks read -0.8% of FS per % of duty difference, and the
+comparator's LO and LOB duties differ by 0.28% at tt and 0.02% at ff_hot. With ideal symmetric
+clocks the bench reads -0.3% (it read -1.1% with the cell as it was). What sets the rest lies in
+the comparator's clock or its input current and is not found yet. With it, the nominal term at
+code 0 reads 0.65% at tt and 1.19% at ff_hot against the 0.5% of the comparator's budget, and the
+change of D from code 0 to 5 reads 0.22% and 0.59% against 0.2%. At ff_hot the gap difference
+itself (0.86 deg at code 0, 0.18 deg at code 5) carries 0.5% of it, which equal gaps from the
+comparator would take away.
+
+Over mismatch the comparator's gaps at code 0 open to 7 to 20 deg and differ by 1.4 to 1.6 deg
+(two seeds at tt, commit 7356f5c, `--samples 2`), and the clock term reads 1.6 and 2.4% of FS
+after the capacitors' terms (+1.06 and -0.09%) are taken out. The comparator's own rework
+(design review R23) sets these.
