@@ -215,8 +215,8 @@ After the change, commit 7356f5c, the same runs:
 
 The sensor's sensitivity fell 4.5 to 14 times. That of D at +FS/2 fell 4.9 to 7.9 times, except at
 ff_hot, code 5, where the reference channel's -0.82% per degree, which the change did not touch,
-leaves it at 1.3 times. The reference's X node is ten times lighter than the sensor's, and its
-term comes less from the coils' path. D at +FS/2 moved by -0.22% of FS from code 0 to 5 at tt and
+leaves it at 1.3 times. The reference's X node is ten times lighter than the sensor's, and what
+sets its term is not resolved here. D at +FS/2 moved by -0.22% of FS from code 0 to 5 at tt and
 by -0.59% at ff_hot (+3.30% before). At ss_cold the comparator's gaps are equal within 0.005 deg,
 and the nominal runs read a sensor term of -0.15% at code 0 and a change of D of +0.14% before the
 change, +0.07% and -0.01% after it (`--corner ss_cold` at the two commits).
