@@ -6,6 +6,8 @@
 #                        five inductance steps (RANGE=B for range B)
 #   make corners [MC=1]  the benches at tt, ss_cold and ff_hot (MC=1: with the 8 mismatch seeds
 #                        where a row has samples); reports in build/corners
+#   make gapseeds        the gap-charge bench over the 8 mismatch seeds at tt, ss_cold and ff_hot
+#                        (row gap_seeded; about 75 core-minutes, not part of CI; build/gapseeds)
 #   make layout          GDS of the drawn blocks (build/gds)
 #   make pex             their Magic extraction, matched by netgen, fingers merged (build/extracted)
 #   make layout-png      doc/CELL_layout.png of each drawn block (needs KLayout)
@@ -37,7 +39,7 @@ DRAWN := mixsw caps comp
 BENCHES := startup quad residual ratiometric lin_a lin_b noise power stab comp_start dac_codes \
            opamp_dc
 
-.PHONY: all tables sizing typ corners crossed layout pex layout-png test check plots model \
+.PHONY: all tables sizing typ corners gapseeds crossed layout pex layout-png test check plots model \
         records datasheet clean
 
 all: check
@@ -64,6 +66,11 @@ corners: pex
 	    || echo "corners: $$b failed (build/corners.$$b.log)"; \
 	  tail -n 1 build/corners.$$b.log; \
 	done
+
+gapseeds: pex
+	@mkdir -p build; $(SIGNOFF) sim corners/seeded.toml gap_charge --corner tt,ss_cold,ff_hot \
+	  --samples 8 -j $(JOBS) --out build/gapseeds > build/gapseeds.log 2>&1 \
+	  || echo "gapseeds: see build/gapseeds.log"; tail -n 3 build/gapseeds.log
 
 CROSSED := ss_cold_passives_low,ff_hot_low_supply,ff_hot_passives_high
 

@@ -102,4 +102,7 @@ run of 00075f5 gave the same cards and err_pct = 0.17, 0.20 and 0.09%.
 tests/cases/cka_decimal_slip.patch enters lincomp's range-A curvature capacitor as 9.1 um squares
 in place of 0.91 um (171 fF in place of 2.25 fF). The fit reads the capacitor from the netlist
 and the channel run returns gr = 0.50, so the model follows the transistors down to D = 0.175 at
-tt (transistors 0.174), and row model_function catches it.
+tt (transistors 0.174). The fault is aimed at row model_fit_function, the fit's own D at +FS/2 at
+tt, so that it reruns one fit and no whole-circuit transient; at ff_hot the fit of the faulted
+circuit stops on its split settling test (the split beats by 2.1e-4 between the window's halves),
+so that corner could not serve as its target.
