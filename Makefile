@@ -12,7 +12,8 @@
 #   make pex             their Magic extraction, matched by netgen, fingers merged (build/extracted)
 #   make layout-png      doc/CELL_layout.png of each drawn block (needs KLayout)
 #   make test            the measurement code's tests (pytest)
-#   make check           test and layout, then `signoff run` on each configuration in signoff/
+#   make check           layout, then the tests and `signoff run` on each configuration in signoff/,
+#                        side by side
 #   make plots           doc/*.png from the last `signoff run` (needs matplotlib)
 #   make model [MC=1]    the Verilog-A model fitted at tt, ss_cold and ff_hot and held against the
 #                        transistors (build/model/CORNER.model, deveddy_va.osdi); MC=1: cards at
@@ -100,18 +101,22 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks' configurations run beside the whole circuit's, which leaves cores idle at its
-# end; each log is printed whole once all are done.
+# The tests and the drawn blocks' configurations run beside the whole circuit's, which leaves
+# cores idle at its end; each log is printed whole once all are done.
 BLOCK_CONFIGS := $(filter-out signoff/deveddy.toml,$(CONFIGS))
 
-check: test pex
-	@mkdir -p build; status=0; \
+check: pex
+	@mkdir -p build; status=0; rm -f build/check.*.rc; \
 	[ -n "$(BLOCK_CONFIGS)" ] || { echo "check: no block configuration in signoff/"; exit 1; }; \
+	( $(PYTHON) -m pytest -q -p no:cacheprovider tests > build/check.test.log 2>&1; \
+	  echo $$? > build/check.test.rc ) & \
 	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); \
 	  ( $(SIGNOFF) run $$c > build/check.$$n.log 2>&1; echo $$? > build/check.$$n.rc ) & \
 	done; \
 	echo "== signoff run signoff/deveddy.toml"; $(SIGNOFF) run signoff/deveddy.toml || status=1; \
 	wait; \
+	echo "== make test"; cat build/check.test.log; \
+	[ "$$(cat build/check.test.rc 2>/dev/null)" = 0 ] || status=1; \
 	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/check.$$n.log; [ "$$(cat build/check.$$n.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \

@@ -13,6 +13,7 @@ JUDGED = {
     "ron": "extracted", "model": "model, against the extracted core", "stab": "schematic",
     "stab_ref": "schematic",
     "opamp_dc": "schematic", "dac_codes": "schematic",
+    "gap_charge": "extracted clock path", "model_fit": "model, fit alone",
 }
 
 

@@ -256,3 +256,50 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     while adding `make records`, renamed the list of the drawn blocks' configurations, so the loop
     that runs them was empty and CI passed without them (clean-clone run of 140504a). Fix: the
     list restored, and `make check` stops when it is empty.
+
+## Clock gaps and the mixers
+
+67. **The TIA's own network was no virtual ground on the gap-charge bench**: with Rf and Cf to a
+    held output in place of the TIA, the reference channel lost a third of its current, because
+    the commutated capacitors form R_sc between the TIA inputs and the current depends on the
+    voltage across them. Fix: the mixer outputs go through 0 V probes into sources at 0.6 V.
+68. **A resistive stand-in for the tank read the gap sensitivity ten times low**: with 0.5 pF and
+    1 kohm to ground a node, the bench read 0.5% of full scale per degree of gap difference where
+    the whole circuit read 5.0. The clock's charge reaches the sensor channel as tank common mode,
+    which the coils integrate. Fix: the stand-in is the tank capacitors and the sensor head's coils
+    (3.8% per degree, common mode at 2 and 4 f_exc within 7% of the whole circuit's).
+69. **State changes in mid-cycle left a DC current in the coils**: a step of the drive amplitude
+    away from a zero crossing left the coils carrying a decaying DC current that read as a channel
+    offset in the next state. Fix: every state change of the gap-charge bench falls on a half
+    period of the drive.
+70. **Csoc/Cin read 0.031% off with XR floating**: the array's 1.2 fF from XR to XS loaded the
+    floating X node in the AC run that reads the sample's capacitor ratio. Fix: XR, CP and CN are
+    held by 1 uF during that run only.
+71. **Removing the mixers' output-side dummies moved the model**: they did not change the gap
+    sensitivity, but taking them out took 64 fF off each clock line, the comparator's edges moved,
+    and the model's agreement with the transistors went from 0.17% to 1.01% of full scale at tt.
+    Fix: the dummies are back (0.48%).
+72. **Hand reruns of seeded decks drew other mismatch**: a copy of a sign-off deck run without
+    SPICE_USERINIT_DIR misses signoff's .spiceinit (ngbehavior=hsa), and its mismatch draws differ.
+    Fix: every hand rerun sets it to the run's spice folder.
+
+## Operating points and settling
+
+73. **The op-amp hints did not hold at ss_cold**: the operating-point hints carried the op-amps'
+    tt values (tail node 1.17 V against 1.33 V at ss_cold), and every top-level bench at ss_cold,
+    and quad at tt and -40 C, fell back to a transient operating point. On op-only copies of the
+    decks the sensor TIA's nodes at their ss_cold values let the direct Newton converge at ss_cold
+    and ff_hot, and tt by source stepping. Fix: the hints hold the ss_cold values of every op-amp
+    node, TAIL and the DAC output at code 0, and itl1 = 1000 (one seed's direct Newton needed more
+    than 100 iterations). Residual ss_cold seed 6 still falls back: the comparator's latch nodes
+    settle in a different partial state on each seed (LP, LM 0.40 and 0.57 V nominal, 0.08 and
+    0.10 V on seed 6), and a hint on them alone made other seeds fall back.
+74. **The planted lincomp fault stopped the model's fit at ff_hot**: with 171 fF on LSEN the tank
+    split beat by 2.1e-4 between the halves of the fit's window, against its 2e-4 settling test, so
+    the fault run gave no figure and did not count as caught. Fix: the fault is aimed at a row on
+    the fit alone at tt (model_fit_function), which reads D = 0.176 there and reruns no
+    whole-circuit transient.
+75. **Two ff_hot residual runs fail the settling test by numerics**: seed 4 at code 0 and seed 6
+    at code 8 wander by ~50 uV with a ~300 ns period. Tighter reltol, trtol or steps of 0.05 ns
+    settle both, and D moves by up to 0.3% of full scale between settings. Fix: none taken; the
+    cheapest setting costs ~400 s of CI (doc/residual.md, Settling at ff_hot).

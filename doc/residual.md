@@ -257,3 +257,32 @@ Over mismatch the comparator's gaps at code 0 open to 7 to 20 deg and differ by 
 (two seeds at tt, commit 7356f5c, `--samples 2`), and the clock term reads 1.6 and 2.4% of FS
 after the capacitors' terms (+1.06 and -0.09%) are taken out. The comparator's own rework
 (design review R23) sets these.
+
+## Settling at ff_hot
+
+With the mixers of commit 7356f5c the 24 residual runs read at most 2.40% of full scale (ff_hot
+seed 7, code 0), and 22 of them settle. Two ff_hot runs fail the settling test, seed 4 at code 0
+(D 1.86%, halves 0.108% apart) and seed 6 at code 8 (D 1.24%, halves 0.117% apart), against the
+post's 0.1% of full scale. Both figures wander by some 50 uV of V(VOSP, VOSN) with a period near
+300 ns, which is as large as the test itself at code 0 (0.1% of 36 mV is 36 uV) and about the
+60 uV to which ngspice resolves the 0.6 V outputs at reltol 1e-4. We reran copies of the two decks
+with tighter numerics (`signoff sim signoff/deveddy.toml residual --corner ff_hot --samples 8`,
+commit aba3ae4; one core each, beside other runs):
+
+| Deck | Numerics | Code 0: D, halves (% FS) | Code 8: D, halves (% FS) | Run time |
+|---|---|---|---|---|
+| seed 4 | as signed off (reltol 1e-4, steps up to 0.2 ns) | 1.862, -0.108 | 1.384, +0.053 | 5.5 min |
+| seed 4 | steps up to 0.1 ns | 1.979, -0.177 | 1.705, +0.001 | 6.0 min |
+| seed 4 | steps up to 0.05 ns | 2.132, -0.002 | 1.710, +0.010 | 6.6 min |
+| seed 4 | reltol 3e-5 | 1.946, -0.007 | 1.607, +0.020 | 8.8 min |
+| seed 4 | reltol 1e-5 | 1.939, -0.001 | 1.615, -0.003 | 10.8 min |
+| seed 4 | trtol 1 | 1.982, -0.004 | 1.661, -0.006 | 10.8 min |
+| seed 6 | as signed off | 1.752, +0.004 | 1.241, -0.117 | 5.5 min |
+| seed 6 | steps up to 0.05 ns | 1.982, -0.040 | 1.375, +0.015 | 5.8 min |
+
+Every tighter setting but the 0.1 ns step settles both states, and a change that only tightens the
+numerics cannot remove a physical beat, so the wander is the simulator's. D itself moves by up to
+0.3% of full scale between settings, which is the resolution of these figures. The cheapest
+setting that settles, steps up to 0.05 ns, costs about half as much again on each of the 24
+seeded runs, some 400 s of the 8-core CI run, which would take it past 30 minutes. The sign-off
+runs keep reltol 1e-4 and 0.2 ns, and the two runs stay open with these figures.
