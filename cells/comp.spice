@@ -126,8 +126,14 @@ XMXEP XSP BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 * from code 0 to 5 (Design failures: comparator). A2 = NAND(A1, B2), B2 = NAND(B1, A2): LO can
 * rise only once LOB has begun to fall, and a NAND delay later; the same for LOB. The falling
 * (opening) edges, which set the commutation phase, keep the inverter path.
+* A1 and B1 are cross-coupled by a small latch, so they flip together at the crossing of LP and
+* LM: each line's first inverter reads its latch node against a threshold, and the latch's
+* mismatch skewed LP against LM by up to 20 deg of gap (tt seed 8) when each line followed its
+* own node.
 XMDA1n A1 LM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nMOS-heavy: switching point below mid-supply, so the slower-rising latch node trips it as early as the falling one (duty 50%)
 XMDA1p A1 LM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ lvt: input passes mid-supply slowly, strong at ss -40 C
+XMKAn A1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ crossing latch: a quarter of the first inverter, so it aligns A1 with B1 without holding either
+XMKAp A1 B1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ half of the first inverter's pMOS
 XMDA2na A2 A1 NA2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58  $ NAND pull-down, input A1 (own line) next to the output; 2 x the old inverter's 3 um: same strength in series
 XMDA2nb NA2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ NAND pull-down, input B2 (other line): A2 falls, LO rises, only once LOB is being pulled down
 XMDA2pa A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=1.087 pd=16.16 ps=8.08  $ p:n = 2.5 on the own input: LO's falling (opening) edge as fast as before
@@ -136,6 +142,8 @@ XMDA3n LO A2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 p
 XMDA3p LO A2 VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=5.075 pd=27.9 ps=39.06  $ p:n = 2.5
 XMDB1n B1 LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the LO line
 XMDB1p B1 LP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the LO line
+XMKBn B1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the LO line
+XMKBp B1 A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as the LO line
 XMDB2na B2 B1 NB2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58  $ as the LO line
 XMDB2nb NB2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as the LO line: LOB rises only once LO is being pulled down
 XMDB2pa B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=1.087 pd=16.16 ps=8.08  $ as the LO line

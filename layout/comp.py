@@ -210,7 +210,9 @@ Y_SINK, Y_CG, Y_TAIL, Y_PAIR = 1.5, 7.0, 12.6, 16.3
 Y_PPAIR, Y_PTAIL = 20.0, 25.1
 Y_XP, Y_FP, Y_FN, Y_XN = 31.3, 34.8, 40.45, 43.75
 Y_DVSS, Y_DN, Y_DP, Y_DVDD, Y_DP2, Y_SU1, Y_TOP = 45.7, 46.4, 51.3, 55.4, 56.1, 59.6, 60.8
-WELLS = ((19.0, 39.2), (50.0, 61.4))
+Y_KP, Y_KN, Y_KTAP = 61.65, 63.9, 65.0
+Y_VG, Y_VB = 66.0, 66.9
+WELLS = ((19.0, 39.2), (50.0, 63.0))
 
 
 def place(cell):
@@ -307,6 +309,13 @@ def place(cell):
         d[line + "3q"] = row(cell, PMOS, 2.5, 0.15, [two] * 6, ["VDD", out] * 3 + ["VDD"], Y_DP2,
                              x=at(4.75, 2.93))
     d["MSU1"] = row(cell, PMOS, 0.42, 8.0, ["ENB"], ["SU", "VDD"], Y_SU1, cx=0.0)
+
+    # CROSSING LATCH
+    # A1 and B1 cross-coupled above the drivers; the gaps put the n and p gates on one x.
+    d["MKp"] = pair(cell, LVT, 0.75, 0.35, ("B1", "A1", "VDD"), ("A1", "B1", "VDD"), Y_KP, 0.6,
+                    ("top", "top"))
+    d["MKn"] = pair(cell, NMOS, 0.5, 0.15, ("B1", "A1", "VSS"), ("A1", "B1", "VSS"), Y_KN, 0.8,
+                    ("bottom", "bottom"))
     return d
 
 
@@ -685,6 +694,34 @@ def wire_drivers(cell, d):
     stack(cell, X_ENB, centre(enb)[1], MET1, MET4, {MET1: "x"})
 
 
+def wire_crossing(cell, d):
+    for s, gate, drain in ((-1, "A1", "B1"), (1, "B1", "A1")):
+        p, n = d["MKp"][0 if s < 0 else 1], d["MKn"][0 if s < 0 else 1]
+        hp, hn = head(p, gate), head(n, gate)
+        rect(cell, MET1, max(hp[0], hn[0]), hp[1], min(hp[2], hn[2]), hn[3])
+
+        # each gate across the axis to the other line's M2, A1's at the p heads, B1's at the n heads
+        pad = hp if s < 0 else hn
+        y = centre(pad)[1]
+        x_in = -s * 0.2
+        rect(cell, MET1, min(pad[0], x_in - 0.13), pad[1], max(pad[2], x_in + 0.13), pad[3])
+        stack(cell, x_in, y, MET1, MET2, {MET2: "y"})
+        hline(cell, MET2, x_in, -s * 1.9, y)
+
+        # drains to their own line's M2
+        yp, yn = centre(p["diff"])[1], centre(n["diff"])[1]
+        xp, xn = strip_x(p, drain), strip_x(n, drain)
+        stack(cell, xp, yp, MET1, MET2, {MET2: "y"})
+        stack(cell, xn, yn, MET1, MET2, {MET2: "y"})
+        jog(cell, MET2, [(xp, yp), (xp, yn), (xn, yn)])
+        hline(cell, MET2, xp, s * 1.9, yp)
+        vline(cell, MET2, s * 1.9, 52.0, yn if s < 0 else yp + 1.0)
+
+        # supplies
+        extend(cell, p, "VDD", Y_TOP + 0.2)
+        extend(cell, n, "VSS", Y_KTAP + 0.2)
+
+
 def inner_of(line):
     return "N" + line + "2"
 
@@ -780,11 +817,12 @@ def wire_tower(cell, d, side, heads):
 
     # VM bus and the bias buses at the top
     stack(cell, s * 18.0, 1.5, MET1, MET2)
-    stack(cell, s * 16.0, 63.4, MET1, MET2)
-    stack(cell, s * 17.0, 64.3, MET1, MET2)
-    vline(cell, MET1, s * 17.0, heads["RB"]["ends"][1][3] - 0.1, 64.46)
-    stack(cell, s * 19.3, 64.3, MET1, MET2)
-    vline(cell, MET1, s * 19.3, heads["RCM"]["ends"][1][1] + 0.1, 64.46)
+    vline(cell, MET1, s * 16.0, heads["RG"]["ends"][1][1] + 0.1, Y_VG + 0.16)
+    stack(cell, s * 16.0, Y_VG, MET1, MET2)
+    stack(cell, s * 17.0, Y_VB, MET1, MET2)
+    vline(cell, MET1, s * 17.0, heads["RB"]["ends"][1][3] - 0.1, Y_VB + 0.16)
+    stack(cell, s * 19.3, Y_VB, MET1, MET2)
+    vline(cell, MET1, s * 19.3, heads["RCM"]["ends"][1][1] + 0.1, Y_VB + 0.16)
 
     # substrate under the bank's VSS heads
     rect(cell, MET1, s * X_VSS, 0.23, s * 21.0, 0.46)
@@ -799,8 +837,8 @@ def wire_tower(cell, d, side, heads):
         stack(cell, strip_x(d["MR"], "VGR"), 14.95, MET1, MET2)
         # VG up the outside to the top bus
         stack(cell, -21.4, 22.0, MET2, MET3)
-        vline(cell, MET3, -21.4, 22.0, 63.4)
-        stack(cell, -21.4, 63.4, MET2, MET3)
+        vline(cell, MET3, -21.4, 22.0, Y_VG)
+        stack(cell, -21.4, Y_VG, MET2, MET3)
         # VB from the preamp up the common-mode resistor's column
         vline(cell, MET2, -19.3, 29.425, 41.8)
         stack(cell, -19.3, 41.8, MET1, MET2)
@@ -826,7 +864,8 @@ def power(cell, d):
         tap_col(cell, NMOS, s * X_VSS, 39.9, 49.5, [(Y_DVSS, Y_DVSS + 0.29)])
         tap_col(cell, PMOS, s * X_VDD, 19.5, 38.8)
         tap_col(cell, PMOS, s * X_VDD, 50.4, Y_TOP + 0.29, [(Y_DVDD, Y_DVDD + 0.29), (Y_TOP, Y_TOP + 0.29)])
-        vline(cell, MET3, s * X_VSS, -0.6, 61.6)
+        vline(cell, MET3, s * X_VSS, -0.6, Y_KTAP + 0.5)
+        stack(cell, s * X_VSS, Y_KTAP + 0.145, MET1, MET3)
         vline(cell, MET3, s * X_VDD, -0.6, 61.6)
         for y in (0.345, 11.5, 14.0, 42.75, 44.25, Y_DVSS + 0.145, 48.0):
             stack(cell, s * X_VSS, y, MET1 if y not in (42.75, 44.25) else MET2, MET3)
@@ -837,6 +876,8 @@ def power(cell, d):
     strap(cell, d["MN_dummy"][1], "VSS", 16.75, x1=X_VSS)
     stack(cell, strips_of(d["MRMn"], "VSS")[1]["x"], 16.75, MET1, MET2)
     stack(cell, X_VSS, 16.75, MET2, MET3)
+    tap_row(cell, NMOS, -2.0, 2.0, Y_KTAP)
+    rect(cell, MET1, -X_VSS, Y_KTAP + 0.03, X_VSS, Y_KTAP + 0.26)
     for y0, y1 in WELLS:
         rect(cell, NWELL, -9.15, y0, 9.15, y1)
 
@@ -861,6 +902,11 @@ def fills(cell, d):
     for layer, sets in groups.items():
         for devices in sets:
             cover(cell, layer, devices)
+    cover(cell, NSDM, [*d["MKn"]])
+    cover(cell, PSDM, [*d["MKp"]])
+    diffs = [dev["diff"] for dev in d["MKp"]]
+    rect(cell, LVTN, diffs[0][0] - 0.18, diffs[0][1] - 0.18, diffs[1][2] + 0.18,
+         max(dev["box"][3] for dev in d["MKp"]))
     cover(cell, LVTN, [d["MP"], *d["MP_dummy"]], 0.18)
     rect(cell, LVTN, -1.605, 23.5, 1.605, 25.5)
     boxes = [dev["box"] for dev in d["MFp"]]
@@ -886,8 +932,8 @@ def ports(cell):
     vline(cell, MET3, X_VM, 1.5, 5.3)
     stack(cell, X_VM, 5.3, MET3, MET4)
     # bias buses across the top
-    hline(cell, MET2, -21.4, 16.0, 63.4)
-    hline(cell, MET2, -19.3, 19.3, 64.3)
+    hline(cell, MET2, -21.4, 16.0, Y_VG)
+    hline(cell, MET2, -19.3, 19.3, Y_VB)
     pin(cell, MET3, "VSS", -X_VSS - 0.2, -0.6, -X_VSS + 0.2, 0.2)
     pin(cell, MET3, "VDD", X_VDD - 0.2, 60.8, X_VDD + 0.2, 61.6)
     pin(cell, MET3, "LOB", -5.825, 60.8, -5.425, 61.6)
@@ -903,6 +949,7 @@ def draw(lib):
     wire_bias(cell, d)
     wire_latch(cell, d)
     wire_drivers(cell, d)
+    wire_crossing(cell, d)
     power(cell, d)
     fills(cell, d)
     for side in (-1, 1):
