@@ -19,9 +19,63 @@ is cells/comp.spice.
 VDD and VSS run as M3 lines up the whole central column on both sides, so the level above can
 take them at either end.
 
+## Clock gaps and duty
+
+The mixers switch break-before-make, so each cycle has two gaps: gap A from LO falling to LOB
+rising, and gap B from LOB falling to LO rising. A difference between them is a DC current into
+the sensor TIA, and a difference between the LO and LOB duties is demodulated tank common mode,
+so both must not follow the comparator's mismatch.
+
+LO is driven from LM and LOB from LP, each through an inverter, a cross-coupled NAND and an
+inverter. The latch is starved, so LP and LM each follow their own forward inverter, and a
+mismatch between the forward inverters moves one node's edges against the other's. With each
+first inverter (A1, B1) reading its own node, that skew passed into one gap in full. A1 and B1 are
+now cross-coupled by a small latch (MKA, MKB: a quarter of the first inverter's nMOS and half of
+its pMOS), so they flip together near the crossing of LP and LM and the NANDs and last inverters
+set both gaps.
+
+The gap bench (benches/comp_gap.spice) loads LO and LOB with the real loads: the capacitor array,
+both mixers with the reference one swapped, and lincomp, every output held at 0.6 V. The tank
+stand-in is a pair of anti-phase 126 MHz sines at 0.33 and 0.68 V a node. meas/gap.py reads both
+gaps at 1.1 V (the switches conduct above V(X) + Vt with X at 0.6 V) and at VDD/2, and both
+duties at VDD/2, over 16 cycles with 5 ps steps. Both gap readings agree within 0.01 deg, so the
+table gives the 1.1 V one.
+
+| B - A (deg) and LO - LOB duty (%) | 0.33 V before | 0.33 V after | 0.68 V before | 0.68 V after |
+|---|---|---|---|---|
+| B - A, tt, mean of 8 seeds | 0.745 | 0.148 | 0.308 | 0.089 |
+| B - A, tt, 2.2 sigma of 8 seeds | 1.689 | 0.240 | 1.045 | 0.066 |
+| B - A, tt seed 7 | 1.943 | 0.091 | 0.589 | 0.085 |
+| B - A, tt seed 8 | 1.887 | 0.058 | 1.386 | 0.080 |
+| B - A, ff_hot, 2.2 sigma of 8 seeds | 1.531 | not run | 1.471 | not run |
+| B - A, ff_hot seed 1 | 0.552 | 0.321 | 0.389 | 0.159 |
+| LO - LOB duty, tt, 2.2 sigma of 8 seeds | 2.253 | 1.733 | 1.798 | 1.500 |
+| LO - LOB duty, ff_hot, 2.2 sigma of 8 seeds | 3.612 | not run | 2.241 | not run |
+| LO - LOB duty, ff_hot seed 1 | -0.344 | -1.661 | -0.447 | -0.706 |
+
+Before is the extracted cell of commit 6b559ba with 200 ns of settling, after the extracted cell
+of commit 7591222 with 300 ns: `signoff sim corners/comp_gap.toml comp_gap --corner tt,ff_hot
+--samples 8` after `make pex`. The nominal extracted cell read B - A = 0.06 deg at tt and 0.91 deg
+at ff_hot (0.33 V) before. After, the gaps no longer follow the latch: the seeds that had 7 to
+17 deg gaps and 1.9 deg of difference read 3.6 to 6.6 deg and 0.06 to 0.38 deg. Two seeds with a
+large common-mode offset of the latch (both nodes high for several degrees) still reach 0.25 and
+0.38 deg at 0.33 V, since the small latch cannot hold A1 and B1 against both first inverters.
+
+The duty difference still follows the mismatch, and no stage after the latch can remove it. The
+crossing of LP and LM itself moves: the forward inverters' threshold mismatch (about 14 mV on tt
+seed 4) against the 0.49 V/ns slope of LIP - LIM at 0.33 V shifts the rising and falling
+crossings by about 29 ps in opposite directions, so LO gains what LOB loses (tt seed 4: LP - LM
+crossing at 49.08% duty, LO - LOB -2.1%). The preamp is linear at code 0 (gain 3.8, 0.76 V
+differential), so its own offset is taken out by the latch coupling. A duty servo was tried on
+the schematic: LO and LOB low-passed (50 kohm, about 25 ns), a 5-transistor amplifier with 8/4 um
+inputs integrating on a MOS capacitor, and a differential pair steering about 1 uA into LIM and
+LIP. It took tt seed 1 from -1.09% to -0.03% at 0.68 V, but its loop rang with a 400 ns period
+(the amplifier's mirror pole, with 1/8 um pMOS for matching, sat near the crossover), and it is
+not in the cell.
+
 ## Layout
 
-The cell is 42.9 um wide and 65.7 um high (2,814 um2), drawn by layout/comp.py with the MOSFET
+The cell is 42.8 um wide and 67.7 um high (2,899 um2), drawn by layout/comp.py with the MOSFET
 rows of layout/mos.py, the MIM unit of layout/mim.py and the poly resistor of layout/res.py. The
 transistors fill a central column about 19 um wide. On each side a tower holds the MIM column
 (12 units) and, outside it, the resistor bank with the 60 um gate-bias resistors standing at full length.
@@ -39,6 +93,7 @@ The central column, from the bottom:
 | 19 to 39 | n-well: the pMOS input pair, tail and enable switches, the pMOS mirror, the latch's cross-coupled pair and forward inverters |
 | 39 to 46 | latch nMOS: forward inverters, cross-coupled pair, substrate tie |
 | 46 to 61 | drivers, the B line (LOB) on the left and the A line (LO) on the right, and the start-up pull-up |
+| 61 to 65 | the crossing latch: its pMOS pair in the n-well, its nMOS pair above with a substrate tie of its own |
 
 The MIM column holds, from the bottom, the cross-coupling (bottom plate GP), the lead coupling
 (PIP) and the latch coupling (LIM), four units on one plate each. Its bottom plates connect
@@ -62,6 +117,8 @@ regions. n-well ties do the same in both wells, so the cell extracts on its own.
 - MSKP and MSKN fill one row from the middle outwards around a shared VSS strip, with shorted
   dummies at both ends. The common-gate pair, the towers (couplings and resistors) and the two
   driver lines are mirror images.
+- The crossing latch is two mirror-image pairs, sources facing the axis. Its gates cross the axis
+  on M2 at two heights (A1 at the pMOS heads, B1 at the nMOS heads), which is not mirrored.
 - What is not mirrored: the NAND cross connections (A2 crosses at 49.7 um, B2 at 50.8 um), the VB
   lead to the left tower, and the bias devices (start-up and VG replica on the left, enable and VM
   replica on the right).
