@@ -185,6 +185,24 @@ driver wiring halved. No arrangement of the first schematic could therefore hold
 margin there (6 deg over 32 deg) was set with 2 fF wire estimates on four nodes and no plate
 parasitics.
 
+With the crossing latch (commit 7591222, `signoff run signoff/comp.toml`):
+
+| Corner | Phase | Duty | Current | CP, CN range |
+|---|---|---|---|---|
+| tt | 27.8 deg | 49.14% | 1.257 mA | |
+| ss_cold | 46.2 deg | 48.76% | 0.833 mA | CP above 0.260 V |
+| ff_hot | 15.0 deg | 49.01% | 1.874 mA | CN below 0.524 V |
+
+The latch adds 1.2 deg of delay at ss_cold (45.0 deg before), and the duty at ff_hot rose from
+48.19% to 49.01%. With EN low, LO and LOB stay below 0.1 mV.
+
+The pair balance row (meas/balance.py on the extracted netlist) counts, for each net, every
+extracted capacitor on it, whatever its other net, plus its drain and source junctions at 0.95
+fF/um2 and 0.037 fF/um (nMOS) or 0.58 fF/um2 and 0.074 fF/um (pMOS), read from the kit's models
+at mid-supply. It reads OUTM - OUTP = -1.16 fF, LP - LM = +0.32 fF, PIP - PIN = +0.20 fF, XP - XN
+= -0.12 fF and LIM - LIP = -0.01 fF. OUTP carries the pMOS row's two end drains (1.16 um2 more
+than OUTM) and more wiring; the pairs have not been rebalanced yet.
+
 ## Extracted wiring
 
 Capacitance only, every coupling summed per net, at the nominal extraction.
