@@ -73,10 +73,10 @@ XRBN VB PIN VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ matched
 * Self-biased complementary (Bazes-type) preamp, ~45 uA a side at tt. The nMOS and lvt pMOS
 * pairs share the input; both tails take their gate from the output common mode VB (RCM pair),
 * and the input common mode is VB too, through the lead resistors.
-XMN1 OUTM PIP SN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58  $ gm/Id ~13, L min for speed
-XMN2 OUTP PIN SN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to MN1
-XMP1 OUTM PIP SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt: |Vt| ~0.6 V at ss -40 C, so the pMOS half still works at 1.7 V
-XMP2 OUTP PIN SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58  $ matched to MP1
+XMN1 OUTM PIP SN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87  $ gm/Id ~13, L min for speed
+XMN2 OUTP PIN SN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87  $ matched to MN1
+XMP1 OUTM PIP SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87  $ lvt: |Vt| ~0.6 V at ss -40 C, so the pMOS half still works at 1.7 V
+XMP2 OUTP PIN SP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.87  $ matched to MP1
 XMNT SN VB SNE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ tail, 2x the pair: gate from output CM
 XMNE SNE ENI VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ enable switch, deep triode
 XMPT SP VB SPE VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ tail, 2x the pair, lvt like the pair
@@ -135,7 +135,7 @@ XMXEP XSP BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 XMDA1n A1 LM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nMOS-heavy: switching point below mid-supply, so the slower-rising latch node trips it as early as the falling one (duty 50%)
 XMDA1p A1 LM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ lvt: input passes mid-supply slowly, strong at ss -40 C
 XMKAn A1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ crossing latch: a quarter of the first inverter's nMOS
-XMKAp A1 B1 KS VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16  $ 3 x the first inverter's pMOS: holds A1 high while both latch nodes are high, until B1 rises
+XMKAp A1 B1 KS VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=4 ad=0.6525 as=0.9787 pd=5.66 ps=8.49  $ 3 x the first inverter's pMOS: holds A1 high while both latch nodes are high, until B1 rises
 XMDA2na A2 A1 NA2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58  $ NAND pull-down, input A1 (own line) next to the output; 2 x the old inverter's 3 um: same strength in series
 XMDA2nb NA2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ NAND pull-down, input B2 (other line): A2 falls, LO rises, only once LOB is being pulled down
 XMDA2pa A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=1.087 pd=16.16 ps=8.08  $ p:n = 2.5 on the own input: LO's falling (opening) edge as fast as before
@@ -145,8 +145,8 @@ XMDA3p LO A2 VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=5.075
 XMDB1n B1 LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the LO line
 XMDB1p B1 LP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the LO line
 XMKBn B1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the LO line
-XMKBp B1 A1 KS VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16  $ as the LO line
-XMKE KS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ EN=0: A1 = B1 = 0 would leave both holders on against the first inverters (~1 mA)
+XMKBp B1 A1 KS VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=4 ad=0.6525 as=0.9787 pd=5.66 ps=8.49  $ as the LO line
+XMKE KS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=6 ad=1.16 as=0.87 pd=10.32 ps=7.74  $ EN=0: A1 = B1 = 0 would leave both holders on against the first inverters (~1 mA)
 XMDB2na B2 B1 NB2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58  $ as the LO line
 XMDB2nb NB2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as the LO line: LOB rises only once LO is being pulled down
 XMDB2pa B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=1.087 pd=16.16 ps=8.08  $ as the LO line
@@ -170,11 +170,11 @@ XRSA3 SA1 SA2 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
 XRSA4 SA2 SA VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
 XRSB3 SB1 SB2 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
 XRSB4 SB2 SB VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
-XMSA SV SA ST VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2  $ ~240 fF of gate closes the second stage
-XMSB SD SB ST VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2  $ ABBA with MSA: 1.1 mV offset sigma with the mirror
-XMST ST BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  $ ~2.5 uA
-XMSLB SD SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8  $ high overdrive: its mismatch counts a fifth against the pair's
-XMSLA SV SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
+XMSA SV SA ST VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ ~240 fF of gate closes the second stage
+XMSB SD SB ST VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58  $ ABBA with MSA: 1.1 mV offset sigma with the mirror
+XMST ST BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ~2.5 uA
+XMSLB SD SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.145 pd=2.58 ps=1.29  $ high overdrive: its mismatch counts a fifth against the pair's
+XMSLA SV SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XRSZ1 SV SZ1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ 60 kohm in eight bodies: zero near 6 MHz, where the filter's first pole would leave ~30 deg of margin
 XRSZ2 SZ1 SZ2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
 XRSZ3 SZ2 SZ3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
@@ -183,10 +183,10 @@ XRSZ5 SZ4 SZ5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
 XRSZ6 SZ5 SZ6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
 XRSZ7 SZ6 SZ7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
 XRSZ8 SZ7 SZ VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
-XCSV VDD SZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.2 l=5.3 nf=1  $ ~0.43 pF; lvt to VDD stays inverted at ss -40 C, where an nMOS near 0.6 V would not
-XMGP LIM SV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4  $ 2 x the mirror's W/L: balanced at SV = SD
-XMGN LIM BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5  $ sink, as the tail: range -100 mV at LIM
-XMGPD LIP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4  $ off; LIP carries the same drains as LIM
-XMGND LIP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
+XCSV VDD SZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=5.3 nf=1 ad=3.045 as=0 pd=21.58 ps=0  $ ~0.4 pF; lvt to VDD stays inverted at ss -40 C, where an nMOS near 0.6 V would not
+XMGP LIM SV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 x the mirror's W/L: balanced at SV = SD
+XMGN LIM BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sink, as the tail: range -100 mV at LIM
+XMGPD LIP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off; LIP carries the same drains as LIM
+XMGND LIP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends comp

@@ -239,11 +239,13 @@ def place(cell):
     d["MNT"] = row(cell, NMOS, 2.0, 0.15, ["ENI", "VB", "VB", "ENI"] * 2,
                    ["VSS", "SNE", "SN", "SNE"] * 2 + ["VSS"], Y_TAIL, cx=0.0,
                    heads=["bottom", "top", "top", "bottom"] * 2)
-    d["MN"] = row(cell, NMOS, 2.0, 0.15, ["PIP", "PIN", "PIN", "PIP"], ["OUTM", "SN", "OUTP", "SN", "OUTM"],
-                  Y_PAIR, cx=0.0, heads=["bottom", "top", "top", "bottom"])
+    # The input pairs are two mirror images sharing a middle source strip, so OUTM and OUTP see the
+    # same drain and neighbours; the preamp's offset is blocked by the latch coupling.
+    d["MN"] = row(cell, NMOS, 2.0, 0.15, ["PIP", "PIP", "PIN", "PIN"], ["SN", "OUTM", "SN", "OUTP", "SN"],
+                  Y_PAIR, cx=0.0, heads=["bottom", "bottom", "top", "top"])
     d["MN_dummy"] = dummies(cell, NMOS, 2.0, 0.15, "VSS", Y_PAIR, d["MN"]["diff"][2], ("top", "bottom"))
-    d["MP"] = row(cell, LVT, 4.0, 0.35, ["PIN", "PIP", "PIP", "PIN"], ["OUTP", "SP", "OUTM", "SP", "OUTP"],
-                  Y_PPAIR, cx=0.0, heads=["top", "bottom", "bottom", "top"])
+    d["MP"] = row(cell, LVT, 4.0, 0.35, ["PIP", "PIP", "PIN", "PIN"], ["SP", "OUTM", "SP", "OUTP", "SP"],
+                  Y_PPAIR, cx=0.0, heads=["bottom", "bottom", "top", "top"])
     d["MP_dummy"] = dummies(cell, LVT, 4.0, 0.35, "VDD", Y_PPAIR, d["MP"]["diff"][2], ("top", "bottom"))
     d["MPT"] = row(cell, LVT, 4.0, 0.35, ["VB"] * 4, ["SPE", "SP", "SPE", "SP", "SPE"], Y_PTAIL, cx=0.0)
     d["MPE"] = tuple(row(cell, PMOS, 3.0, 0.15, ["ENB"] * 4, ["VDD", "SPE", "VDD", "SPE", "VDD"], Y_PTAIL,
@@ -272,6 +274,8 @@ def place(cell):
     d["MXp"] = pair(cell, PMOS, 2.5, 0.15, ("LP", "LM", "XSP"), ("LM", "LP", "XSP"), Y_XP, 0.4,
                     ("top", "bottom"))
     d["MXEP"] = island(cell, PMOS, 2.0, 0.5, "BP", ["XSP", "VDD"], Y_XP, -3.4)
+    # a shorted copy in the mirror place gives LM the surroundings LP has
+    d["MXEP_dummy"] = island(cell, PMOS, 2.0, 0.5, "VDD", ["VDD", "VDD"], Y_XP, 3.4 - width_of(1, 0.5))
     d["MFp"] = (row(cell, LVT, 4.0, 0.35, ["VDD", "LIM"], ["VDD", "VDD", "LP"], Y_FP, x=-1.87,
                     heads=["bottom", "top"]),
                 row(cell, LVT, 4.0, 0.35, ["LIP", "VDD"], ["LM", "VDD", "VDD"], Y_FP, x=0.3,
@@ -373,16 +377,16 @@ def wire_preamp(cell, d):
     strap(cell, d["MN"], "SN", 16.75, -0.88, 0.88)
     for x in (-0.88, 0.88):
         vline(cell, MET2, x, 14.2, 16.75)
-    strap(cell, d["MN"], "OUTP", 17.25, x1=2.5)
-    strap(cell, d["MN"], "OUTM", 17.85, x0=-2.5)
+    strap(cell, d["MN"], "OUTP", 17.5, x1=2.5)
+    strap(cell, d["MN"], "OUTM", 17.5, x0=-2.5)
     for dummy, x in zip(d["MN_dummy"], (-2.3, 2.3)):
         strap(cell, dummy, "VSS", 16.75, x0=x, x1=x)
         tie(cell, dummy)
 
-    strap(cell, d["MP"], "OUTM", 20.6, x0=-2.5)
-    strap(cell, d["MP"], "OUTP", 21.4, x1=2.5)
-    vline(cell, MET2, -2.5, 17.85, 20.6)
-    vline(cell, MET2, 2.5, 17.25, 21.4)
+    strap(cell, d["MP"], "OUTM", 21.0, x0=-2.5)
+    strap(cell, d["MP"], "OUTP", 21.0, x1=2.5)
+    vline(cell, MET2, -2.5, 17.5, 21.0)
+    vline(cell, MET2, 2.5, 17.5, 21.0)
     strap(cell, d["MP"], "SP", 23.5)
     for dummy, x in zip(d["MP_dummy"], (-X_VDD, X_VDD)):
         strap(cell, dummy, "VDD", 22.5, x0=x, x1=x)
@@ -601,17 +605,26 @@ def wire_latch(cell, d):
     strap(cell, d["MXp"][0], "XSP", 31.9, x1=strip_x(d["MXp"][1], "XSP"))
     stack(cell, strip_x(d["MXp"][1], "XSP"), 31.9, MET1, MET2)
     stack(cell, 0.0, 31.9, MET2, MET3)
-    hline(cell, MET3, strip_x(d["MXEP"], "XSP"), 0.0, 31.9)
+    # the tails' M3 lines cross both latch nodes' M2, so each node sees the same crossing
+    x = strip_x(d["MXEP"], "XSP")
+    hline(cell, MET3, x, -x, 31.9)
     stack(cell, strip_x(d["MXEP"], "XSP"), 31.9, MET1, MET3)
     x = strip_x(d["MXEP"], "VDD")
     stack(cell, x, 32.6, MET1, MET2)
     hline(cell, MET2, -X_VDD, x, 32.6)
+    dummy = d["MXEP_dummy"]
+    tie(cell, dummy)
+    x = strips_of(dummy, "VDD")[-1]["x"]
+    stack(cell, x, 32.6, MET1, MET2)
+    hline(cell, MET2, x, X_VDD, 32.6)
+    stack(cell, X_VDD, 32.6, MET2, MET3)
     bp = head(d["MXEP"], "BP")
     to_line(cell, bp[0] + 0.2, centre(bp)[1], X_BP)
     strap(cell, d["MXn"][0], "XS", 44.5, x1=strip_x(d["MXn"][1], "XS"))
     stack(cell, strip_x(d["MXn"][1], "XS"), 44.5, MET1, MET2)
     stack(cell, 0.0, 44.5, MET2, MET3)
-    hline(cell, MET3, strip_x(d["MXE"], "XS"), 0.0, 44.5)
+    x = strip_x(d["MXE"], "XS")
+    hline(cell, MET3, x, -x, 44.5)
     stack(cell, strip_x(d["MXE"], "XS"), 44.5, MET1, MET3)
     x = strip_x(d["MXE"], "VSS")
     stack(cell, x, 44.25, MET1, MET2)
@@ -879,7 +892,7 @@ def wire_tower(cell, d, side, heads):
 # steering transistors beside the latch's inputs.
 Y_BAND_TAP, Y_OTA, Y_MIR, Y_BAND_NTAP = 68.0, 69.3, 79.0, 80.7
 Y_RZ, L_RZ, X_RZ = 70.2, 7.5, -14.2
-Y_CINT, X_CINT = 53.3, -15.15
+Y_CINT, X_CINT = 54.0, -15.15
 Y_STEER_P, Y_STEER_N = 36.0, 41.0
 Y_ENTRY = 65.2         # filter inputs and outputs on their top heads
 Y_SV = 80.3            # SV above the mirror, out to the zero and down to the steering
@@ -894,7 +907,9 @@ def place_servo(cell):
                   cx=0.0, heads=["bottom", "top", "top", "bottom"])
     d["MST"] = island(cell, NMOS, 0.42, 1.5, "BN", ["ST", "VSS"], Y_OTA, 6.22, "bottom")
     d["MSL"] = row(cell, LVT, 1.0, 8.0, ["SD", "SD"], ["SD", "VDD", "SV"], Y_MIR, cx=0.0, heads="bottom")
-    d["CSV"] = island(cell, LVT, 11.2, 5.3, "SZ", ["VDD", "VDD"], Y_CINT, X_CINT)
+    d["CSV"] = island(cell, LVT, 10.5, 5.3, "SZ", ["VDD", "VDD"], Y_CINT, X_CINT)
+    # shorted mirror copy: LIP's plate sees the same gate above it as LIM's
+    d["CSV_dummy"] = island(cell, LVT, 10.5, 5.3, "VDD", ["VDD", "VDD"], Y_CINT, -X_CINT - width_of(1, 5.3))
     d["MGP"] = (island(cell, LVT, 1.0, 4.0, "SV", ["VDD", "LIM"], Y_STEER_P, -8.3, "bottom"),
                 island(cell, LVT, 1.0, 4.0, "VDD", ["LIP", "VDD"], Y_STEER_P, 3.72, "bottom"))
     d["MGN"] = (island(cell, NMOS, 0.42, 1.5, "BN", ["VSS", "LIM"], Y_STEER_N, -8.3),
@@ -1004,6 +1019,10 @@ def wire_band(cell, d):
     y = 58.0
     strap(cell, cint, "VDD", y, x1=-X_VDD)
     stack(cell, -X_VDD, y, MET2, MET3)
+    dummy = d["CSV_dummy"]
+    strap(cell, dummy, "VDD", y, x0=X_VDD)
+    stack(cell, X_VDD, y, MET2, MET3)
+    tie(cell, dummy)
 
     # BN up the left on M3, across to the tail's gate
     bn = mst["heads"][0]["m1"]
@@ -1051,6 +1070,18 @@ def wire_steering(cell, d):
     rect(cell, MET1, bar[2] - 0.3, box[3] - 0.1, box[2], bar[3])
 
 
+# BALANCE
+# Dead-end stubs on the lighter node of three slow pairs, sized on the extraction: the bias and
+# enable blocks beside the preamp and the cross pair's heads are not mirror images.
+TRIMS = {"PIN": 1.8, "OUTP": 2.0, "LM": 1.8}
+
+
+def trims(cell):
+    jog(cell, MET2, [(9.8, 19.3), (9.8, 18.35), (9.8 + TRIMS["PIN"], 18.35)])
+    vline(cell, MET2, 10.3, 20.6, 20.6 + TRIMS["OUTP"])
+    hline(cell, MET2, 1.0, 1.0 + TRIMS["LM"], 36.2)
+
+
 # POWER, WELLS AND IMPLANTS
 def power(cell, d):
     inner = X_VSS - 0.145
@@ -1095,6 +1126,7 @@ def power(cell, d):
     rect(cell, NWELL, -9.15, 78.3, 9.15, Y_BAND_NTAP + 0.6)
     diff = d["CSV"]["diff"]
     rect(cell, NWELL, diff[0] - 0.2, diff[1] - 0.2, -8.9, diff[3] + 0.2)
+    rect(cell, NWELL, 8.9, diff[1] - 0.2, -diff[0] + 0.2, diff[3] + 0.2)
 
 
 def fills(cell, d):
@@ -1120,8 +1152,10 @@ def fills(cell, d):
     cover(cell, NSDM, [d["MS"], d["MST"]])
     cover(cell, PSDM, [d["MSL"]])
     cover(cell, LVTN, [d["MSL"]], 0.18)
-    cover(cell, PSDM, [d["CSV"]])
-    cover(cell, LVTN, [d["CSV"]], 0.18)
+    for dev in (d["CSV"], d["CSV_dummy"]):
+        cover(cell, PSDM, [dev])
+        cover(cell, LVTN, [dev], 0.18)
+    cover(cell, PSDM, [d["MXEP_dummy"]])
     for dev in d["MGP"]:
         cover(cell, PSDM, [dev])
         cover(cell, LVTN, [dev], 0.18)
@@ -1185,6 +1219,7 @@ def draw(lib):
         heads = tower(cell, side)
         wire_tower(cell, d, side, heads)
         wire_filter(cell, d, side, heads)
+    trims(cell)
     ports(cell)
     lines(cell)
     return cell
