@@ -3,7 +3,7 @@ comp_gap: the clock's two break-before-make gaps and the LO and LOB duties on th
 * stand-in: anti-phase 126 MHz sines through 10 ohm at 0.33 and 0.68 V a node (codes 0 and 5).
 * Mixer and lincomp outputs held at the TIAs' 0.6 V. One transient per amplitude, 5 ps steps,
 * 600 ns to settle (the duty servo's start from the operating point) and 16 cycles written for
-* meas.gap.
+* meas.comp_gap.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/caps.spice
 .include ../cells/comp.spice
@@ -23,8 +23,8 @@ RLR lrs LREF 10
 
 XCAPS LSEN LREF XS XR CP CN RANGE vdd 0 caps
 XDUT vdd 0 en CP CN lo lob comp
-XMIXS XS lo lob SOP SON 0 mixsw
-XMIXR XR lob lo ROP RON 0 mixsw
+XMIXS XS lo lob SOP SON vdd 0 mixsw
+XMIXR XR lob lo ROP RON vdd 0 mixsw
 XLIN LSEN LREF lo lob ROP RON RANGE vdd 0 lincomp
 VTS SOP 0 0.6
 VTN SON 0 0.6

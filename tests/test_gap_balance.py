@@ -1,10 +1,10 @@
-"""Tests of the comparator's gap and duty measurement (meas.gap) and of the slow node pairs'
+"""Tests of the comparator's gap and duty measurement (meas.comp_gap) and of the slow node pairs'
 balance read from an extracted netlist (meas.balance), on synthetic inputs with known answers."""
 import numpy as np
 import pytest
 
 from meas import MeasureError
-from meas import balance, gap
+from meas import balance, comp_gap as gap
 
 F = 126e6
 T = 1 / F

@@ -36,7 +36,7 @@ set both gaps.
 
 The gap bench (benches/comp_gap.spice) loads LO and LOB with the real loads: the capacitor array,
 both mixers with the reference one swapped, and lincomp, every output held at 0.6 V. The tank
-stand-in is a pair of anti-phase 126 MHz sines at 0.33 and 0.68 V a node. meas/gap.py reads both
+stand-in is a pair of anti-phase 126 MHz sines at 0.33 and 0.68 V a node. meas/comp_gap.py reads both
 gaps at 1.1 V (the switches conduct above V(X) + Vt with X at 0.6 V) and at VDD/2, and both
 duties at VDD/2, over 16 cycles with 5 ps steps. Both gap readings agree within 0.01 deg, so the
 table gives the 1.1 V one.
