@@ -2,8 +2,7 @@ comp_gap: the clock's two break-before-make gaps and the LO and LOB duties on th
 * caps + comp + both mixsw (the reference one swapped) + lincomp, as in the top cell. Tank
 * stand-in: anti-phase 126 MHz sines through 10 ohm at 0.33 and 0.68 V a node (codes 0 and 5).
 * Mixer and lincomp outputs held at the TIAs' 0.6 V. One transient per amplitude, 5 ps steps,
-* 600 ns to settle (the duty servo's start from the operating point) and 16 cycles written for
-* meas.comp_gap.
+* 300 ns to settle and 16 cycles written for meas.comp_gap.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/caps.spice
 .include ../cells/comp.spice
@@ -39,14 +38,14 @@ option numdgt=8
 save v(lo) v(lob) v(vdd) v(lsen) v(lref)
 
 * CODE 0
-tran 5p 727n 600n 5p
+tran 5p 427n 300n 5p
 wrdata gap_033.dat v(lo) v(lob) v(vdd) v(lsen) v(lref)
 destroy all
 
 * CODE 5
 alter @VLS[sin] = [ 0 0.68 126e6 0 0 0 ]
 alter @VLR[sin] = [ 0 -0.68 126e6 0 0 0 ]
-tran 5p 727n 600n 5p
+tran 5p 427n 300n 5p
 wrdata gap_068.dat v(lo) v(lob) v(vdd) v(lsen) v(lref)
 .endc
 .end

@@ -3,8 +3,7 @@
 * of 25 fF into CP/CN; 250 fF on LO and LOB. Cases: amplitude 0.33 and 1.3 V per node at 115 and
 * 130 MHz, one transient each (alter), plus EN=0 (off current, LO/LOB held low).
 * Phase: LO rise after the trough of V(LSEN,LREF) and LO fall after its peak (50% of supply),
-* worst edge of 12 cycles after 64 settling cycles; trough = falling zero crossing + T/4. The
-* duty servo starts from the operating point's static LO and LOB and needs ~400 ns to settle.
+* worst edge of 12 cycles after 24 settling cycles; trough = falling zero crossing + T/4.
 * phase_deg is the largest |error| of any edge and case; phase_early_deg and phase_late_deg give the
 * signed extremes (negative: LO edge before the trough or peak).
 .param vdd=1.8
@@ -91,8 +90,8 @@ while ia < 2
     let a = amps[ia]
     let f = freqs[jf]
     let per = 1/f
-    let tset = 64*per
-    let tstop = 77*per
+    let tset = 24*per
+    let tstop = 37*per
     let am = -a
     alter @VLS[sin] = [ 0 $&a $&f 0 0 0 ]
     alter @VLR[sin] = [ 0 $&am $&f 0 0 0 ]

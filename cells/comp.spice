@@ -126,16 +126,14 @@ XMXEP XSP BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 * from code 0 to 5 (Design failures: comparator). A2 = NAND(A1, B2), B2 = NAND(B1, A2): LO can
 * rise only once LOB has begun to fall, and a NAND delay later; the same for LOB. The falling
 * (opening) edges, which set the commutation phase, keep the inverter path.
-* A1 and B1 are cross-coupled by a latch, so they flip together at the crossing of LP and LM:
-* each line's first inverter reads its latch node against a threshold, and the latch's mismatch
-* skewed LP against LM by up to 20 deg of gap (tt seed 8) when each line followed its own node.
-* Its pMOS must be the stronger half: while a mismatched latch holds LP and LM both high, both
-* first inverters pull low, and a weak holder let A1 and B1 fall together (gaps of 10 to 13 deg
-* at ff_hot, 0.33 V).
+* A1 and B1 are cross-coupled by a small latch, so they flip together at the crossing of LP and
+* LM: each line's first inverter reads its latch node against a threshold, and the latch's
+* mismatch skewed LP against LM by up to 20 deg of gap (tt seed 8) when each line followed its
+* own node.
 XMDA1n A1 LM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nMOS-heavy: switching point below mid-supply, so the slower-rising latch node trips it as early as the falling one (duty 50%)
 XMDA1p A1 LM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ lvt: input passes mid-supply slowly, strong at ss -40 C
-XMKAn A1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ crossing latch: a quarter of the first inverter's nMOS
-XMKAp A1 B1 KS VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=4 ad=0.6525 as=0.9787 pd=5.66 ps=8.49  $ 3 x the first inverter's pMOS: holds A1 high while both latch nodes are high, until B1 rises
+XMKAn A1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ crossing latch: a quarter of the first inverter, so it aligns A1 with B1 without holding either
+XMKAp A1 B1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ half of the first inverter's pMOS
 XMDA2na A2 A1 NA2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58  $ NAND pull-down, input A1 (own line) next to the output; 2 x the old inverter's 3 um: same strength in series
 XMDA2nb NA2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ NAND pull-down, input B2 (other line): A2 falls, LO rises, only once LOB is being pulled down
 XMDA2pa A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=1.087 pd=16.16 ps=8.08  $ p:n = 2.5 on the own input: LO's falling (opening) edge as fast as before
@@ -145,48 +143,12 @@ XMDA3p LO A2 VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=5.075
 XMDB1n B1 LP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the LO line
 XMDB1p B1 LP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the LO line
 XMKBn B1 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the LO line
-XMKBp B1 A1 KS VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=4 ad=0.6525 as=0.9787 pd=5.66 ps=8.49  $ as the LO line
-XMKE KS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=6 ad=1.16 as=0.87 pd=10.32 ps=7.74  $ EN=0: A1 = B1 = 0 would leave both holders on against the first inverters (~1 mA)
+XMKBp B1 A1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ as the LO line
 XMDB2na B2 B1 NB2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=0.87 pd=13.16 ps=6.58  $ as the LO line
 XMDB2nb NB2 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as the LO line: LOB rises only once LO is being pulled down
 XMDB2pa B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=2 ad=2.175 as=1.087 pd=16.16 ps=8.08  $ as the LO line
 XMDB2pb B2 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the LO line
 XMDB3n LOB B2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ as the LO line
 XMDB3p LOB B2 VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=10 ad=3.625 as=5.075 pd=27.9 ps=39.06  $ as the LO line
-
-* DUTY SERVO
-* LO and LOB are averaged and compared, and the difference is integrated onto SV, which steers
-* the DC level of LIM against a fixed sink. This removes the latch's own threshold mismatch,
-* which the AC couplings cannot: 14 mV against the 0.49 V/ns slope of LIP - LIM moved the
-* crossings by 29 ps (LO - LOB duty 2.2 sigma 1.7% at tt, 2.9% at ff_hot). What is left is the
-* amplifier's offset over VDD, ~0.05% a mV.
-XRSA1 LO SA0 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5  $ filter, two bodies a stage
-XRSA2 SA0 SA1 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRSB1 LOB SB0 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRSB2 SB0 SB1 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
-XCSA1 VSS SA1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=17.2  $ ~155 fF over the resistors: 5 ns with 33 kohm
-XCSB1 VSS SB1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=17.2
-XRSA3 SA1 SA2 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRSA4 SA2 SA VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRSB3 SB1 SB2 VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
-XRSB4 SB2 SB VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
-XMSA SV SA ST VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ ~240 fF of gate closes the second stage
-XMSB SD SB ST VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58  $ ABBA with MSA: 1.1 mV offset sigma with the mirror
-XMST ST BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ~2.5 uA
-XMSLB SD SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.145 pd=2.58 ps=1.29  $ high overdrive: its mismatch counts a fifth against the pair's
-XMSLA SV SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XRSZ1 SV SZ1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5  $ 60 kohm in eight bodies: zero near 6 MHz, where the filter's first pole would leave ~30 deg of margin
-XRSZ2 SZ1 SZ2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
-XRSZ3 SZ2 SZ3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
-XRSZ4 SZ3 SZ4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
-XRSZ5 SZ4 SZ5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
-XRSZ6 SZ5 SZ6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
-XRSZ7 SZ6 SZ7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
-XRSZ8 SZ7 SZ VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
-XCSV VDD SZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=5.3 nf=1 ad=3.045 as=0 pd=21.58 ps=0  $ ~0.4 pF; lvt to VDD stays inverted at ss -40 C, where an nMOS near 0.6 V would not
-XMGP LIM SV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 x the mirror's W/L: balanced at SV = SD
-XMGN LIM BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sink, as the tail: range -100 mV at LIM
-XMGPD LIP VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off; LIP carries the same drains as LIM
-XMGND LIP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends comp

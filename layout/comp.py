@@ -1,5 +1,5 @@
 from tech import (NWELL, LVTN, TAP, NSDM, PSDM, NPC, LI, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, MCON,
-                  LICON, CAPM, STACK, CUTS, rect, cut_array, cut_box, pin, snap)
+                  LICON, STACK, CUTS, rect, cut_array, cut_box, pin, snap)
 from mos import KINDS, SD, IMPLANT_ENC, mos, strip_pitch
 import mim
 import res
@@ -23,7 +23,6 @@ X_EN, X_VM, X_ENI, X_ENB = 5.8, 6.5, 7.2, 7.9                  # M4
 LINES = (X_BP, X_BN, X_SU, X_ENB_LEFT, 0.0, X_EN, X_VM, X_ENI, X_ENB)
 RISERS = []
 X_LP = -1.0            # M2, and LM at +1.0
-X_KE = 4.2             # the crossing latch's enable switch
 
 
 def hline(cell, layer, x0, x1, y, w=None):
@@ -211,9 +210,8 @@ Y_SINK, Y_CG, Y_TAIL, Y_PAIR = 1.5, 7.0, 12.6, 16.3
 Y_PPAIR, Y_PTAIL = 20.0, 25.1
 Y_XP, Y_FP, Y_FN, Y_XN = 31.3, 34.8, 40.45, 43.75
 Y_DVSS, Y_DN, Y_DP, Y_DVDD, Y_DP2, Y_SU1, Y_TOP = 45.7, 46.4, 51.3, 55.4, 56.1, 59.6, 60.8
-Y_KP, Y_KN, Y_KTAP = 61.65, 64.3, 65.4
-Y_KS = 61.35
-Y_VG, Y_VB = 66.4, 67.3
+Y_KP, Y_KN, Y_KTAP = 61.65, 63.9, 65.0
+Y_VG, Y_VB = 66.0, 66.9
 WELLS = ((19.0, 39.2), (50.0, 63.0))
 
 
@@ -318,12 +316,8 @@ def place(cell):
 
     # CROSSING LATCH
     # A1 and B1 cross-coupled above the drivers; the gaps put the n and p gates on one x.
-    # The holders' sources meet on KS, which the enable switch on the right opens: the left
-    # enable line can't rise here, past the LOB output on M3.
-    width = width_of(4, 0.35)
-    d["MKp"] = (row(cell, LVT, 1.125, 0.35, ["A1"] * 4, ["KS", "B1", "KS", "B1", "KS"], Y_KP, x=-0.3 - width),
-                row(cell, LVT, 1.125, 0.35, ["B1"] * 4, ["KS", "A1", "KS", "A1", "KS"], Y_KP, x=0.3))
-    d["MKE"] = row(cell, PMOS, 1.0, 0.15, ["ENB"] * 6, ["KS", "VDD"] * 3 + ["KS"], Y_KP, x=X_KE)
+    d["MKp"] = pair(cell, LVT, 0.75, 0.35, ("B1", "A1", "VDD"), ("A1", "B1", "VDD"), Y_KP, 0.6,
+                    ("top", "top"))
     d["MKn"] = pair(cell, NMOS, 0.5, 0.15, ("B1", "A1", "VSS"), ("A1", "B1", "VSS"), Y_KN, 0.8,
                     ("bottom", "bottom"))
     return d
@@ -717,8 +711,7 @@ def wire_crossing(cell, d):
     for s, gate, drain in ((-1, "A1", "B1"), (1, "B1", "A1")):
         p, n = d["MKp"][0 if s < 0 else 1], d["MKn"][0 if s < 0 else 1]
         hp, hn = head(p, gate), head(n, gate)
-        x = centre(hn)[0]
-        rect(cell, MET1, x - 0.15, hp[1], x + 0.15, hn[3])
+        rect(cell, MET1, max(hp[0], hn[0]), hp[1], min(hp[2], hn[2]), hn[3])
 
         # each gate across the axis to the other line's M2, A1's at the p heads, B1's at the n heads
         pad = hp if s < 0 else hn
@@ -728,28 +721,18 @@ def wire_crossing(cell, d):
         stack(cell, x_in, y, MET1, MET2, {MET2: "y"})
         hline(cell, MET2, x_in, -s * 1.9, y)
 
-        # drains to their own line's M2, which crosses the holder's drain strap
-        yp, yn = snap(centre(p["diff"])[1]), snap(centre(n["diff"])[1])
-        strap(cell, p, drain, yp)
-        xp, xn = strip_x(p, drain, 1 if s < 0 else 0), strip_x(n, drain)
+        # drains to their own line's M2
+        yp, yn = centre(p["diff"])[1], centre(n["diff"])[1]
+        xp, xn = strip_x(p, drain), strip_x(n, drain)
+        stack(cell, xp, yp, MET1, MET2, {MET2: "y"})
         stack(cell, xn, yn, MET1, MET2, {MET2: "y"})
         jog(cell, MET2, [(xp, yp), (xp, yn), (xn, yn)])
-        vline(cell, MET2, s * 1.9, 52.0, yp if s < 0 else yp + 1.0)
+        hline(cell, MET2, xp, s * 1.9, yp)
+        vline(cell, MET2, s * 1.9, 52.0, yn if s < 0 else yp + 1.0)
 
-        # supplies: the holders through KS, a bar below their rows
-        extend(cell, p, "KS", Y_KS)
+        # supplies
+        extend(cell, p, "VDD", Y_TOP + 0.2)
         extend(cell, n, "VSS", Y_KTAP + 0.2)
-
-    # ENABLE SWITCH
-    ke = d["MKE"]
-    extend(cell, ke, "KS", Y_KS)
-    y = snap(centre(ke["diff"])[1])
-    strap(cell, ke, "VDD", y, x1=X_VDD)
-    stack(cell, X_VDD, y, MET2, MET3)
-    enb = head(ke, "ENB")
-    to_line(cell, centre(enb)[0], centre(enb)[1], X_ENB)
-    xs = [strip_x(d["MKp"][0], "KS"), strips_of(ke, "KS")[-1]["x"]]
-    rect(cell, MET1, min(xs) - 0.13, Y_KS - 0.13, max(xs) + 0.13, Y_KS + 0.13)
 
 
 def inner_of(line):
@@ -766,7 +749,6 @@ PLATE_VIA_X = 15.0
 UNIT_PITCH = 4.23      # capm.2a between units on one plate
 GROUP_PITCH = 4.87     # capm.2b between plates
 BANK_Y = 2.8           # bottom heads clear of the substrate rail
-Y_FILTER = 47.5        # the servo's filter bodies, above the 40 um resistors' heads
 
 
 def unit_rows():
@@ -779,9 +761,7 @@ def unit_rows():
 
 
 def bank_parts(side):
-    parts = {"F1": (17.0, Y_FILTER, 0.35, 16.5), "F2": (18.0, Y_FILTER, 0.35, 16.5),
-             "F3": (19.3, Y_FILTER, 0.35, 16.5), "F4": (20.7, Y_FILTER, 0.35, 16.5),
-             "RG": (16.0, BANK_Y, 0.35, 60.0), "RB": (17.0, BANK_Y, 0.35, 40.0),
+    parts = {"RG": (16.0, BANK_Y, 0.35, 60.0), "RB": (17.0, BANK_Y, 0.35, 40.0),
              "RF": (18.0, BANK_Y, 0.35, 40.0), "RL": (19.3, 10.7, 1.41, 5.3),
              "RCM": (19.3, 21.7, 0.35, 19.1),
              "RX": (20.7, BANK_Y, 0.35, 16.6) if side < 0 else (20.7, BANK_Y, 0.69, 8.4)}
@@ -799,7 +779,7 @@ def tower(cell, side):
         rect(cell, MET3, inner, ys[0] - half - mim.CAPM_IN_MET3, outer, ys[-1] + half + mim.CAPM_IN_MET3)
         reach = field[3] - ys[-1]
         rect(cell, MET4, s * CAP_X - 0.5, ys[0] - reach, s * CAP_X + 0.5, ys[-1] + reach)
-    names = ("RG", "RB", "RF", "RL", "RCM", "RX", "F1", "F2", "F3", "F4")
+    names = ("RG", "RB", "RF", "RL", "RCM", "RX")
     parts = bank_parts(side)
     drawn, _ = res.bank(cell, [parts[n] for n in names])
     return dict(zip(names, drawn))
@@ -852,15 +832,10 @@ def wire_tower(cell, d, side, heads):
     stack(cell, s * 18.0, 1.5, MET1, MET2)
     vline(cell, MET1, s * 16.0, heads["RG"]["ends"][1][1] + 0.1, Y_VG + 0.16)
     stack(cell, s * 16.0, Y_VG, MET1, MET2)
-    # VB from both resistors' heads on one M2 riser, which passes the filter's heads without a via
-    stack(cell, s * 17.0, 43.6, MET1, MET2)
-    hline(cell, MET2, s * 17.0, s * 19.3, 43.6)
-    if s > 0:
-        stack(cell, s * 19.3, 41.8, MET1, MET2)
-    vline(cell, MET2, s * 19.3, 41.8, 65.9)
-    stack(cell, s * 19.3, 65.9, MET2, MET3)
-    vline(cell, MET3, s * 19.3, 65.9, Y_VB)
-    stack(cell, s * 19.3, Y_VB, MET2, MET3)
+    stack(cell, s * 17.0, Y_VB, MET1, MET2)
+    vline(cell, MET1, s * 17.0, heads["RB"]["ends"][1][3] - 0.1, Y_VB + 0.16)
+    stack(cell, s * 19.3, Y_VB, MET1, MET2)
+    vline(cell, MET1, s * 19.3, heads["RCM"]["ends"][1][1] + 0.1, Y_VB + 0.16)
 
     # substrate under the bank's VSS heads
     rect(cell, MET1, s * X_VSS, 0.23, s * 21.0, 0.46)
@@ -873,9 +848,10 @@ def wire_tower(cell, d, side, heads):
         vline(cell, MET1, x, 14.95, heads["RX"]["ends"][1][1] + 0.1)
         hline(cell, MET2, x, strip_x(d["MR"], "VGR"), 14.95)
         stack(cell, strip_x(d["MR"], "VGR"), 14.95, MET1, MET2)
-        # VG up the outside to the top bus, on M2: an M3 line would sit too close to the filter's
-        # capacitor plate
-        vline(cell, MET2, -21.4, 22.0, Y_VG)
+        # VG up the outside to the top bus
+        stack(cell, -21.4, 22.0, MET2, MET3)
+        vline(cell, MET3, -21.4, 22.0, Y_VG)
+        stack(cell, -21.4, Y_VG, MET2, MET3)
         # VB from the preamp up the common-mode resistor's column
         vline(cell, MET2, -19.3, 29.425, 41.8)
         stack(cell, -19.3, 41.8, MET1, MET2)
@@ -884,190 +860,6 @@ def wire_tower(cell, d, side, heads):
         # RS: the beta-multiplier's resistor
         vline(cell, MET2, 20.7, 10.5, 11.8)
         stack(cell, 20.7, 11.8, MET1, MET2)
-
-
-# SERVO
-# The filter (F1 to F4 in each bank) and its capacitor over them, the amplifier and the zero's
-# resistors in a band above the cell, the integrating capacitor below it on the left, and the
-# steering transistors beside the latch's inputs.
-Y_BAND_TAP, Y_OTA, Y_MIR, Y_BAND_NTAP = 68.0, 69.3, 79.0, 80.7
-Y_RZ, L_RZ, X_RZ = 70.2, 7.5, -14.2
-Y_CINT, X_CINT = 54.0, -15.15
-Y_STEER_P, Y_STEER_N = 36.0, 41.0
-Y_ENTRY = 65.2         # filter inputs and outputs on their top heads
-Y_SV = 80.3            # SV above the mirror, out to the zero and down to the steering
-X_SV = -8.05           # its M3 riser, between the VDD rail and the BN riser
-Y_SA, Y_SB = 82.2, 81.6
-C1_X0, C1_X1, C1_Y0, C1_Y1 = 16.55, 21.05, 46.2, 63.4
-
-
-def place_servo(cell):
-    d = {}
-    d["MS"] = row(cell, NMOS, 8.0, 2.0, ["SB", "SA", "SA", "SB"], ["SD", "ST", "SV", "ST", "SD"], Y_OTA,
-                  cx=0.0, heads=["bottom", "top", "top", "bottom"])
-    d["MST"] = island(cell, NMOS, 0.42, 1.5, "BN", ["ST", "VSS"], Y_OTA, 6.22, "bottom")
-    d["MSL"] = row(cell, LVT, 1.0, 8.0, ["SD", "SD"], ["SD", "VDD", "SV"], Y_MIR, cx=0.0, heads="bottom")
-    d["CSV"] = island(cell, LVT, 10.5, 5.3, "SZ", ["VDD", "VDD"], Y_CINT, X_CINT)
-    # shorted mirror copy: LIP's plate sees the same gate above it as LIM's
-    d["CSV_dummy"] = island(cell, LVT, 10.5, 5.3, "VDD", ["VDD", "VDD"], Y_CINT, -X_CINT - width_of(1, 5.3))
-    d["MGP"] = (island(cell, LVT, 1.0, 4.0, "SV", ["VDD", "LIM"], Y_STEER_P, -8.3, "bottom"),
-                island(cell, LVT, 1.0, 4.0, "VDD", ["LIP", "VDD"], Y_STEER_P, 3.72, "bottom"))
-    d["MGN"] = (island(cell, NMOS, 0.42, 1.5, "BN", ["VSS", "LIM"], Y_STEER_N, -8.3),
-                island(cell, NMOS, 0.42, 1.5, "VSS", ["LIP", "VSS"], Y_STEER_N, 6.22))
-    parts = [(X_RZ - k, Y_RZ, 0.35, L_RZ) for k in range(8)]
-    d["RZ"], _ = res.bank(cell, parts)
-    return d
-
-
-def c1(cell, side):
-    """The filter's capacitor over one bank: bottom plate on the F2-F3 link, top plate to VSS."""
-    s = side
-    x0, x1 = sorted((s * C1_X0, s * C1_X1))
-    rect(cell, CAPM, x0, C1_Y0, x1, C1_Y1)
-    rim = mim.CAPM_IN_MET3
-    rect(cell, MET3, x0 - rim, C1_Y0 - rim, x1 + rim, C1_Y1 + rim)
-    box = cut_box(VIA3, x0 + mim.VIA3_IN_CAPM, C1_Y0 + mim.VIA3_IN_CAPM, x1 - mim.VIA3_IN_CAPM,
-                  C1_Y1 - mim.VIA3_IN_CAPM)
-    cut_array(cell, VIA3, *box)
-    enc = CUTS[VIA3][3]
-    rect(cell, MET4, box[0] - enc, box[1] - enc, box[2] + enc, box[3] + enc)
-    hline(cell, MET4, s * X_VSS, s * (C1_X0 + 0.5), 57.0)
-    stack(cell, s * X_VSS, 57.0, MET3, MET4)
-    x = s * 18.65
-    stack(cell, x, 64.43, MET1, MET3)
-    rect(cell, MET3, x - 0.2, C1_Y1, x + 0.2, 64.43)
-
-
-def wire_filter(cell, d, side, heads):
-    """LO (LOB) into F1's top head, the links, and the output from F4's top head up to the band."""
-    s = side
-    f1, f2, f3, f4 = (heads[n]["ends"] for n in ("F1", "F2", "F3", "F4"))
-    for a, b, end in ((f1, f2, 0), (f2, f3, 1), (f3, f4, 0)):
-        y = 45.73 if end == 0 else 64.43
-        rect(cell, MET1, min(a[end][0], b[end][0]), y - 0.13, max(a[end][2], b[end][2]), y + 0.13)
-    c1(cell, side)
-
-    # input from the driver's output line
-    out = d[("A" if s > 0 else "B") + "3n"]
-    x_out = strip_x(out, "LO" if s > 0 else "LOB", 1 if s < 0 else 0)
-    vline(cell, MET3, x_out, 61.6, Y_ENTRY)
-    stack(cell, x_out, Y_ENTRY, MET3, MET4)
-    jog(cell, MET4, [(x_out, Y_ENTRY), (s * 17.0, Y_ENTRY)])
-    stack(cell, s * 17.0, Y_ENTRY, MET1, MET4)
-
-    # output to the amplifier's gates: SA from the right, SB from the left
-    stack(cell, s * 20.7, Y_ENTRY, MET1, MET4)
-    y = Y_SA if s > 0 else Y_SB
-    gate = 1.0 if s > 0 else -3.4
-    pad = d["MS_bar_" + ("SA" if s > 0 else "SB")]
-    jog(cell, MET4, [(s * 20.7, Y_ENTRY), (s * 20.7, y), (gate, y), (gate, pad)])
-    stack(cell, gate, pad, MET1, MET4)
-
-
-def wire_band(cell, d):
-    ms, mst, msl = d["MS"], d["MST"], d["MSL"]
-
-    # gate bars: SA's on top, SB's below
-    for net in ("SA", "SB"):
-        d["MS_bar_" + net] = snap(centre(head(ms, net))[1])
-
-    # SD: pair's outer drains, the mirror's diode
-    strap(cell, ms, "SD", 70.5, x0=strip_x(msl, "SD"))
-    x = strip_x(msl, "SD")
-    vline(cell, MET2, x, 70.5, Y_MIR + 0.5)
-    stack(cell, x, Y_MIR + 0.5, MET1, MET2)
-    bar = msl["heads"][0]["m1"]
-    box = strips_of(msl, "SD")[0]["box"]
-    rect(cell, MET1, box[0], bar[1], max(box[2], bar[0] + 0.3), Y_MIR + 0.1)
-
-    # ST: tail up on M1 beside the pair, then the pair's sources
-    x = strip_x(mst, "ST")
-    extend(cell, mst, "ST", 76.13)
-    stack(cell, x, 76.0, MET1, MET2)
-    strap(cell, ms, "ST", 76.0, x1=x)
-    x = strip_x(mst, "VSS")
-    stack(cell, x, 69.5, MET1, MET2)
-    hline(cell, MET2, x, X_VSS, 69.5)
-    stack(cell, X_VSS, 69.5, MET2, MET3)
-
-    # SV: the pair's middle drain, the mirror's output, then above the mirror to the left
-    x_sv = strip_x(msl, "SV")
-    stack(cell, 0.0, 73.3, MET1, MET2)
-    hline(cell, MET2, 0.0, x_sv, 73.3)
-    vline(cell, MET2, x_sv, 73.3, Y_SV)
-    stack(cell, x_sv, Y_MIR + 0.5, MET1, MET2)
-    hline(cell, MET2, X_RZ, x_sv, Y_SV)
-    rz = d["RZ"]
-    vline(cell, MET2, X_RZ, Y_RZ - 0.6, Y_SV)
-    stack(cell, X_RZ, Y_RZ - 0.6, MET1, MET2)
-    stack(cell, X_SV, Y_SV, MET2, MET3)
-    vline(cell, MET3, X_SV, Y_STEER_P - 0.325, Y_SV)
-
-    # ZERO: eight bodies, SV in at the first foot, SZ out at the last
-    for k in range(7):
-        end = 1 if k % 2 == 0 else 0
-        a, b = rz[k]["ends"][end], rz[k + 1]["ends"][end]
-        y = snap((a[1] + a[3]) / 2 + (0.6 if end else -0.6))
-        rect(cell, MET1, b[0], y - 0.13, a[2], y + 0.13)
-    x_sz = X_RZ - 7
-    stack(cell, x_sz, Y_RZ - 0.6, MET1, MET3)
-    cint = d["CSV"]
-    gate = cint["heads"][0]["m1"]
-    x_gate = snap(centre(gate)[0])
-    jog(cell, MET3, [(x_sz, Y_RZ - 0.6), (x_gate, Y_RZ - 0.6), (x_gate, snap(centre(gate)[1]))])
-    stack(cell, x_gate, snap(centre(gate)[1]), MET1, MET3, {MET1: "x"})
-    y = 58.0
-    strap(cell, cint, "VDD", y, x1=-X_VDD)
-    stack(cell, -X_VDD, y, MET2, MET3)
-    dummy = d["CSV_dummy"]
-    strap(cell, dummy, "VDD", y, x0=X_VDD)
-    stack(cell, X_VDD, y, MET2, MET3)
-    tie(cell, dummy)
-
-    # BN up the left on M3, across to the tail's gate
-    bn = mst["heads"][0]["m1"]
-    y = snap(centre(bn)[1])
-    x = snap(centre(bn)[0])
-    y0 = snap(centre(head(d["MXE"], "BN"))[1])
-    jog(cell, MET3, [(X_BN, y0), (X_BN, 70.6), (x, 70.6), (x, y)])
-    stack(cell, x, y, MET1, MET3, {MET1: "x"})
-
-    # mirror's source to the n-well tie
-    extend(cell, msl, "VDD", Y_BAND_NTAP + 0.1)
-
-
-def wire_steering(cell, d):
-    for s, mine in ((-1, "LIM"), (1, "LIP")):
-        p, n = d["MGP"][0 if s < 0 else 1], d["MGN"][0 if s < 0 else 1]
-        # drains to the latch input's M1 joint and M2 line
-        box = strips_of(p, mine)[0]["box"]
-        rect(cell, MET1, box[0], box[3] - 0.1, box[2], 39.77)
-        rect(cell, MET1, min(box[0], s * 3.0), 39.48, max(box[2], s * 3.0), 39.77)
-        x = strip_x(n, mine)
-        extend(cell, n, mine, 39.49)
-        stack(cell, x, 39.625, MET1, MET2)
-        # sources to the rails' ties
-        box = strips_of(p, "VDD")[-1 if s > 0 else 0]["box"]
-        rect(cell, MET1, min(box[0], s * X_VDD), 36.3, max(box[2], s * X_VDD), 36.7)
-        box = strips_of(n, "VSS")[-1 if s > 0 else 0]["box"]
-        rect(cell, MET1, min(box[0], s * X_VSS), 41.08, max(box[2], s * X_VSS), 41.34)
-
-    # the steering gates: SV from its riser, BN from its line
-    bar = d["MGP"][0]["heads"][0]["m1"]
-    y = snap(centre(bar)[1])
-    stack(cell, -6.0, y, MET1, MET2, {MET1: "x"})
-    hline(cell, MET2, X_SV, -6.0, y)
-    stack(cell, X_SV, y, MET2, MET3)
-    bar = d["MGN"][0]["heads"][0]["m1"]
-    stack(cell, X_BN, snap(centre(bar)[1]), MET1, MET4, {MET1: "x"})
-
-    # the dummies' gates to their sources
-    bar = d["MGP"][1]["heads"][0]["m1"]
-    box = strips_of(d["MGP"][1], "VDD")[0]["box"]
-    rect(cell, MET1, bar[2] - 0.3, bar[1], box[2], box[1] + 0.1)
-    bar = d["MGN"][1]["heads"][0]["m1"]
-    box = strips_of(d["MGN"][1], "VSS")[0]["box"]
-    rect(cell, MET1, bar[2] - 0.3, box[3] - 0.1, box[2], bar[3])
 
 
 # BALANCE
@@ -1097,11 +889,9 @@ def power(cell, d):
         tap_col(cell, NMOS, s * X_VSS, 39.9, 49.5, [(Y_DVSS, Y_DVSS + 0.29)])
         tap_col(cell, PMOS, s * X_VDD, 19.5, 38.8)
         tap_col(cell, PMOS, s * X_VDD, 50.4, Y_TOP + 0.29, [(Y_DVDD, Y_DVDD + 0.29), (Y_TOP, Y_TOP + 0.29)])
-        vline(cell, MET3, s * X_VSS, -0.6, 70.0)
+        vline(cell, MET3, s * X_VSS, -0.6, Y_KTAP + 0.5)
         stack(cell, s * X_VSS, Y_KTAP + 0.145, MET1, MET3)
-        stack(cell, s * X_VSS, Y_BAND_TAP + 0.145, MET1, MET3)
-        stack(cell, s * X_VDD, Y_BAND_NTAP + 0.145, MET1, MET3)
-        vline(cell, MET3, s * X_VDD, -0.6, Y_BAND_NTAP + 0.5)
+        vline(cell, MET3, s * X_VDD, -0.6, 61.6)
         for y in (0.345, 11.5, 14.0, 42.75, 44.25, Y_DVSS + 0.145, 48.0):
             stack(cell, s * X_VSS, y, MET1 if y not in (42.75, 44.25) else MET2, MET3)
         for y in (22.5, 27.5, 30.0, 34.6, 37.5, 53.0, Y_DVDD + 0.145, Y_TOP + 0.145):
@@ -1115,18 +905,6 @@ def power(cell, d):
     rect(cell, MET1, -X_VSS, Y_KTAP + 0.03, X_VSS, Y_KTAP + 0.26)
     for y0, y1 in WELLS:
         rect(cell, NWELL, -9.15, y0, 9.15, y1)
-
-    # SERVO BAND AND THE INTEGRATING CAPACITOR'S WELL (joins the drivers' well)
-    inner = X_VSS - 0.145
-    tap_row(cell, NMOS, -inner, inner, Y_BAND_TAP, 0.35)
-    rect(cell, MET1, -X_VSS, Y_BAND_TAP + 0.03, X_VSS, Y_BAND_TAP + 0.26)
-    inner = X_VDD - 0.145
-    tap_row(cell, PMOS, -inner, inner, Y_BAND_NTAP, 0.35)
-    rect(cell, MET1, -X_VDD, Y_BAND_NTAP + 0.03, X_VDD, Y_BAND_NTAP + 0.26)
-    rect(cell, NWELL, -9.15, 78.3, 9.15, Y_BAND_NTAP + 0.6)
-    diff = d["CSV"]["diff"]
-    rect(cell, NWELL, diff[0] - 0.2, diff[1] - 0.2, -8.9, diff[3] + 0.2)
-    rect(cell, NWELL, 8.9, diff[1] - 0.2, -diff[0] + 0.2, diff[3] + 0.2)
 
 
 def fills(cell, d):
@@ -1149,21 +927,9 @@ def fills(cell, d):
     for layer, sets in groups.items():
         for devices in sets:
             cover(cell, layer, devices)
-    cover(cell, NSDM, [d["MS"], d["MST"]])
-    cover(cell, PSDM, [d["MSL"]])
-    cover(cell, LVTN, [d["MSL"]], 0.18)
-    for dev in (d["CSV"], d["CSV_dummy"]):
-        cover(cell, PSDM, [dev])
-        cover(cell, LVTN, [dev], 0.18)
     cover(cell, PSDM, [d["MXEP_dummy"]])
-    for dev in d["MGP"]:
-        cover(cell, PSDM, [dev])
-        cover(cell, LVTN, [dev], 0.18)
-    for dev in d["MGN"]:
-        cover(cell, NSDM, [dev])
     cover(cell, NSDM, [*d["MKn"]])
     cover(cell, PSDM, [*d["MKp"]])
-    cover(cell, PSDM, [d["MKE"]])
     diffs = [dev["diff"] for dev in d["MKp"]]
     rect(cell, LVTN, diffs[0][0] - 0.18, diffs[0][1] - 0.18, diffs[1][2] + 0.18,
          max(dev["box"][3] for dev in d["MKp"]))
@@ -1204,7 +970,6 @@ def draw(lib):
     RISERS.clear()
     cell = lib.new_cell("comp")
     d = place(cell)
-    d.update(place_servo(cell))
     wire_stage1(cell, d)
     wire_preamp(cell, d)
     wire_bias(cell, d)
@@ -1213,12 +978,8 @@ def draw(lib):
     wire_crossing(cell, d)
     power(cell, d)
     fills(cell, d)
-    wire_band(cell, d)
-    wire_steering(cell, d)
     for side in (-1, 1):
-        heads = tower(cell, side)
-        wire_tower(cell, d, side, heads)
-        wire_filter(cell, d, side, heads)
+        wire_tower(cell, d, side, tower(cell, side))
     trims(cell)
     ports(cell)
     lines(cell)
