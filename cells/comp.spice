@@ -27,7 +27,7 @@ XMB4 BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.5
 XMBE1 BP ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ EN=0: pMOS mirror off
 XMBE2 BN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ EN=0: nMOS mirror off
 XMSU1 SU ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ start-up: weak pull-up (~1 uA), on while EN=1
-XMSU2 SU BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ running core (BN up) holds SU low
+XMSU2 SU BN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ running core (BN up) holds SU low; wide, so SU stays near VSS while the clock lines swing nearby
 XMSU3 BP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ zero-current state (BN low): SU high pulls BP down, current starts
 XMSU4 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ EN=0: SU low, start-up off
 XMB5 VG BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=0.58 pd=8.58 ps=4.29  $ reference current into the CG gate replica

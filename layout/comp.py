@@ -23,6 +23,8 @@ X_EN, X_VM, X_ENI, X_ENB = 5.8, 6.5, 7.2, 7.9                  # M4
 LINES = (X_BP, X_BN, X_SU, X_ENB_LEFT, 0.0, X_EN, X_VM, X_ENI, X_ENB)
 RISERS = []
 X_LP = -1.0            # M2, and LM at +1.0
+Y_SU_JOG = 30.4        # SU's M4 from the axis over to its line, between VB's top and the latch
+Y_ENB_STUB = 45.8      # bottom of the left ENB copy, below the drivers
 
 
 def hline(cell, layer, x0, x1, y, w=None):
@@ -35,9 +37,10 @@ def vline(cell, layer, x, y0, y1, w=None):
     rect(cell, layer, x - w / 2, min(y0, y1), x + w / 2, max(y0, y1))
 
 
-def stack(cell, x, y, lower, upper, along=None):
+def stack(cell, x, y, lower, upper, along=None, riser=True):
     """Cuts from lower to upper metal centred on (x, y), each metal with a pad that encloses its
-    cuts and meets the minimum area, long side in the direction along[layer]."""
+    cuts and meets the minimum area, long side in the direction along[layer]. A stack onto M4 at
+    the x of a line joins that line unless riser is False."""
     along = {**ALONG, **(along or {})}
     levels = STACK[STACK.index(lower):STACK.index(upper) + 1]
     half = {layer: [0.0, 0.0] for layer in levels}
@@ -53,7 +56,7 @@ def stack(cell, x, y, lower, upper, along=None):
         run = max(run, AREA[layer] / (4 * across) + 0.005)
         hx, hy = (run, across) if along[layer] == "x" else (across, run)
         rect(cell, layer, x - hx, y - hy, x + hx, y + hy)
-        if layer == MET3 and upper == MET4 and any(abs(x - line) < 1e-6 for line in LINES):
+        if riser and layer == MET3 and upper == MET4 and any(abs(x - line) < 1e-6 for line in LINES):
             RISERS.append((x, y, hy))
 
 
@@ -231,7 +234,7 @@ def place(cell):
     # BIAS MIRROR
     d["MB2"] = row(cell, NMOS, 4.0, 0.5, ["BN"] * 2, ["RS", "BP", "RS"], Y_CG, cx=0.0, heads="bottom")
     d["MB1"] = island(cell, NMOS, 2.0, 0.5, "BN", ["VSS", "BN"], Y_CG, 1.335, "bottom")
-    d["MSU2"] = island(cell, NMOS, 1.0, 0.5, "BN", ["SU", "VSS"], Y_CG, -2.415, "bottom")
+    d["MSU2"] = island(cell, NMOS, 3.0, 0.5, "BN", ["SU", "VSS"], Y_CG, -2.415, "bottom")
 
     # PREAMP
     d["MNT"] = row(cell, NMOS, 2.0, 0.15, ["ENI", "VB", "VB", "ENI"] * 2,
@@ -693,18 +696,30 @@ def wire_drivers(cell, d):
         vline(cell, MET3, x_out, 47.7, 61.6)
 
     # START-UP PULL-UP
+    # SU leaves on M3 to the axis and runs down it on M4 to the bias below the latch, clear of
+    # both driver lines: as an M4 line over the LOB line it took 0.47 fF from LOB and 0.20 fF
+    # from B2 and none from LO, which it passed on to CP, XP and OUTM. The M3 runs on to a
+    # dead-end pad over the VDD strip, so A1 and B1 each cross it once.
     su = d["MSU1"]
     x = strip_x(su, "SU")
-    stack(cell, x, 59.81, MET1, MET2)
-    hline(cell, MET2, X_SU, x, 59.81)
-    stack(cell, X_SU, 59.81, MET2, MET4)
+    stack(cell, x, 59.81, MET1, MET3)
+    hline(cell, MET3, x, -x, 59.81)
+    rect(cell, MET3, -x - 0.165, 59.81 - 0.37, -x + 0.165, 59.81 + 0.37)
+    stack(cell, 0.0, 59.81, MET3, MET4, riser=False)
+    jog(cell, MET4, [(0.0, 59.81), (0.0, Y_SU_JOG), (X_SU, Y_SU_JOG), (X_SU, 12.5)])
     x = strip_x(su, "VDD")
     stack(cell, x, 59.81, MET1, MET2)
     hline(cell, MET2, x, X_VDD, 59.81)
     stack(cell, X_VDD, 59.81, MET2, MET3)
+
+    # ENB to the gate from the right-hand line, with a dead-end M4 copy of that line's reach over
+    # the drivers on the left, so LO and LOB (and A2 and B2) load ENB alike
     enb = head(su, "ENB")
-    rect(cell, MET1, enb[0], enb[1], X_ENB + 0.13, enb[3])
-    stack(cell, X_ENB, centre(enb)[1], MET1, MET4, {MET1: "x"})
+    y = centre(enb)[1]
+    rect(cell, MET1, -X_ENB - 0.13, enb[1], X_ENB + 0.13, enb[3])
+    stack(cell, X_ENB, y, MET1, MET4, {MET1: "x"})
+    stack(cell, -X_ENB, y, MET1, MET4, {MET1: "x"})
+    vline(cell, MET4, -X_ENB, Y_ENB_STUB, y)
 
 
 def wire_crossing(cell, d):
