@@ -70,8 +70,41 @@ differential), so its own offset is taken out by the latch coupling. A duty serv
 the schematic: LO and LOB low-passed (50 kohm, about 25 ns), a 5-transistor amplifier with 8/4 um
 inputs integrating on a MOS capacitor, and a differential pair steering about 1 uA into LIM and
 LIP. It took tt seed 1 from -1.09% to -0.03% at 0.68 V, but its loop rang with a 400 ns period
-(the amplifier's mirror pole, with 1/8 um pMOS for matching, sat near the crossover), and it is
-not in the cell.
+(the amplifier's mirror pole, with 1/8 um pMOS for matching, sat near the crossover). A drawn
+version (commit 175d2db, with stronger crossing-latch holders) was measured on the gap-charge
+bench and taken out again: it did not settle within the bench's 120 ns states. At tt the sensor
+channel's share at code 0 and +FS/2 wandered from 48.8% to 54.0% of full scale in 15 ns windows,
+at ff_hot the equal-coil clock term read 5.5%, and the phase at ss_cold rose to 48.7 deg.
+
+## Clock-gap charge
+
+The gap-charge bench (benches/gap_charge.spice) runs the extracted comparator, capacitor array
+and mixers with lincomp on the clock lines, and reads each channel's DC differential current in %
+of that code's full scale. The residual note describes it. Its nominal figures, from `signoff sim
+signoff/deveddy.toml gap_charge --corner CORNER` after `make pex`:
+
+| Cell | Corner | Clock term, code 0 | Clock term, code 5 | Ratio change, code 0 to 5 |
+|---|---|---|---|---|
+| 175d2db (servo) | tt, ff_hot | not settled | not settled | not settled |
+| a58a8fb | tt | 0.693% | 0.486% | 0.280% |
+| a58a8fb | ff_hot | 0.742% | 0.453% | 0.307% |
+| 335256a | tt | 0.048% | 0.167% | 0.085% |
+| 335256a | ss_cold | -0.180% | 0.189% | 0.130% |
+| 335256a | ff_hot | 0.071% | 0.124% | 0.091% |
+
+The budget is 0.5% for the code-0 term and 0.2% for the ratio change, both channels counted. With
+EN low, LO and LOB stay below 0.1 mV (18, 24 and 91 uV at tt, ss_cold and ff_hot).
+
+Most of the term came through the start-up node SU. Its M4 line ran down the left edge of the
+central column, over the B driver line, and took 0.47 fF from LOB and 0.20 fF from B2, but
+nothing from LO or A2. SU is held low only by MSU2 against the 1 uA pull-up, and it couples
+0.23 fF into CP and 0.18 fF into XP, with nearly nothing into CN and XN, so the edges of LOB
+reached one side of the signal path alone. SU now leaves the pull-up on M3 to the
+axis and runs down the axis on M4, between the two driver lines, to the bias below the latch.
+The M3 ends in a dead-end pad in the mirror place, so A1 and B1 each cross it once, and MSU2 is
+3 um wide instead of 1 um. ENB's line reached over the A driver only (0.27 fF from LO, 0.03 fF
+from LOB) and has a dead-end copy over the B driver. In the extraction LO and LOB now load SU
+with 0.051 and 0.054 fF, and every other static net alike except VDD.
 
 ## Layout
 
@@ -99,17 +132,18 @@ The MIM column holds, from the bottom, the cross-coupling (bottom plate GP), the
 (PIP) and the latch coupling (LIM), four units on one plate each. Its bottom plates connect
 through a via2 column on the bank side. The bank holds RGP (60 um), RBP and RFP (40 um), RLP and RCM2
 in one column, and RR (left) or RB (right) outside. VG and VB cross the top of the cell on M2,
-and VM the bottom. The bias and enable lines run up the central column on M4.
+and VM the bottom. The bias and enable lines run up the central column on M4. SU comes down
+the axis on M4 from the pull-up above the drivers to 30.4 um and joins its line there, and the
+line of ENB that reaches the pull-up's gate on the right has a dead-end copy on the left.
 
 Substrate ties run across the column at three heights and stand at its edges in the nMOS
 regions. n-well ties do the same in both wells, so the cell extracts on its own.
 
 ### Matching
 
-- MN1 and MN2 share one row in ABBA order, drains (OUTM) at the ends, with a shorted dummy island
-  at each end. MP1 and MP2 are in BAAB order, so the outer drains belong to OUTP there and each
-  output has one row's end strips. Magic counts 1.16 and 2.32 um2 of drain on OUTM and OUTP in the
-  pMOS row, and 1.16 and 0.58 um2 in the nMOS row.
+- MN1 and MN2 are mirror images in one row around the middle source strip, each drain between
+  two source strips, with a shorted dummy island at each end. MP1 and MP2 are drawn the same way.
+  Magic counts 0.58 um2 of drain on each output in the nMOS row and 1.16 um2 in the pMOS row.
 - The forward inverters have one finger each, so ABBA is not possible. Each is a row of its own,
   the pairs placed as mirror images with their drains facing across the axis, and each row has a
   shorted dummy on its outer source strip, in the same diffusion. LIM and LIP meet the nMOS and
@@ -117,11 +151,13 @@ regions. n-well ties do the same in both wells, so the cell extracts on its own.
 - MSKP and MSKN fill one row from the middle outwards around a shared VSS strip, with shorted
   dummies at both ends. The common-gate pair, the towers (couplings and resistors) and the two
   driver lines are mirror images.
+- The cross pair's pMOS tail (MXEP) has a shorted copy in the mirror place.
 - The crossing latch is two mirror-image pairs, sources facing the axis. Its gates cross the axis
   on M2 at two heights (A1 at the pMOS heads, B1 at the nMOS heads), which is not mirrored.
 - What is not mirrored: the NAND cross connections (A2 crosses at 49.7 um, B2 at 50.8 um), the VB
   lead to the left tower, and the bias devices (start-up and VG replica on the left, enable and VM
-  replica on the right).
+  replica on the right). Three dead-end M2 stubs take up what they leave unequal on the slow
+  pairs: 1.8 um on PIN, 2.0 um on OUTP and 1.8 um on LM.
 
 Magic names the poly resistors after their width (res_high_po_0p35, _0p69, _1p41, with the drawn
 body length as l), and signoff matches them to the schematic's res_high_po. With the kit's models
@@ -199,9 +235,20 @@ The latch adds 1.2 deg of delay at ss_cold (45.0 deg before), and the duty at ff
 The pair balance row (meas/balance.py on the extracted netlist) counts, for each net, every
 extracted capacitor on it, whatever its other net, plus its drain and source junctions at 0.95
 fF/um2 and 0.037 fF/um (nMOS) or 0.58 fF/um2 and 0.074 fF/um (pMOS), read from the kit's models
-at mid-supply. It reads OUTM - OUTP = -1.16 fF, LP - LM = +0.32 fF, PIP - PIN = +0.20 fF, XP - XN
-= -0.12 fF and LIM - LIP = -0.01 fF. OUTP carries the pMOS row's two end drains (1.16 um2 more
-than OUTM) and more wiring; the pairs have not been rebalanced yet.
+at mid-supply. On commit 7591222 it read OUTM - OUTP = -1.16 fF, with OUTP carrying the pMOS
+row's two end drains. With the mirror-image input pairs and the stubs (commit 335256a) it reads
+OUTM - OUTP = +0.017 fF, LIM - LIP = -0.030 fF, LP - LM = +0.008 fF, PIP - PIN = +0.030 fF and
+XP - XN = -0.122 fF (limit 0.2 fF).
+
+The final cell (commit 335256a, `signoff run signoff/comp.toml`):
+
+| Corner | Phase | Duty | Current | CP, CN range |
+|---|---|---|---|---|
+| tt | 27.3 deg | 49.11% | 1.257 mA | 0.352 to 0.454 V |
+| ss_cold | 45.3 deg | 48.74% | 0.833 mA | 0.261 to 0.418 V |
+| ff_hot | 14.6 deg | 48.99% | 1.874 mA | 0.441 to 0.524 V |
+
+The phase at ss_cold still misses 38 deg. With EN low, LO and LOB stay below 0.1 mV.
 
 ## Extracted wiring
 
