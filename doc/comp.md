@@ -106,6 +106,21 @@ The M3 ends in a dead-end pad in the mirror place, so A1 and B1 each cross it on
 from LOB) and has a dead-end copy over the B driver. In the extraction LO and LOB now load SU
 with 0.051 and 0.054 fF, and every other static net alike except VDD.
 
+With mismatch the code-0 term misses its budget. Over 8 seeds at tt (`signoff sim
+signoff/deveddy.toml gap_charge --corner tt --samples 8`, commit 335256a) it reads -1.39% to +1.70%
+(mean -0.27%, sigma 0.93%, so 2.2 sigma is 2.0% against 1%), and the ratio change -1.11% to +0.82%.
+The comparator's duty difference is only part of it. On a copy of the nominal tt deck, 0.3 uA forced
+into LIM moved LO - LOB duty by -1.34% and the code-0 term by -0.26%, while the seeds' duty
+difference has a sigma of 1.53%, which accounts for about 0.3% of the term's sigma. Seed 7, with
+0.24% of duty difference and 0.05 deg of gap difference, still reads -1.04%, so the other blocks'
+mismatch carries the larger share.
+
+What is left nominally comes mostly from the NAND cross connections, which are not mirrored: A2
+loads XS with 0.109 fF and B2 with 0.029 fF, and LP and LM load XSP with 0.73 and 0.59 fF. On a copy
+of the ss_cold deck of that commit, with the couplings of LO, A2, NA2, A1 and LP averaged with those
+of their mirror nets, the code-0 term read -0.058% and the ratio change 0.030%, against -0.180% and
+0.130% as extracted.
+
 ## Layout
 
 The cell is 42.8 um wide and 67.7 um high (2,899 um2), drawn by layout/comp.py with the MOSFET
