@@ -112,8 +112,8 @@ signoff/deveddy.toml gap_charge --corner tt --samples 8`, commit 335256a) it rea
 The comparator's duty difference is only part of it. On a copy of the nominal tt deck, 0.3 uA forced
 into LIM moved LO - LOB duty by -1.34% and the code-0 term by -0.26%, while the seeds' duty
 difference has a sigma of 1.53%, which accounts for about 0.3% of the term's sigma. Seed 7, with
-0.24% of duty difference and 0.05 deg of gap difference, still reads -1.04%, so the other blocks'
-mismatch carries the larger share.
+0.24% of duty difference and 0.05 deg of gap difference, still reads -1.04%, so the mismatch of the
+other blocks, which the bench draws too, is likely the larger share.
 
 What is left nominally comes mostly from the NAND cross connections, which are not mirrored: A2
 loads XS with 0.109 fF and B2 with 0.029 fF, and LP and LM load XSP with 0.73 and 0.59 fF. On a copy
