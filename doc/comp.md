@@ -63,18 +63,19 @@ large common-mode offset of the latch (both nodes high for several degrees) stil
 
 The duty difference still follows the mismatch, and no stage after the latch can remove it. The
 crossing of LP and LM itself moves: the forward inverters' threshold mismatch (about 14 mV on tt
-seed 4) against the 0.49 V/ns slope of LIP - LIM at 0.33 V shifts the rising and falling
-crossings by about 29 ps in opposite directions, so LO gains what LOB loses (tt seed 4: LP - LM
-crossing at 49.08% duty, LO - LOB -2.1%). The preamp is linear at code 0 (gain 3.8, 0.76 V
-differential), so its own offset is taken out by the latch coupling. A duty servo was tried on
-the schematic: LO and LOB low-passed (50 kohm, about 25 ns), a 5-transistor amplifier with 8/4 um
-inputs integrating on a MOS capacitor, and a differential pair steering about 1 uA into LIM and
-LIP. It took tt seed 1 from -1.09% to -0.03% at 0.68 V, but its loop rang with a 400 ns period
-(the amplifier's mirror pole, with 1/8 um pMOS for matching, sat near the crossover). A drawn
-version (commit 175d2db, with stronger crossing-latch holders) was measured on the gap-charge
-bench and taken out again: it did not settle within the bench's 120 ns states. At tt the sensor
-channel's share at code 0 and +FS/2 wandered from 48.8% to 54.0% of full scale in 15 ns windows,
-at ff_hot the equal-coil clock term read 5.5%, and the phase at ss_cold rose to 48.7 deg.
+seed 4) against the 0.49 V/ns slope of LIP - LIM at 0.33 V shifts the rising and falling crossings
+by about 29 ps in opposite directions, so LO gains what LOB loses (tt seed 4: LP - LM crossing at
+49.08% duty, LO - LOB -2.1%). The preamp is linear at code 0 (gain 3.8, 0.76 V differential), so its
+own offset is taken out by the latch coupling. A duty servo was tried on the schematic: LO and LOB
+low-passed (50 kohm, about 25 ns), a 5-transistor amplifier with 8/4 um inputs integrating on a MOS
+capacitor, and a differential pair steering about 1 uA into LIM and LIP. It took tt seed 1 from
+-1.09% to -0.03% at 0.68 V, but its loop rang with a 400 ns period (the amplifier's mirror pole,
+with 1/8 um pMOS for matching, sat near the crossover). A drawn version (commit 2d9ff73, with
+stronger crossing-latch holders) was measured at commit 4b4a499 and taken out again, because it did
+not settle within the gap-charge bench's 120 ns states. At tt the sensor channel's share at code 0
+and +FS/2 wandered from 48.8% to 54.0% of full scale in 15 ns windows, and at ff_hot the equal-coil
+clock term read 5.5% (`signoff sim signoff/deveddy.toml gap_charge --corner tt`, and ff_hot). Its
+phase at ss_cold rose to 48.7 deg (`signoff run signoff/comp.toml`).
 
 ## Clock-gap charge
 
@@ -85,7 +86,7 @@ signoff/deveddy.toml gap_charge --corner CORNER` after `make pex`:
 
 | Cell | Corner | Clock term, code 0 | Clock term, code 5 | Ratio change, code 0 to 5 |
 |---|---|---|---|---|
-| 175d2db (servo) | tt, ff_hot | not settled | not settled | not settled |
+| 4b4a499 (servo) | tt, ff_hot | not settled | not settled | not settled |
 | a58a8fb | tt | 0.693% | 0.486% | 0.280% |
 | a58a8fb | ff_hot | 0.742% | 0.453% | 0.307% |
 | 335256a | tt | 0.048% | 0.167% | 0.085% |
