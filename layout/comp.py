@@ -23,6 +23,8 @@ X_EN, X_VM, X_ENI, X_ENB = 5.8, 6.5, 7.2, 7.9                  # M4
 LINES = (X_BP, X_BN, X_SU, X_ENB_LEFT, 0.0, X_EN, X_VM, X_ENI, X_ENB)
 RISERS = []
 X_LP = -1.0            # M2, and LM at +1.0
+Y_SU_JOG = 30.4        # SU's M4 from the axis over to its line, between VB's top and the latch
+Y_ENB_STUB = 45.8      # bottom of the left ENB copy, below the drivers
 
 
 def hline(cell, layer, x0, x1, y, w=None):
@@ -35,9 +37,10 @@ def vline(cell, layer, x, y0, y1, w=None):
     rect(cell, layer, x - w / 2, min(y0, y1), x + w / 2, max(y0, y1))
 
 
-def stack(cell, x, y, lower, upper, along=None):
+def stack(cell, x, y, lower, upper, along=None, riser=True):
     """Cuts from lower to upper metal centred on (x, y), each metal with a pad that encloses its
-    cuts and meets the minimum area, long side in the direction along[layer]."""
+    cuts and meets the minimum area, long side in the direction along[layer]. A stack onto M4 at
+    the x of a line joins that line unless riser is False."""
     along = {**ALONG, **(along or {})}
     levels = STACK[STACK.index(lower):STACK.index(upper) + 1]
     half = {layer: [0.0, 0.0] for layer in levels}
@@ -53,7 +56,7 @@ def stack(cell, x, y, lower, upper, along=None):
         run = max(run, AREA[layer] / (4 * across) + 0.005)
         hx, hy = (run, across) if along[layer] == "x" else (across, run)
         rect(cell, layer, x - hx, y - hy, x + hx, y + hy)
-        if layer == MET3 and upper == MET4 and any(abs(x - line) < 1e-6 for line in LINES):
+        if riser and layer == MET3 and upper == MET4 and any(abs(x - line) < 1e-6 for line in LINES):
             RISERS.append((x, y, hy))
 
 
@@ -210,7 +213,9 @@ Y_SINK, Y_CG, Y_TAIL, Y_PAIR = 1.5, 7.0, 12.6, 16.3
 Y_PPAIR, Y_PTAIL = 20.0, 25.1
 Y_XP, Y_FP, Y_FN, Y_XN = 31.3, 34.8, 40.45, 43.75
 Y_DVSS, Y_DN, Y_DP, Y_DVDD, Y_DP2, Y_SU1, Y_TOP = 45.7, 46.4, 51.3, 55.4, 56.1, 59.6, 60.8
-WELLS = ((19.0, 39.2), (50.0, 61.4))
+Y_KP, Y_KN, Y_KTAP = 61.65, 63.9, 65.0
+Y_VG, Y_VB = 66.0, 66.9
+WELLS = ((19.0, 39.2), (50.0, 63.0))
 
 
 def place(cell):
@@ -229,17 +234,19 @@ def place(cell):
     # BIAS MIRROR
     d["MB2"] = row(cell, NMOS, 4.0, 0.5, ["BN"] * 2, ["RS", "BP", "RS"], Y_CG, cx=0.0, heads="bottom")
     d["MB1"] = island(cell, NMOS, 2.0, 0.5, "BN", ["VSS", "BN"], Y_CG, 1.335, "bottom")
-    d["MSU2"] = island(cell, NMOS, 1.0, 0.5, "BN", ["SU", "VSS"], Y_CG, -2.415, "bottom")
+    d["MSU2"] = island(cell, NMOS, 3.0, 0.5, "BN", ["SU", "VSS"], Y_CG, -2.415, "bottom")
 
     # PREAMP
     d["MNT"] = row(cell, NMOS, 2.0, 0.15, ["ENI", "VB", "VB", "ENI"] * 2,
                    ["VSS", "SNE", "SN", "SNE"] * 2 + ["VSS"], Y_TAIL, cx=0.0,
                    heads=["bottom", "top", "top", "bottom"] * 2)
-    d["MN"] = row(cell, NMOS, 2.0, 0.15, ["PIP", "PIN", "PIN", "PIP"], ["OUTM", "SN", "OUTP", "SN", "OUTM"],
-                  Y_PAIR, cx=0.0, heads=["bottom", "top", "top", "bottom"])
+    # The input pairs are two mirror images sharing a middle source strip, so OUTM and OUTP see the
+    # same drain and neighbours; the preamp's offset is blocked by the latch coupling.
+    d["MN"] = row(cell, NMOS, 2.0, 0.15, ["PIP", "PIP", "PIN", "PIN"], ["SN", "OUTM", "SN", "OUTP", "SN"],
+                  Y_PAIR, cx=0.0, heads=["bottom", "bottom", "top", "top"])
     d["MN_dummy"] = dummies(cell, NMOS, 2.0, 0.15, "VSS", Y_PAIR, d["MN"]["diff"][2], ("top", "bottom"))
-    d["MP"] = row(cell, LVT, 4.0, 0.35, ["PIN", "PIP", "PIP", "PIN"], ["OUTP", "SP", "OUTM", "SP", "OUTP"],
-                  Y_PPAIR, cx=0.0, heads=["top", "bottom", "bottom", "top"])
+    d["MP"] = row(cell, LVT, 4.0, 0.35, ["PIP", "PIP", "PIN", "PIN"], ["SP", "OUTM", "SP", "OUTP", "SP"],
+                  Y_PPAIR, cx=0.0, heads=["bottom", "bottom", "top", "top"])
     d["MP_dummy"] = dummies(cell, LVT, 4.0, 0.35, "VDD", Y_PPAIR, d["MP"]["diff"][2], ("top", "bottom"))
     d["MPT"] = row(cell, LVT, 4.0, 0.35, ["VB"] * 4, ["SPE", "SP", "SPE", "SP", "SPE"], Y_PTAIL, cx=0.0)
     d["MPE"] = tuple(row(cell, PMOS, 3.0, 0.15, ["ENB"] * 4, ["VDD", "SPE", "VDD", "SPE", "VDD"], Y_PTAIL,
@@ -268,6 +275,8 @@ def place(cell):
     d["MXp"] = pair(cell, PMOS, 2.5, 0.15, ("LP", "LM", "XSP"), ("LM", "LP", "XSP"), Y_XP, 0.4,
                     ("top", "bottom"))
     d["MXEP"] = island(cell, PMOS, 2.0, 0.5, "BP", ["XSP", "VDD"], Y_XP, -3.4)
+    # a shorted copy in the mirror place gives LM the surroundings LP has
+    d["MXEP_dummy"] = island(cell, PMOS, 2.0, 0.5, "VDD", ["VDD", "VDD"], Y_XP, 3.4 - width_of(1, 0.5))
     d["MFp"] = (row(cell, LVT, 4.0, 0.35, ["VDD", "LIM"], ["VDD", "VDD", "LP"], Y_FP, x=-1.87,
                     heads=["bottom", "top"]),
                 row(cell, LVT, 4.0, 0.35, ["LIP", "VDD"], ["LM", "VDD", "VDD"], Y_FP, x=0.3,
@@ -307,6 +316,13 @@ def place(cell):
         d[line + "3q"] = row(cell, PMOS, 2.5, 0.15, [two] * 6, ["VDD", out] * 3 + ["VDD"], Y_DP2,
                              x=at(4.75, 2.93))
     d["MSU1"] = row(cell, PMOS, 0.42, 8.0, ["ENB"], ["SU", "VDD"], Y_SU1, cx=0.0)
+
+    # CROSSING LATCH
+    # A1 and B1 cross-coupled above the drivers; the gaps put the n and p gates on one x.
+    d["MKp"] = pair(cell, LVT, 0.75, 0.35, ("B1", "A1", "VDD"), ("A1", "B1", "VDD"), Y_KP, 0.6,
+                    ("top", "top"))
+    d["MKn"] = pair(cell, NMOS, 0.5, 0.15, ("B1", "A1", "VSS"), ("A1", "B1", "VSS"), Y_KN, 0.8,
+                    ("bottom", "bottom"))
     return d
 
 
@@ -358,16 +374,16 @@ def wire_preamp(cell, d):
     strap(cell, d["MN"], "SN", 16.75, -0.88, 0.88)
     for x in (-0.88, 0.88):
         vline(cell, MET2, x, 14.2, 16.75)
-    strap(cell, d["MN"], "OUTP", 17.25, x1=2.5)
-    strap(cell, d["MN"], "OUTM", 17.85, x0=-2.5)
+    strap(cell, d["MN"], "OUTP", 17.5, x1=2.5)
+    strap(cell, d["MN"], "OUTM", 17.5, x0=-2.5)
     for dummy, x in zip(d["MN_dummy"], (-2.3, 2.3)):
         strap(cell, dummy, "VSS", 16.75, x0=x, x1=x)
         tie(cell, dummy)
 
-    strap(cell, d["MP"], "OUTM", 20.6, x0=-2.5)
-    strap(cell, d["MP"], "OUTP", 21.4, x1=2.5)
-    vline(cell, MET2, -2.5, 17.85, 20.6)
-    vline(cell, MET2, 2.5, 17.25, 21.4)
+    strap(cell, d["MP"], "OUTM", 21.0, x0=-2.5)
+    strap(cell, d["MP"], "OUTP", 21.0, x1=2.5)
+    vline(cell, MET2, -2.5, 17.5, 21.0)
+    vline(cell, MET2, 2.5, 17.5, 21.0)
     strap(cell, d["MP"], "SP", 23.5)
     for dummy, x in zip(d["MP_dummy"], (-X_VDD, X_VDD)):
         strap(cell, dummy, "VDD", 22.5, x0=x, x1=x)
@@ -586,17 +602,26 @@ def wire_latch(cell, d):
     strap(cell, d["MXp"][0], "XSP", 31.9, x1=strip_x(d["MXp"][1], "XSP"))
     stack(cell, strip_x(d["MXp"][1], "XSP"), 31.9, MET1, MET2)
     stack(cell, 0.0, 31.9, MET2, MET3)
-    hline(cell, MET3, strip_x(d["MXEP"], "XSP"), 0.0, 31.9)
+    # the tails' M3 lines cross both latch nodes' M2, so each node sees the same crossing
+    x = strip_x(d["MXEP"], "XSP")
+    hline(cell, MET3, x, -x, 31.9)
     stack(cell, strip_x(d["MXEP"], "XSP"), 31.9, MET1, MET3)
     x = strip_x(d["MXEP"], "VDD")
     stack(cell, x, 32.6, MET1, MET2)
     hline(cell, MET2, -X_VDD, x, 32.6)
+    dummy = d["MXEP_dummy"]
+    tie(cell, dummy)
+    x = strips_of(dummy, "VDD")[-1]["x"]
+    stack(cell, x, 32.6, MET1, MET2)
+    hline(cell, MET2, x, X_VDD, 32.6)
+    stack(cell, X_VDD, 32.6, MET2, MET3)
     bp = head(d["MXEP"], "BP")
     to_line(cell, bp[0] + 0.2, centre(bp)[1], X_BP)
     strap(cell, d["MXn"][0], "XS", 44.5, x1=strip_x(d["MXn"][1], "XS"))
     stack(cell, strip_x(d["MXn"][1], "XS"), 44.5, MET1, MET2)
     stack(cell, 0.0, 44.5, MET2, MET3)
-    hline(cell, MET3, strip_x(d["MXE"], "XS"), 0.0, 44.5)
+    x = strip_x(d["MXE"], "XS")
+    hline(cell, MET3, x, -x, 44.5)
     stack(cell, strip_x(d["MXE"], "XS"), 44.5, MET1, MET3)
     x = strip_x(d["MXE"], "VSS")
     stack(cell, x, 44.25, MET1, MET2)
@@ -671,18 +696,58 @@ def wire_drivers(cell, d):
         vline(cell, MET3, x_out, 47.7, 61.6)
 
     # START-UP PULL-UP
+    # SU leaves on M3 to the axis and runs down it on M4 to the bias below the latch, clear of
+    # both driver lines: as an M4 line over the LOB line it took 0.47 fF from LOB and 0.20 fF
+    # from B2 and none from LO, which it passed on to CP, XP and OUTM. The M3 runs on to a
+    # dead-end pad over the VDD strip, so A1 and B1 each cross it once.
     su = d["MSU1"]
     x = strip_x(su, "SU")
-    stack(cell, x, 59.81, MET1, MET2)
-    hline(cell, MET2, X_SU, x, 59.81)
-    stack(cell, X_SU, 59.81, MET2, MET4)
+    stack(cell, x, 59.81, MET1, MET3)
+    hline(cell, MET3, x, -x, 59.81)
+    rect(cell, MET3, -x - 0.165, 59.81 - 0.37, -x + 0.165, 59.81 + 0.37)
+    stack(cell, 0.0, 59.81, MET3, MET4, riser=False)
+    jog(cell, MET4, [(0.0, 59.81), (0.0, Y_SU_JOG), (X_SU, Y_SU_JOG), (X_SU, 12.5)])
     x = strip_x(su, "VDD")
     stack(cell, x, 59.81, MET1, MET2)
     hline(cell, MET2, x, X_VDD, 59.81)
     stack(cell, X_VDD, 59.81, MET2, MET3)
+
+    # ENB to the gate from the right-hand line, with a dead-end M4 copy of that line's reach over
+    # the drivers on the left, so LO and LOB (and A2 and B2) load ENB alike
     enb = head(su, "ENB")
-    rect(cell, MET1, enb[0], enb[1], X_ENB + 0.13, enb[3])
-    stack(cell, X_ENB, centre(enb)[1], MET1, MET4, {MET1: "x"})
+    y = centre(enb)[1]
+    rect(cell, MET1, -X_ENB - 0.13, enb[1], X_ENB + 0.13, enb[3])
+    stack(cell, X_ENB, y, MET1, MET4, {MET1: "x"})
+    stack(cell, -X_ENB, y, MET1, MET4, {MET1: "x"})
+    vline(cell, MET4, -X_ENB, Y_ENB_STUB, y)
+
+
+def wire_crossing(cell, d):
+    for s, gate, drain in ((-1, "A1", "B1"), (1, "B1", "A1")):
+        p, n = d["MKp"][0 if s < 0 else 1], d["MKn"][0 if s < 0 else 1]
+        hp, hn = head(p, gate), head(n, gate)
+        rect(cell, MET1, max(hp[0], hn[0]), hp[1], min(hp[2], hn[2]), hn[3])
+
+        # each gate across the axis to the other line's M2, A1's at the p heads, B1's at the n heads
+        pad = hp if s < 0 else hn
+        y = centre(pad)[1]
+        x_in = -s * 0.2
+        rect(cell, MET1, min(pad[0], x_in - 0.13), pad[1], max(pad[2], x_in + 0.13), pad[3])
+        stack(cell, x_in, y, MET1, MET2, {MET2: "y"})
+        hline(cell, MET2, x_in, -s * 1.9, y)
+
+        # drains to their own line's M2
+        yp, yn = centre(p["diff"])[1], centre(n["diff"])[1]
+        xp, xn = strip_x(p, drain), strip_x(n, drain)
+        stack(cell, xp, yp, MET1, MET2, {MET2: "y"})
+        stack(cell, xn, yn, MET1, MET2, {MET2: "y"})
+        jog(cell, MET2, [(xp, yp), (xp, yn), (xn, yn)])
+        hline(cell, MET2, xp, s * 1.9, yp)
+        vline(cell, MET2, s * 1.9, 52.0, yn if s < 0 else yp + 1.0)
+
+        # supplies
+        extend(cell, p, "VDD", Y_TOP + 0.2)
+        extend(cell, n, "VSS", Y_KTAP + 0.2)
 
 
 def inner_of(line):
@@ -780,11 +845,12 @@ def wire_tower(cell, d, side, heads):
 
     # VM bus and the bias buses at the top
     stack(cell, s * 18.0, 1.5, MET1, MET2)
-    stack(cell, s * 16.0, 63.4, MET1, MET2)
-    stack(cell, s * 17.0, 64.3, MET1, MET2)
-    vline(cell, MET1, s * 17.0, heads["RB"]["ends"][1][3] - 0.1, 64.46)
-    stack(cell, s * 19.3, 64.3, MET1, MET2)
-    vline(cell, MET1, s * 19.3, heads["RCM"]["ends"][1][1] + 0.1, 64.46)
+    vline(cell, MET1, s * 16.0, heads["RG"]["ends"][1][1] + 0.1, Y_VG + 0.16)
+    stack(cell, s * 16.0, Y_VG, MET1, MET2)
+    stack(cell, s * 17.0, Y_VB, MET1, MET2)
+    vline(cell, MET1, s * 17.0, heads["RB"]["ends"][1][3] - 0.1, Y_VB + 0.16)
+    stack(cell, s * 19.3, Y_VB, MET1, MET2)
+    vline(cell, MET1, s * 19.3, heads["RCM"]["ends"][1][1] + 0.1, Y_VB + 0.16)
 
     # substrate under the bank's VSS heads
     rect(cell, MET1, s * X_VSS, 0.23, s * 21.0, 0.46)
@@ -799,8 +865,8 @@ def wire_tower(cell, d, side, heads):
         stack(cell, strip_x(d["MR"], "VGR"), 14.95, MET1, MET2)
         # VG up the outside to the top bus
         stack(cell, -21.4, 22.0, MET2, MET3)
-        vline(cell, MET3, -21.4, 22.0, 63.4)
-        stack(cell, -21.4, 63.4, MET2, MET3)
+        vline(cell, MET3, -21.4, 22.0, Y_VG)
+        stack(cell, -21.4, Y_VG, MET2, MET3)
         # VB from the preamp up the common-mode resistor's column
         vline(cell, MET2, -19.3, 29.425, 41.8)
         stack(cell, -19.3, 41.8, MET1, MET2)
@@ -809,6 +875,18 @@ def wire_tower(cell, d, side, heads):
         # RS: the beta-multiplier's resistor
         vline(cell, MET2, 20.7, 10.5, 11.8)
         stack(cell, 20.7, 11.8, MET1, MET2)
+
+
+# BALANCE
+# Dead-end stubs on the lighter node of three slow pairs, sized on the extraction: the bias and
+# enable blocks beside the preamp and the cross pair's heads are not mirror images.
+TRIMS = {"PIN": 1.8, "OUTP": 2.0, "LM": 1.8}
+
+
+def trims(cell):
+    jog(cell, MET2, [(9.8, 19.3), (9.8, 18.35), (9.8 + TRIMS["PIN"], 18.35)])
+    vline(cell, MET2, 10.3, 20.6, 20.6 + TRIMS["OUTP"])
+    hline(cell, MET2, 1.0, 1.0 + TRIMS["LM"], 36.2)
 
 
 # POWER, WELLS AND IMPLANTS
@@ -826,7 +904,8 @@ def power(cell, d):
         tap_col(cell, NMOS, s * X_VSS, 39.9, 49.5, [(Y_DVSS, Y_DVSS + 0.29)])
         tap_col(cell, PMOS, s * X_VDD, 19.5, 38.8)
         tap_col(cell, PMOS, s * X_VDD, 50.4, Y_TOP + 0.29, [(Y_DVDD, Y_DVDD + 0.29), (Y_TOP, Y_TOP + 0.29)])
-        vline(cell, MET3, s * X_VSS, -0.6, 61.6)
+        vline(cell, MET3, s * X_VSS, -0.6, Y_KTAP + 0.5)
+        stack(cell, s * X_VSS, Y_KTAP + 0.145, MET1, MET3)
         vline(cell, MET3, s * X_VDD, -0.6, 61.6)
         for y in (0.345, 11.5, 14.0, 42.75, 44.25, Y_DVSS + 0.145, 48.0):
             stack(cell, s * X_VSS, y, MET1 if y not in (42.75, 44.25) else MET2, MET3)
@@ -837,6 +916,8 @@ def power(cell, d):
     strap(cell, d["MN_dummy"][1], "VSS", 16.75, x1=X_VSS)
     stack(cell, strips_of(d["MRMn"], "VSS")[1]["x"], 16.75, MET1, MET2)
     stack(cell, X_VSS, 16.75, MET2, MET3)
+    tap_row(cell, NMOS, -2.0, 2.0, Y_KTAP)
+    rect(cell, MET1, -X_VSS, Y_KTAP + 0.03, X_VSS, Y_KTAP + 0.26)
     for y0, y1 in WELLS:
         rect(cell, NWELL, -9.15, y0, 9.15, y1)
 
@@ -861,6 +942,12 @@ def fills(cell, d):
     for layer, sets in groups.items():
         for devices in sets:
             cover(cell, layer, devices)
+    cover(cell, PSDM, [d["MXEP_dummy"]])
+    cover(cell, NSDM, [*d["MKn"]])
+    cover(cell, PSDM, [*d["MKp"]])
+    diffs = [dev["diff"] for dev in d["MKp"]]
+    rect(cell, LVTN, diffs[0][0] - 0.18, diffs[0][1] - 0.18, diffs[1][2] + 0.18,
+         max(dev["box"][3] for dev in d["MKp"]))
     cover(cell, LVTN, [d["MP"], *d["MP_dummy"]], 0.18)
     rect(cell, LVTN, -1.605, 23.5, 1.605, 25.5)
     boxes = [dev["box"] for dev in d["MFp"]]
@@ -886,8 +973,8 @@ def ports(cell):
     vline(cell, MET3, X_VM, 1.5, 5.3)
     stack(cell, X_VM, 5.3, MET3, MET4)
     # bias buses across the top
-    hline(cell, MET2, -21.4, 16.0, 63.4)
-    hline(cell, MET2, -19.3, 19.3, 64.3)
+    hline(cell, MET2, -21.4, 16.0, Y_VG)
+    hline(cell, MET2, -19.3, 19.3, Y_VB)
     pin(cell, MET3, "VSS", -X_VSS - 0.2, -0.6, -X_VSS + 0.2, 0.2)
     pin(cell, MET3, "VDD", X_VDD - 0.2, 60.8, X_VDD + 0.2, 61.6)
     pin(cell, MET3, "LOB", -5.825, 60.8, -5.425, 61.6)
@@ -903,10 +990,12 @@ def draw(lib):
     wire_bias(cell, d)
     wire_latch(cell, d)
     wire_drivers(cell, d)
+    wire_crossing(cell, d)
     power(cell, d)
     fills(cell, d)
     for side in (-1, 1):
         wire_tower(cell, d, side, tower(cell, side))
+    trims(cell)
     ports(cell)
     lines(cell)
     return cell
