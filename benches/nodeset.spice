@@ -16,3 +16,6 @@
 .nodeset v(xdut.sop)=0.6 v(xdut.son)=0.6 v(xdut.rop)=0.6 v(xdut.ron)=0.6
 * TAIL and the DAC's output at code 0, ss_cold
 .nodeset v(xdut.tail)=1.22 v(xdut.idac)=0.34
+* The bias block's and the DAC's own bias nodes, which no code changes (ss_cold)
+.nodeset v(xdut.xbias.nb_da)=0.205 v(xdut.xbias.nb_db)=0.205 v(xdut.xbias.nb_tr)=0.208 v(xdut.xbias.nb_ts)=0.208 v(xdut.xbias.nr)=0.208 v(xdut.xbias.xn)=0.78
+.nodeset v(xdut.xdac.nb_b)=1.48 v(xdut.xdac.nb_bf)=1.49 v(xdut.xdac.nr)=1.455 v(xdut.xdac.x)=0.43 v(xdut.iotr)=0.86 v(xdut.iots)=0.86

@@ -9,7 +9,7 @@ JUDGED = {
     "startup": "extracted core", "quad": "extracted core", "residual": "extracted core",
     "ratiometric": "extracted core", "lin_a": "extracted core", "lin_b": "extracted core",
     "power": "extracted core", "noise": "extracted core", "comp_start": "extracted",
-    "comp_phase": "extracted", "caps_match": "extracted",
+    "comp_phase": "extracted", "caps_match": "extracted", "comp_balance": "extracted",
     "ron": "extracted", "model": "model, against the extracted core", "stab": "schematic",
     "stab_ref": "schematic",
     "opamp_dc": "schematic", "dac_codes": "schematic",

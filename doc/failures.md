@@ -290,10 +290,13 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     and quad at tt and -40 C, fell back to a transient operating point. On op-only copies of the
     decks the sensor TIA's nodes at their ss_cold values let the direct Newton converge at ss_cold
     and ff_hot, and tt by source stepping. Fix: the hints hold the ss_cold values of every op-amp
-    node, TAIL and the DAC output at code 0, and itl1 = 1000 (one seed's direct Newton needed more
-    than 100 iterations). Residual ss_cold seed 6 still falls back: the comparator's latch nodes
-    settle in a different partial state on each seed (LP, LM 0.40 and 0.57 V nominal, 0.08 and
-    0.10 V on seed 6), and a hint on them alone made other seeds fall back.
+    node, TAIL, the DAC output at code 0 and the code-independent bias nodes, and itl1 = 1000 (one
+    seed's direct Newton needed more than 100 iterations). On op-only copies of the 45 top-level
+    decks of commit 412a362 only residual ss_cold seeds 5 and 8 still fall back. Their comparator
+    settles at DC in a partial state that differs from seed to seed (LP, LM 0.40 and 0.62 V on
+    seed 5, and a NAND node at -0.12 V); a hint holding that seed's whole comparator lets it
+    converge, no part of it does, and hints on the latch or the drivers alone made other seeds
+    fall back.
 74. **The planted lincomp fault stopped the model's fit at ff_hot**: with 171 fF on LSEN the tank
     split beat by 2.1e-4 between the halves of the fit's window, against its 2e-4 settling test, so
     the fault run gave no figure and did not count as caught. Fix: the fault is aimed at a row on
