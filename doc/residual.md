@@ -253,10 +253,35 @@ change of D from code 0 to 5 reads 0.22% and 0.59% against 0.2%. At ff_hot the g
 itself (0.86 deg at code 0, 0.18 deg at code 5) carries 0.5% of it, which equal gaps from the
 comparator would take away.
 
-Over mismatch the comparator's gaps at code 0 open to 7 to 20 deg and differ by 1.4 to 1.6 deg
-(two seeds at tt, commit 7356f5c, `--samples 2`), and the clock term reads 1.6 and 2.4% of FS
-after the capacitors' terms (+1.06 and -0.09%) are taken out. The comparator's own rework
-(design review R23) sets these.
+The rest was the comparator's start-up node. Its line ran over the LOB driver and took 0.47 fF
+from LOB and 0.20 fF from B2 but nothing from LO or A2, and the weakly held SU passed that on to
+CP and XP at f_exc. On copies of the gap-charge deck at tt (commit aba3ae4) the comparator as its
+schematic read 0.001% of full scale, the extracted one with every mirror pair's couplings
+averaged -0.016%, and the extracted one with 20 fF added on SU 0.33%. SU now runs down the axis
+between the two driver lines, its holding device is three times wider, and ENB reaches both lines
+alike (commit 335256a; doc/comp.md):
+
+| Corner | Sensor term at code 0 (% FS) | Change of D, code 0 to 5 (% FS) |
+|---|---|---|
+| tt | 0.048 | 0.085 |
+| ss_cold | -0.180 | 0.130 |
+| ff_hot | 0.071 | 0.091 |
+
+(`signoff sim signoff/deveddy.toml gap_charge --corner tt,ss_cold,ff_hot` on the branch at
+335256a; the sign-off run's figures are in the README.) At ss_cold a deck copy with the driver-side
+couplings averaged reads -0.06% and 0.03%, so couplings from A2/B2 into XS and from LP/LM into
+the latch's supply node are left, and their geometric source is not found.
+
+Over mismatch the comparator's gaps at code 0 opened to 7 to 20 deg and differed by 1.4 to 1.6
+deg on the landed cell (two seeds at tt, commit 7356f5c, `--samples 2`), and the clock term read
+1.6 and 2.4% of FS after the capacitors' terms were taken out. On the final cell (commit 335256a,
+`signoff sim corners/seeded.toml gap_charge --corner tt --samples 8`, 1311 s of one core) the 8
+seeds read -1.39 to +1.70%, a sigma of 0.93%, so 2.2 sigma is 2.0% against the 1% of row
+gap_seeded. A duty shift forced on a deck copy shows that the comparator's LO/LOB duty mismatch
+explains about 0.3% of that sigma, and seed 7, with almost no gap or duty difference, still reads
+-1.04%, so the mismatch of the mixers, lincomp and the array probably carries most of it. We did
+not separate those.
+
 
 ## Settling at ff_hot
 
