@@ -274,14 +274,12 @@ the latch's supply node are left, and their geometric source is not found.
 
 Over mismatch the comparator's gaps at code 0 opened to 7 to 20 deg and differed by 1.4 to 1.6
 deg on the landed cell (two seeds at tt, commit 7356f5c, `--samples 2`), and the clock term read
-1.6 and 2.4% of FS after the capacitors' terms were taken out. On the final cell (commit 335256a,
-`signoff sim corners/seeded.toml gap_charge --corner tt --samples 8`, 1311 s of one core) the 8
-seeds read -1.39 to +1.70%, a sigma of 0.93%, so 2.2 sigma is 2.0% against the 1% of row
+1.6 and 2.4% of FS after the capacitors' terms were taken out. On the final cell (commit 335256a, the
+gap-charge testbench at tt with `--samples 8`, 1311 s of one core for all 8) the 8 seeds read -1.39 to +1.70%, a sigma of 0.93%, so 2.2 sigma is 2.0% against the 1% of row
 gap_seeded. A duty shift forced on a deck copy shows that the comparator's LO/LOB duty mismatch
 explains about 0.3% of that sigma, and seed 7, with almost no gap or duty difference, still reads
 -1.04%, so the mismatch of the mixers, lincomp and the array probably carries most of it. We did
 not separate those.
-
 
 ## Settling at ff_hot
 
