@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 only the requirements and the plan. They worked concrete cases through it and recomputed its
 budgets. R1 to R15 are that round, S1 and S2 a second round on the revised plan, R16 to R19 the
 faults that the first circuit showed and the reviews of their fixes. N1 and later come from the
-review of the changes made to close the corners. Every row gives the failing case, its severity,
+review of the changes made to close the corners, and R20 to R25 from the review of the clock
+gaps measured on the first drawn core. Every row gives the failing case, its severity,
 the fix (or the reason for none) and the test or run that covers it.
 
 Severity: *binding* means a binding row of the specification would be missed, *budget* means a
@@ -164,7 +165,7 @@ would report a false figure.
        takes the node loading's gain out (ratio_half 0.5015 at tt).
      - Rows function_typ, residual.
    * - N2.b
-     - The planned model has no k |V_s| term in the reference current: 3.9% of full scale apart
+     - The planned model has no k abs(V_s) term in the reference current: 3.9% of full scale apart
        from the transistors in range B.
      - bench
      - The model gets the term, with the capacitors read from the netlist.
@@ -199,3 +200,67 @@ would report a false figure.
        hints, the larger kick.
      - The CI run's time in the README.
 
+   * - R20
+     - The clock's two non-overlap gaps differ, and the sensor channel turns the difference into
+       offset: 4 to 7% of range-A full scale per degree of gap B - A at code 0 (tt seed 7 9.9%,
+       ff_hot seed 7 23.8%).
+     - binding
+     - The sensitivity cut at the mixer (half-width devices on X gated by in-cell inverse
+       clocks), the driver lines' first inverters cross-coupled so that both gaps follow the
+       crossing of LP and LM, and the start-up node rerouted off the LOB line.
+     - Rows residual, residual_code0, ratiometric, gap_nominal, gap_ratiometric; row gap_seeded
+       (``make gapseeds``, open at 2.0% for 2.2 sigma at tt).
+   * - R21
+     - A wider gap costs duty, phase and tank common mode.
+     - budget
+     - No gap was widened. The charge left on X is cancelled instead (the mixer note, and the
+       residual note's section Clock gaps, for the trials).
+     - Rows comp_duty, phase, tank_cm_4f; the gap-charge testbench's sensitivity table before and
+       after.
+   * - R22
+     - The gap term is a charge per cycle, so a constant gap difference moves D from code 0 to 5,
+       and the reference mixer adds its own term.
+     - binding
+     - Both channels are read on the gap-charge testbench and the error is stated in D (change
+       of D at +FS/2 from code 0 to 5, limit 0.2% of full scale).
+     - Rows gap_ratiometric (gap_charge), ratiometric.
+   * - R23
+     - Both lines from one latch node trade the gap term for a duty term.
+     - binding
+     - Each line still starts from its own latch node, and the first inverters of the two lines
+       are cross-coupled, so both switch near the crossing of LP and LM. A duty servo was tried
+       and removed: it took 0.4 to 0.6 us to settle, longer than a testbench state. The duty
+       mismatch is left to matching.
+     - Rows gap_seeded (``make gapseeds``, open), clock_off (gap_charge), comp_duty.
+   * - R24
+     - The slow node pairs of the drawn comparator are unbalanced (OUTP 0.6 fF more wiring, LP
+       0.3 fF more than LM).
+     - binding
+     - Mirror-image input pairs and shorted mirror copies of the crossings; 0.12 fF worst pair.
+     - Row comp_balance (comp, extracted); row gap_nominal at ff_hot.
+   * - R25
+     - The gap cannot be read honestly from comp_phase's edges and linear load.
+     - bench
+     - A gap-charge testbench with caps, comp and both mixers extracted, lincomp, a tank
+       stand-in with the sensor head's coils, and the TIA inputs held at 0.6 V through current
+       probes; it prints each channel's DC current in % of that code's full scale.
+     - Rows gap_nominal, gap_ratiometric, clock_off; tests ``tests/test_gap.py``.
+   * - N5.a
+     - mixsw gains a VDD port for its local clock inverters, which the architecture's port list
+       does not have (X LO LOB OP ON VSS).
+     - bench
+     - Port order X LO LOB OP ON VDD VSS in the cell, the top level and every testbench.
+     - Row ron (mixsw, extracted); every top-level testbench.
+   * - N5.b
+     - The lincomp fault reran the model testbench, whole-circuit transient included, at every
+       corner, and at ff_hot the faulted fit stopped on its split settling test and gave no
+       figure.
+     - bench
+     - The fault is aimed at row model_fit_function, the fit alone at tt.
+     - Faults check of the sign-off run.
+   * - N5.c
+     - Two ff_hot residual runs fail the settling test by the simulator's resolution at code 0.
+     - binding
+     - None taken: the cheapest numerics that settle them cost ~400 s of CI (the residual note,
+       section Settling at ff_hot).
+     - Rows residual, residual_code0 (open).
