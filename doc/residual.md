@@ -302,8 +302,11 @@ commit aba3ae4; one core each, beside other runs):
 | seed 4 | trtol 1 | 1.982, -0.004 | 1.661, -0.006 | 10.8 min |
 | seed 6 | as signed off | 1.752, +0.004 | 1.241, -0.117 | 5.5 min |
 | seed 6 | steps up to 0.05 ns | 1.982, -0.040 | 1.375, +0.015 | 5.8 min |
+| seed 3, commit 412a362 | as signed off | 0.441, -0.000 | 0.831, -0.155 | |
+| seed 3, commit 412a362 | steps up to 0.05 ns | 0.433, +0.001 | 0.703, +0.015 | 4.5 min |
 
-Every tighter setting but the 0.1 ns step settles both states, and a change that only tightens the
+After the comparator's start-up node was rerouted (commit 412a362) the same happens to seed 3 at
+code 8. Every tighter setting but the 0.1 ns step settles the states, and a change that only tightens the
 numerics cannot remove a physical beat, so the wander is the simulator's. D itself moves by up to
 0.3% of full scale between settings, which is the resolution of these figures. The cheapest
 setting that settles, steps up to 0.05 ns, costs about half as much again on each of the 24
