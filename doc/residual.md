@@ -311,4 +311,4 @@ numerics cannot remove a physical beat, so the wander is the simulator's. D itse
 0.3% of full scale between settings, which is the resolution of these figures. The cheapest
 setting that settles, steps up to 0.05 ns, costs about half as much again on each of the 24
 seeded runs, some 400 s of the 8-core CI run, which would take it past 30 minutes. The sign-off
-runs keep reltol 1e-4 and 0.2 ns, and the two runs stay open with these figures.
+runs keep reltol 1e-4 and 0.2 ns, and a run that does not settle stays open with its figures.
