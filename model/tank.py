@@ -53,6 +53,13 @@ def lo_phase(ad, phi8, phi0, a8, a0):
     return phi8 + (phi0 - phi8) * math.log(ad / a8) / math.log(a0 / a8)
 
 
+def gap_current(p, channel, ad):
+    """The clock-gap current at a channel's input (channel "s" or "r"): ig0 + ig1 A_d +
+    ig2 A_d^2."""
+    return (p.get(f"ig{channel}0", 0.0) + p.get(f"ig{channel}1", 0.0) * ad
+            + p.get(f"ig{channel}2", 0.0) * ad * ad)
+
+
 def ratio(p, lsen=1.025, lref=1.0, code=8, rng=0, ibias=None):
     """D of the model card p (a dict of the Verilog-A parameters) at static pins, as the
     Verilog-A model computes it at its operating point. Returns a dict of its inner figures."""
@@ -71,6 +78,8 @@ def ratio(p, lsen=1.025, lref=1.0, code=8, rng=0, ibias=None):
     rot_r = np.exp(1j * math.radians(phi - p["thetar"]))
     i_s = 4 * f * p.get("gs", 1.0) * ((p["cin"] * vs + p["csoc"] * vr) * rot_s).real
     i_r = 4 * f * p.get("gr", 1.0) * ((ck * vs - cref * vr) * rot_r).real
+    i_s += gap_current(p, "s", ad)
+    i_r += gap_current(p, "r", ad)
     vos = p["rts"] * i_s + p["voffs"]
     vor = p["rtr"] * i_r + p["voffr"]
     if abs(vor) < 1e-6:
