@@ -19,8 +19,8 @@ from meas import core
 from meas.wave import read_wrdata
 
 from . import fitting
-from .capacitors import read_capacitors
-from .tank import FitError, APPLICATION, ratio
+from .capacitors import read_capacitors, subckt
+from .tank import FitError, APPLICATION, gap_current, ratio
 
 ROOT = Path(__file__).resolve().parent.parent
 VA = ROOT / "model" / "deveddy.va"
@@ -47,12 +47,19 @@ CHANNEL_TIME = 0.6e-6
 CHANNEL_WINDOW = 100e-9
 HARMONICS = 5
 
+# GAP RUN
+# the tail codes again on a tank stand-in with the clock path switching: states of GAP_STATE, the
+# first GAP_FIRST for the comparator's start, 5 ps largest step as the gap-charge bench has it
+GAP_FIRST = 120e-9
+GAP_STATE = 90e-9
+GAP_STEP = 5e-12
+
 # card parameters that are set, not fitted: never printed as figures
 FIXED = ("lscale", "q", "fq", "cpin", "lbond", "ibnom")
 CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
               "rp", "i0", "istep", "ibnom", "rib", "cin", "csoc", "crefa", "crefb", "cka", "ckb",
-              "phi8", "phi0", "a8", "a0", "thetas", "thetar", "gs", "gr", "rts", "rtr", "fps",
-              "fpr", "voffs", "voffr", "vcm")
+              "phi8", "phi0", "a8", "a0", "thetas", "thetar", "gs", "gr", "igs0", "igs1", "igs2",
+              "igr0", "igr1", "igr2", "rts", "rtr", "fps", "fpr", "voffs", "voffr", "vcm")
 
 
 class Setting:
@@ -570,6 +577,130 @@ def channel_run_results(setting):
 
 
 # ---------------------------------------------------------------------------------------------
+# GAP RUN
+
+# The oscillator's tank without its pair, driven differentially through 10 ohm by a source at the
+# tail codes' node amplitudes. The tank's common mode then resonates with the coils and the node
+# capacitance as in the chip, and that path carries most of the charge that the mixers leave on
+# their X nodes in each gap; a stand-in of plain capacitors and resistors read the term ten times
+# low. TAIL gets the DAC's output capacitance and a DC path in place of the pair.
+GAP_BLOCKS = """
+* SUPPLY, ENABLE, RANGE A
+VSUP VS 0 {vdd}
+RSUP VS VDD 1
+VEN ENS 0 {vdd}
+REN ENS EN 1k
+RRG 0 RANGE 1k
+
+* TANK STAND-IN
+.subckt gaptank VDD VSS TAIL LSEN LREF
+{tank}
+.ends gaptank
+XTANK VDD 0 TAIL LSEN LREF gaptank
+CDAC TAIL 0 200f
+RTL TAIL 0 100k
+VENV ENV 0 PWL({envelope})
+BLS LS M V = v(env)*cos(2*pi*{f}*time)
+BLR LR M V = -v(env)*cos(2*pi*{f}*time)
+RLS LS LSEN 10
+RLR LR LREF 10
+XLS LSEN VDD 0 coil lc=100n
+XLR LREF VDD 0 coil lc=100n
+VST STATE 0 PWL({states})
+
+* CLOCK PATH
+XCAPS LSEN LREF XS XR CP CN RANGE VDD 0 caps
+XCOMP VDD 0 EN CP CN LO LOB comp
+XMIXS XS LO LOB SOP SON VDD 0 mixsw
+XMIXR XR LOB LO ROP RON VDD 0 mixsw
+XLIN LSEN LREF LO LOB ROP RON RANGE VDD 0 lincomp
+
+* TIA INPUTS
+* Held at 0.6 V by sources through 0 V probes: the commutated capacitors form R_sc between the
+* inputs, so a virtual ground of finite impedance shunts the channel current.
+VPS SOP TI 0
+VPN SON TI 0
+VPRS ROP TI 0
+VPRN RON TI 0
+VTI TI 0 0.6
+"""
+
+
+def stand_in_tank(netlist_text):
+    """The osc subcircuit's body without its transistors: tank capacitors, shunt and wiring."""
+    body = []
+    for line in subckt(netlist_text, "osc"):
+        plain = [w for w in line.split() if "=" not in w]
+        kind = line[0].lower()
+        if kind == "m" or (kind == "x" and re.search(r"fet", plain[-1], re.I)):
+            continue
+        body.append(line)
+    if not any(ln[0].lower() == "c" or "cap_mim" in ln.lower() for ln in body):
+        raise FitError("osc subcircuit has no tank capacitors")
+    return "\n".join(body)
+
+
+def gap_deck(setting, codes):
+    """Equal coils, one state a tail code in CODES order at that code's node amplitude from the
+    oscillator run, all at code 8's f_exc. State boundaries fall on node peaks, where the coils'
+    current crosses zero: a step there leaves no DC current in the coils, which would take ~5 L/R
+    (0.12 us) to decay."""
+    f = [s for s in codes if s["code"] == 8][0]["f"]
+    levels = [0.5 * (abs(s["vs"]) + abs(s["vr"])) for s in codes]
+    ends = [GAP_FIRST + k * GAP_STATE for k in range(len(codes))]
+    edges = [math.floor(e * 2 * f + 0.5) / (2 * f) - 0.5e-9 for e in ends[:-1]]
+    env, st = [f"0 {levels[0]:.6g}"], ["0 0"]
+    for k, t in enumerate(edges):
+        env += [f"{t:.6g} {levels[k]:.6g}", f"{t + 1e-9:.6g} {levels[k + 1]:.6g}"]
+        st += [f"{t:.6g} {k}", f"{t + 1e-9:.6g} {k + 1}"]
+    tank = stand_in_tank(setting.netlist.read_text())
+    body = GAP_BLOCKS.format(vdd="{vdd}", tank=tank, envelope=" ".join(env), f=f"{f:.9g}",
+                             states=" ".join(st)) + CONTROL.format(body=f"""
+save v(vdd) v(lo) v(lob) v(lsen) v(lref) v(state) i(vps) i(vpn) i(vprs) i(vprn)
+tran {GAP_STEP} {ends[-1]} 0 {GAP_STEP}
+let is = i(vps) - i(vpn)
+let ir = i(vprs) - i(vprn)
+let lo_v = v(lo)
+let lob_v = v(lob)
+let vdd_v = v(vdd)
+wrdata gap.dat is ir lo_v lob_v vdd_v v(lsen) v(lref) v(state)
+""")
+    return deck(setting, "gap: clock path on a tank stand-in at the tail codes, equal coils", body,
+                ("benches/sensorhead.spice",))
+
+
+def gap_results(setting, caps, thetas, thetar):
+    """Each channel's clock-gap current at each code: the current into its TIA inputs less the
+    capacitor current that the node phasors and the clock phase measured there give."""
+    from meas import gap as gapmeas
+    try:
+        w = read_wrdata(setting.dir / "gap.dat", ("is", "ir", "lo_v", "lob_v", "vdd_v", "v(lsen)",
+                                                   "v(lref)", "v(state)"))
+        t = w["time"]
+        vdd = float(np.median(w["vdd_v"]))
+        spans = gapmeas.states(w)
+        out = []
+        for code, (t0, t1) in zip(CODES, spans):
+            ta, tb, edges = gapmeas.window(w, t0, t1)
+            i_s, i_r = gapmeas.currents(w, edges)
+            f, vs, vr = fitting.tank_phasors(t, w["v(lsen)"], w["v(lref)"], ta, tb)
+            phi, _, duty = lo_phase(t, w["lo_v"], w["lob_v"], w["v(lsen)"] - w["v(lref)"], vdd,
+                                    ta, tb)
+            rot_s = np.exp(1j * math.radians(phi - thetas))
+            rot_r = np.exp(1j * math.radians(phi - thetar))
+            cap_s = 4 * f * ((caps["cin"] * vs + caps["csoc"] * vr) * rot_s).real
+            cap_r = 4 * f * ((caps["cka"] * vs - caps["crefa"] * vr) * rot_r).real
+            if not 0.05 < i_r / cap_r < 20:
+                raise FitError(f"gap run, code {code}: the reference channel carries "
+                               f"{i_r / cap_r:.3g} of its capacitor current, dead or reversed")
+            out.append({"code": code, "ad": abs(vs - vr), "f": f, "phi": phi, "duty": duty,
+                        "is": i_s, "ir": i_r, "gap_s": i_s - cap_s, "gap_r": i_r - cap_r})
+    except MeasureError as exc:
+        raise FitError(f"gap run: {exc}") from None
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
 # FIT
 
 def fit_oscillator(codes, coils):
@@ -639,41 +770,74 @@ def fit(setting, jobs=JOBS):
     caps, _ = read_capacitors(setting.netlist.read_text(), setting.header.read_text())
     p.update(caps)
 
-    # oscillator and TIA runs
+    # BLOCK RUNS
+    # Two chains, one a worker: the coil states and the channel runs that replay them; the TIAs,
+    # the tail codes and the gap run at their amplitudes.
     rsc_guess = (1 / (118e6 * (p["cin"] + p["csoc"])), 1 / (118e6 * (p["crefa"] + p["cka"])))
-    run_all([(run, (setting, "osc_coils", osc_coils_deck(setting), ["osc_coils.dat"])),
-             (run, (setting, "osc_codes", osc_codes_deck(setting), ["osc_codes.dat"])),
-             (run, (setting, "tia", tia_deck(setting, *rsc_guess),
-                    ["tia_s.dat", "tia_r.dat", "tia_idle.dat"], True))], jobs)
-    codes = osc_codes_results(setting)
-    coils = osc_coils_results(setting)
+
+    def coil_chain():
+        run(setting, "osc_coils", osc_coils_deck(setting), ["osc_coils.dat"])
+        coils = osc_coils_results(setting)
+        half = [s for s in coils if s["dl"] == FS / 2 and s["code"] == 8][0]
+        run(setting, "channels", channel_ac_deck(setting, half["f"]), [], True)
+        run(setting, "chanrun", channel_run_deck(setting, half["f"], half["means"],
+                                                 half["harmonics"]), ["chanrun.dat"], True)
+        return coils
+
+    def code_chain():
+        run(setting, "tia", tia_deck(setting, *rsc_guess),
+            ["tia_s.dat", "tia_r.dat", "tia_idle.dat"], True)
+        run(setting, "osc_codes", osc_codes_deck(setting), ["osc_codes.dat"])
+        codes = osc_codes_results(setting)
+        run(setting, "gap", gap_deck(setting, codes), ["gap.dat"], True)
+        return codes
+
+    coils, codes = run_all([(coil_chain, ()), (code_chain, ())], jobs)
+
+    # TANK AND TIA
     tank, figures = fit_oscillator(codes, coils)
     p.update(tank)
     p.update(tia_results(setting))
 
-    # channel runs at f_exc: frozen mixers for the input phase, switching for the share
+    # CHANNEL PHASE AND GAP TERM
     half = [s for s in coils if s["dl"] == FS / 2 and s["code"] == 8][0]
-    f = half["f"]
-    run_all([(run, (setting, "channels", channel_ac_deck(setting, f), [], True)),
-             (run, (setting, "chanrun", channel_run_deck(setting, f, half["means"],
-                                                         half["harmonics"]),
-                    ["chanrun.dat"], True))], jobs)
-    chan = channel_ac_results(setting, f, caps)
+    chan = channel_ac_results(setting, half["f"], caps)
     p.update({k: chan[k] for k in ("thetas", "thetar")})
+    gap = gap_results(setting, caps, p["thetas"], p["thetar"])
+    ad_gap = [g["ad"] for g in gap]
+    *terms, resid_s = fitting.fit_gap(ad_gap, [g["gap_s"] for g in gap])
+    p.update(zip(("igs0", "igs1", "igs2"), terms))
+    *terms, resid_r = fitting.fit_gap(ad_gap, [g["gap_r"] for g in gap])
+    p.update(zip(("igr0", "igr1", "igr2"), terms))
+
+    # CHANNEL SHARE
+    # The channel run's output holds the gap term at its own amplitude, so the share is what is
+    # left once that term is taken out.
     measured = channel_run_results(setting)
     f, vs, vr, phi = measured["f"], measured["vs"], measured["vr"], measured["phi"]
     rot_s = np.exp(1j * math.radians(phi - p["thetas"]))
     rot_r = np.exp(1j * math.radians(phi - p["thetar"]))
     i_s = 4 * f * ((p["cin"] * vs + p["csoc"] * vr) * rot_s).real
     i_r = 4 * f * ((p["cka"] * vs - p["crefa"] * vr) * rot_r).real
-    p["gs"] = (measured["vos"] - p["voffs"]) / (p["rts"] * i_s)
-    p["gr"] = (measured["vor"] - p["voffr"]) / (p["rtr"] * i_r)
+    ad_run = abs(vs - vr)
+    p["gs"] = ((measured["vos"] - p["voffs"]) / p["rts"] - gap_current(p, "s", ad_run)) / i_s
+    p["gr"] = ((measured["vor"] - p["voffr"]) / p["rtr"] - gap_current(p, "r", ad_run)) / i_r
     # A share far from 1 is a channel that does not carry its capacitors' current (a 171 fF
     # curvature capacitor behind its range switch reads 0.5); the model keeps it, so the rows
     # see it. Only a dead, reversed or garbled run stops the fit.
     for k in ("gs", "gr"):
         if not (math.isfinite(p[k]) and 0.05 < p[k] < 20):
             raise FitError(f"channel share {k} = {p[k]:.3g}: the channel run is dead, reversed or garbled")
+
+    for g, rs, rr in zip(gap, resid_s, resid_r):
+        tag = f"c{g['code']}"
+        figures[f"gap_s_{tag}_pct"] = 100 * g["gap_s"] / g["ir"]
+        figures[f"gap_r_{tag}_pct"] = 100 * g["gap_r"] / g["ir"]
+        figures[f"gap_fit_s_{tag}_pct"] = 100 * rs / g["ir"]
+        figures[f"gap_fit_r_{tag}_pct"] = 100 * rr / g["ir"]
+        figures[f"ad_gap_{tag}_v"] = g["ad"]
+        figures[f"phi_gap_{tag}_deg"] = g["phi"]
+        figures[f"duty_gap_{tag}_pct"] = g["duty"]
 
     code8 = [s for s in codes if s["code"] == 8][0]
     code0 = [s for s in codes if s["code"] == 0][0]

@@ -145,3 +145,18 @@ def pole(freqs, z):
     target = mag[0] / math.sqrt(2)
     fp = math.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
     return z0, fp
+
+
+def fit_gap(ad, current):
+    """g0, g1 and g2 of I_gap = g0 + g1 A_d + g2 A_d^2, least squares over the codes. Returns
+    (g0, g1, g2, each code's residual in A)."""
+    ad = np.asarray(ad, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(ad) < 3 or ad.shape != current.shape:
+        raise FitError("gap fit needs three codes or more")
+    if np.ptp(ad) < 0.1 * ad.max():
+        raise FitError("gap fit: the codes' amplitudes lie within 10% of each other")
+    if not np.all(np.isfinite(current)):
+        raise FitError("gap fit: a current is not finite")
+    g2, g1, g0 = np.polyfit(ad, current, 2)
+    return float(g0), float(g1), float(g2), current - (g0 + g1 * ad + g2 * ad * ad)
