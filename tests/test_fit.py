@@ -21,8 +21,10 @@ CARD = {"lscale": 100e-9, "q": 20, "fq": 126e6, "cpin": 0.3e-12, "lbond": 1.5e-9
         "asat": 2.63, "rp": 2720, "i0": 526e-6, "istep": 110e-6, "ibnom": 10e-6, "rib": 90e3,
         "cin": 523e-15, "csoc": 523e-15, "crefa": 26e-15, "crefb": 104e-15, "cka": 2.25e-15,
         "ckb": 9e-15, "phi8": 13.2, "phi0": 19.7, "a8": 1.87, "a0": 0.87, "thetas": 1.2,
-        "thetar": 0.06, "gs": 0.995, "gr": 1.003, "rts": 9974, "rtr": 9982, "fps": 3e6,
+        "thetar": 0.06, "gs": 0.995, "gr": 1.003, "igs0": -1.3e-8, "igs1": 7.2e-8, "igs2": -1.4e-8,
+        "igr0": 3.7e-8, "igr1": 5.7e-8, "igr2": 1e-8, "rts": 9974, "rtr": 9982, "fps": 3e6,
         "fpr": 3.3e6, "voffs": 0.0, "voffr": 0.0, "vcm": 0.6}
+NO_GAP = {"igs0": 0.0, "igs1": 0.0, "igs2": 0.0, "igr0": 0.0, "igr1": 0.0, "igr2": 0.0}
 
 
 def sine_run(f, vs, vr, cycles=30, pts=200):
@@ -126,7 +128,7 @@ def test_model_ratio_at_half_scale():
     # ideal parts: D = Cin (|Vs| - |Vr|) / (Cref |Vr|) = 20 x 0.025 = 0.5
     p = dict(CARD, cpin=0.0, lbond=0.0, q=1e9, cns=0.0, cnr=0.0, gns=0.0, gnr=0.0, cka=0.0,
              cin=500e-15, csoc=500e-15, crefa=25e-15, phi8=0.0, phi0=0.0, thetas=0.0,
-             thetar=0.0, gs=1.0, gr=1.0, rts=1e4, rtr=1e4)
+             thetar=0.0, gs=1.0, gr=1.0, rts=1e4, rtr=1e4, **NO_GAP)
     assert tank.ratio(p, 1.025, 1.0)["d"] == pytest.approx(0.5, rel=1e-6)
     assert tank.ratio(p, 1.0, 1.0)["d"] == pytest.approx(0.0, abs=1e-9)
 
@@ -162,6 +164,79 @@ def test_split_of_wrong_sign_fails():
     states = [(f, 0.95, 0.92, 102.5e-9, 100e-9), (f, 0.93, 0.95, 97.5e-9, 100e-9)]
     with pytest.raises(FitError):
         fitting.fit_node_loads(states)
+
+
+# ------------------------------------------------------------------------------ clock-gap term
+GAP_CAPS = {"cin": 523e-15, "csoc": 523e-15, "crefa": 26e-15, "cka": 2.25e-15}
+
+
+def gap_run(path, gap_s, gap_r, amps=(0.43, 0.80, 0.92, 1.18), phi=18.0, f=118e6, sign_r=1.0):
+    """A gap.dat of four states at equal coils (node amplitudes amps): each channel's current is
+    its capacitor current at clock phase phi plus the given gap current of that state."""
+    step, state_time = 5e-12, 60e-9
+    t = np.arange(0, 4 * state_time + step / 2, step)
+    k = np.clip(np.floor(t / state_time), 0, 3).astype(int)
+    a = np.array(amps)[k]
+    x = 2 * np.pi * f * t
+    vdd = 1.8
+    lo = vdd * (((t - 0.75 / f - phi / 360 / f) * f) % 1.0 < 0.5)
+    rot_r = np.exp(1j * math.radians(phi - 0.06))
+    cap_r = 4 * f * ((GAP_CAPS["cka"] * a + GAP_CAPS["crefa"] * a) * rot_r).real
+    cols = {"time": t, "is": np.array(gap_s)[k], "ir": sign_r * cap_r + np.array(gap_r)[k],
+            "lo_v": lo, "lob_v": vdd - lo, "vdd_v": np.full_like(t, vdd),
+            "v(lsen)": a * np.sin(x), "v(lref)": -a * np.sin(x), "v(state)": k.astype(float)}
+    names = list(cols)
+    np.savetxt(path / "gap.dat", np.column_stack([cols[n] for n in names]), fmt="%.10e",
+               header=" ".join(names), comments="")
+    return 2 * np.array(amps)
+
+
+def test_gap_fit_recovers_known_term():
+    ad = np.array([0.87, 1.60, 1.85, 2.37])
+    g0, g1, g2, resid = fitting.fit_gap(ad, -1.3e-8 + 7.2e-8 * ad - 1.4e-8 * ad ** 2)
+    assert (g0, g1, g2) == pytest.approx((-1.3e-8, 7.2e-8, -1.4e-8), rel=1e-6)
+    assert np.max(np.abs(resid)) < 1e-15
+    with pytest.raises(FitError):
+        fitting.fit_gap(ad[:2], ad[:2])
+    with pytest.raises(FitError):
+        fitting.fit_gap([1.0, 1.01, 1.02], [1e-8, 2e-8, 3e-8])
+
+
+def test_known_gap_currents_read_back(tmp_path):
+    # a known offset at each code comes back as that channel's gap term, sign and all
+    gap_s = (40e-9, 68e-9, 74e-9, -82e-9)
+    gap_r = (90e-9, 150e-9, 170e-9, 220e-9)
+    ad = gap_run(tmp_path, gap_s, gap_r)
+    got = fit.gap_results(setting(tmp_path), GAP_CAPS, 1.2, 0.06)
+    assert [g["code"] for g in got] == list(fit.CODES)
+    assert [g["ad"] for g in got] == pytest.approx(ad, rel=1e-3)
+    assert [g["phi"] for g in got] == pytest.approx([18.0] * 4, abs=0.3)
+    assert [g["gap_s"] for g in got] == pytest.approx(gap_s, abs=1e-10)
+    assert [g["gap_r"] for g in got] == pytest.approx(gap_r, abs=2e-9)
+
+
+def test_reversed_reference_in_gap_run_fails(tmp_path):
+    # LO and LOB not swapped on the reference mixer: its current runs against its capacitors
+    gap_run(tmp_path, (0, 0, 0, 0), (0, 0, 0, 0), sign_r=-1.0)
+    with pytest.raises(FitError):
+        fit.gap_results(setting(tmp_path), GAP_CAPS, 1.2, 0.06)
+
+
+def test_gap_term_offsets_d_by_its_own_share():
+    # ideal parts at equal coils: D is exactly the sensor's gap current over the reference's
+    # current, and the sensor term with its sign swapped reads the same D negative
+    p = dict(CARD, cpin=0.0, lbond=0.0, q=1e9, cns=0.0, cnr=0.0, gns=0.0, gnr=0.0, cka=0.0,
+             cin=500e-15, csoc=500e-15, crefa=25e-15, phi8=0.0, phi0=0.0, thetas=0.0,
+             thetar=0.0, gs=1.0, gr=1.0, rts=1e4, rtr=1e4, **NO_GAP)
+    ref = tank.ratio(p, 1.0, 1.0)
+    known = dict(p, igs0=50e-9)
+    assert tank.ratio(known, 1.0, 1.0)["d"] == pytest.approx(50e-9 / ref["ir"], rel=1e-9)
+    swapped = dict(p, igs0=-50e-9)
+    assert tank.ratio(swapped, 1.0, 1.0)["d"] == pytest.approx(-50e-9 / ref["ir"], rel=1e-9)
+    slope = dict(p, igs1=30e-9, igs2=-5e-9)
+    ad = ref["ad"]
+    assert tank.ratio(slope, 1.0, 1.0)["d"] == \
+        pytest.approx((30e-9 * ad - 5e-9 * ad ** 2) / ref["ir"], rel=1e-9)
 
 
 # ------------------------------------------------------------------------------ bad input fails
