@@ -303,6 +303,14 @@ def corner_records(model, points, corner, series, failures):
                          "compare": compare(f"ratiometric D, range A, code {code}", t,
                                             float(d[code]),
                                             None if t is None else 100.0 * (d[code] - t))})
+        t0, t5 = tr.get("d_a_code0"), tr.get("d_a_code5")
+        moved = 100.0 * float(d[5] - d[0])
+        tr_moved = None if None in (t0, t5) else 100.0 * (t5 - t0)
+        recs.append({"group": "codes", "name": "D at code 5 less D at code 0, range A, +FS/2",
+                     "where": corner, "value": moved, "unit": "% FS",
+                     "compare": compare("ratiometric, range A, code 5 less code 0 (% FS)",
+                                        tr_moved, moved,
+                                        None if tr_moved is None else moved - tr_moved)})
         recs.append({"group": "codes", "name": "D over codes 0 to 15, range A, +FS/2, "
                      "largest minus smallest", "where": corner,
                      "value": 100.0 * float(d.max() - d.min()), "unit": "% FS", "compare": None})
@@ -472,6 +480,9 @@ def main(argv=None):
         f"against the nearest transistor figure, the ratiometric step from code 0 to 5.",
         "INL is the largest residual from the least-squares line, over its slope, in % of full "
         "scale.",
+        "Each card carries both channels' clock-gap current, fitted from a run of the clock path "
+        "at codes 0, 5, 8 and 15 (Verilog-A model, section Fit), so D over the codes "
+        "holds the gap term as well as the clock phase and the split.",
     ]
     if os.path.isfile(osdi) and not n:
         notes.append("Seeded ratiometric spread: not done, because the model folder holds no cards "
