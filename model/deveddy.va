@@ -45,12 +45,11 @@ module deveddy_va(VDD, VSS, IBIAS, EN, RANGE, B3, B2, B1, B0, LSEN, LREF, VOSP, 
     parameter real thetar = 0 from (-90:90);
     parameter real gs = 1 from (0:inf);            // share of the demodulated current, switching
     parameter real gr = 1 from (0:inf);
+    parameter real phig = 0 from (-45:45);         // deg, the mixers switch ahead of LO
     parameter real igs0 = 0;                       // clock-gap current at the sensor input, A
     parameter real igs1 = 0;                       // A/V
     parameter real igs2 = 0;                       // A/V^2
-    parameter real igr0 = 0;
-    parameter real igr1 = 0;
-    parameter real igr2 = 0;
+    parameter real igr0 = 0;                       // at the reference input, A
     parameter real rts = 10e3 from (0:inf);        // V(VOSP,VOSN) per demodulated amp
     parameter real rtr = 10e3 from (0:inf);
     parameter real fps = 3e6 from (0:inf);
@@ -157,19 +156,20 @@ module deveddy_va(VDD, VSS, IBIAS, EN, RANGE, B3, B2, B1, B0, LSEN, LREF, VOSP, 
         phi = phi8 + (phi0 - phi8) * ln(max(ad, 1e-3) / a8) / ln(a0 / a8);
 
         // DEMODULATED CURRENTS
-        // 4 f Re{C V exp(j(phi - theta))} + I_gap; the reference mixer has LO and LOB swapped.
-        // I_gap = ig0 + ig1 A_d + ig2 A_d^2 is the DC current that the clock's gaps and duty
-        // leave at each channel's input. It stops with the clock, so EN gates it.
+        // 4 f Re{C V exp(j(phi - phig - theta))} + I_gap; the reference mixer has LO and LOB
+        // swapped. The clock's gaps leave a DC current I_gap at each channel's input, igs0 +
+        // igs1 A_d + igs2 A_d^2 at the sensor's and igr0 at the reference's, and they make both
+        // mixers switch phig ahead of the LO edges. I_gap stops with the clock, so EN gates it.
         cref = rng * crefb + (1 - rng) * crefa;
         ck = rng * ckb + (1 - rng) * cka;
-        phase_s = (phi - thetas) * `M_PI / 180;
-        phase_r = (phi - thetar) * `M_PI / 180;
+        phase_s = (phi - phig - thetas) * `M_PI / 180;
+        phase_r = (phi - phig - thetar) * `M_PI / 180;
         is = 4 * fexc * gs * ((cin * vsr + csoc * vrr) * cos(phase_s)
                               - (cin * vsi + csoc * vri) * sin(phase_s))
              + en * (igs0 + (igs1 + igs2 * ad) * ad);
         ir = 4 * fexc * gr * ((ck * vsr - cref * vrr) * cos(phase_r)
                               - (ck * vsi - cref * vri) * sin(phase_r))
-             + en * (igr0 + (igr1 + igr2 * ad) * ad);
+             + en * igr0;
 
         // CHANNELS
         // V(NS) + dV(NS)/dt / w_p = R_T I + V_off

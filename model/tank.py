@@ -54,10 +54,11 @@ def lo_phase(ad, phi8, phi0, a8, a0):
 
 
 def gap_current(p, channel, ad):
-    """The clock-gap current at a channel's input (channel "s" or "r"): ig0 + ig1 A_d +
-    ig2 A_d^2."""
-    return (p.get(f"ig{channel}0", 0.0) + p.get(f"ig{channel}1", 0.0) * ad
-            + p.get(f"ig{channel}2", 0.0) * ad * ad)
+    """The clock-gap current at a channel's input: igs0 + igs1 A_d + igs2 A_d^2 for the sensor
+    (channel "s"), igr0 for the reference ("r")."""
+    if channel == "r":
+        return p.get("igr0", 0.0)
+    return p.get("igs0", 0.0) + (p.get("igs1", 0.0) + p.get("igs2", 0.0) * ad) * ad
 
 
 def ratio(p, lsen=1.025, lref=1.0, code=8, rng=0, ibias=None):
@@ -74,8 +75,8 @@ def ratio(p, lsen=1.025, lref=1.0, code=8, rng=0, ibias=None):
     phi = lo_phase(ad, p["phi8"], p["phi0"], p["a8"], p["a0"])
     cref = p["crefb"] if rng else p["crefa"]
     ck = p["ckb"] if rng else p["cka"]
-    rot_s = np.exp(1j * math.radians(phi - p["thetas"]))
-    rot_r = np.exp(1j * math.radians(phi - p["thetar"]))
+    rot_s = np.exp(1j * math.radians(phi - p.get("phig", 0.0) - p["thetas"]))
+    rot_r = np.exp(1j * math.radians(phi - p.get("phig", 0.0) - p["thetar"]))
     i_s = 4 * f * p.get("gs", 1.0) * ((p["cin"] * vs + p["csoc"] * vr) * rot_s).real
     i_r = 4 * f * p.get("gr", 1.0) * ((ck * vs - cref * vr) * rot_r).real
     i_s += gap_current(p, "s", ad)
