@@ -58,8 +58,8 @@ GAP_STEP = 5e-12
 FIXED = ("lscale", "q", "fq", "cpin", "lbond", "ibnom")
 CARD_ORDER = ("lscale", "q", "fq", "cpin", "lbond", "ct", "cns", "cnr", "gns", "gnr", "asat",
               "rp", "i0", "istep", "ibnom", "rib", "cin", "csoc", "crefa", "crefb", "cka", "ckb",
-              "phi8", "phi0", "a8", "a0", "thetas", "thetar", "gs", "gr", "igs0", "igs1", "igs2",
-              "igr0", "igr1", "igr2", "rts", "rtr", "fps", "fpr", "voffs", "voffr", "vcm")
+              "phi8", "phi0", "a8", "a0", "thetas", "thetar", "phig", "gs", "gr", "igs0", "igs1",
+              "igs2", "igr0", "rts", "rtr", "fps", "fpr", "voffs", "voffr", "vcm")
 
 
 class Setting:
@@ -670,8 +670,9 @@ wrdata gap.dat is ir lo_v lob_v vdd_v v(lsen) v(lref) v(state)
 
 
 def gap_results(setting, caps, thetas, thetar):
-    """Each channel's clock-gap current at each code: the current into its TIA inputs less the
-    capacitor current that the node phasors and the clock phase measured there give."""
+    """Each channel's current at each code beside the capacitor current that the node phasors and
+    the clock phase measured there give (cap), and that current's change per radian of the clock
+    running early (quad)."""
     from meas import gap as gapmeas
     try:
         w = read_wrdata(setting.dir / "gap.dat", ("is", "ir", "lo_v", "lob_v", "vdd_v", "v(lsen)",
@@ -686,18 +687,39 @@ def gap_results(setting, caps, thetas, thetar):
             f, vs, vr = fitting.tank_phasors(t, w["v(lsen)"], w["v(lref)"], ta, tb)
             phi, _, duty = lo_phase(t, w["lo_v"], w["lob_v"], w["v(lsen)"] - w["v(lref)"], vdd,
                                     ta, tb)
-            rot_s = np.exp(1j * math.radians(phi - thetas))
-            rot_r = np.exp(1j * math.radians(phi - thetar))
-            cap_s = 4 * f * ((caps["cin"] * vs + caps["csoc"] * vr) * rot_s).real
-            cap_r = 4 * f * ((caps["cka"] * vs - caps["crefa"] * vr) * rot_r).real
-            if not 0.05 < i_r / cap_r < 20:
+            # With equal coils V_s + V_r is ~3e-5 of A_d, below what the phasors resolve (0.1% of
+            # full scale in the sensor current), so the split is taken as symmetric here.
+            demod_s = 4 * f * (caps["cin"] - caps["csoc"]) * 0.5 * abs(vs - vr) * np.exp(
+                1j * math.radians(phi - thetas))
+            demod_r = 4 * f * (caps["cka"] * vs - caps["crefa"] * vr) * np.exp(
+                1j * math.radians(phi - thetar))
+            if not 0.05 < i_r / demod_r.real < 20:
                 raise FitError(f"gap run, code {code}: the reference channel carries "
-                               f"{i_r / cap_r:.3g} of its capacitor current, dead or reversed")
+                               f"{i_r / demod_r.real:.3g} of its capacitor current, dead or reversed")
             out.append({"code": code, "ad": abs(vs - vr), "f": f, "phi": phi, "duty": duty,
-                        "is": i_s, "ir": i_r, "gap_s": i_s - cap_s, "gap_r": i_r - cap_r})
+                        "is": i_s, "ir": i_r, "cap_s": demod_s.real, "cap_r": demod_r.real,
+                        "quad_s": demod_s.imag, "quad_r": demod_r.imag})
     except MeasureError as exc:
         raise FitError(f"gap run: {exc}") from None
     return out
+
+
+def fit_gap(gap):
+    """The clock's phase offset and both channels' gap currents from the gap run's codes.
+
+    The reference channel's current above its capacitors' follows the clock phase as if the mixers
+    switched phig ahead of the LO edges (within 0.002% of full scale at tt and ss_cold), and it
+    takes igr0 on top. The sensor channel sees the same offset at +FS/2, so phig goes into both
+    channels' phase, and the sensor's gap current with equal coils is what is left of its current."""
+    share, delta, igr0, resid_r = fitting.fit_clock_offset(
+        [g["cap_r"] for g in gap], [g["quad_r"] for g in gap], [g["ir"] for g in gap])
+    igs = [g["is"] - g["cap_s"] - delta * g["quad_s"] for g in gap]
+    *terms, resid_s = fitting.fit_gap([g["ad"] for g in gap], igs)
+    p = dict(zip(("igs0", "igs1", "igs2"), terms), igr0=igr0, phig=math.degrees(delta))
+    for g, i_gap, rs, rr in zip(gap, igs, resid_s, resid_r):
+        g.update(gap_s=i_gap, gap_r=g["ir"] - share * g["cap_r"] - delta * g["quad_r"],
+                 resid_s=rs, resid_r=rr)
+    return p, share
 
 
 # ---------------------------------------------------------------------------------------------
@@ -804,19 +826,16 @@ def fit(setting, jobs=JOBS):
     chan = channel_ac_results(setting, half["f"], caps)
     p.update({k: chan[k] for k in ("thetas", "thetar")})
     gap = gap_results(setting, caps, p["thetas"], p["thetar"])
-    ad_gap = [g["ad"] for g in gap]
-    *terms, resid_s = fitting.fit_gap(ad_gap, [g["gap_s"] for g in gap])
-    p.update(zip(("igs0", "igs1", "igs2"), terms))
-    *terms, resid_r = fitting.fit_gap(ad_gap, [g["gap_r"] for g in gap])
-    p.update(zip(("igr0", "igr1", "igr2"), terms))
+    terms, share_gap = fit_gap(gap)
+    p.update(terms)
 
     # CHANNEL SHARE
     # The channel run's output holds the gap term at its own amplitude, so the share is what is
     # left once that term is taken out.
     measured = channel_run_results(setting)
     f, vs, vr, phi = measured["f"], measured["vs"], measured["vr"], measured["phi"]
-    rot_s = np.exp(1j * math.radians(phi - p["thetas"]))
-    rot_r = np.exp(1j * math.radians(phi - p["thetar"]))
+    rot_s = np.exp(1j * math.radians(phi - p["phig"] - p["thetas"]))
+    rot_r = np.exp(1j * math.radians(phi - p["phig"] - p["thetar"]))
     i_s = 4 * f * ((p["cin"] * vs + p["csoc"] * vr) * rot_s).real
     i_r = 4 * f * ((p["cka"] * vs - p["crefa"] * vr) * rot_r).real
     ad_run = abs(vs - vr)
@@ -829,12 +848,13 @@ def fit(setting, jobs=JOBS):
         if not (math.isfinite(p[k]) and 0.05 < p[k] < 20):
             raise FitError(f"channel share {k} = {p[k]:.3g}: the channel run is dead, reversed or garbled")
 
-    for g, rs, rr in zip(gap, resid_s, resid_r):
+    figures["share_gap_r"] = share_gap
+    for g in gap:
         tag = f"c{g['code']}"
         figures[f"gap_s_{tag}_pct"] = 100 * g["gap_s"] / g["ir"]
         figures[f"gap_r_{tag}_pct"] = 100 * g["gap_r"] / g["ir"]
-        figures[f"gap_fit_s_{tag}_pct"] = 100 * rs / g["ir"]
-        figures[f"gap_fit_r_{tag}_pct"] = 100 * rr / g["ir"]
+        figures[f"gap_fit_s_{tag}_pct"] = 100 * g["resid_s"] / g["ir"]
+        figures[f"gap_fit_r_{tag}_pct"] = 100 * g["resid_r"] / g["ir"]
         figures[f"ad_gap_{tag}_v"] = g["ad"]
         figures[f"phi_gap_{tag}_deg"] = g["phi"]
         figures[f"duty_gap_{tag}_pct"] = g["duty"]

@@ -160,3 +160,22 @@ def fit_gap(ad, current):
         raise FitError("gap fit: a current is not finite")
     g2, g1, g0 = np.polyfit(ad, current, 2)
     return float(g0), float(g1), float(g2), current - (g0 + g1 * ad + g2 * ad * ad)
+
+
+def fit_clock_offset(cap, quad, current):
+    """share, delta (rad) and g0 of current = share cap + delta quad + g0, least squares over the
+    codes: a channel whose mixers switch delta ahead of the measured clock, plus a constant
+    current. cap is the capacitor current at the measured clock, quad its change per radian.
+    Returns (share, delta, g0, each code's residual in A)."""
+    cap = np.asarray(cap, dtype=float)
+    quad = np.asarray(quad, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(cap) < 4 or cap.shape != quad.shape or cap.shape != current.shape:
+        raise FitError("clock offset fit needs four codes or more")
+    if not (np.all(np.isfinite(current)) and np.all(cap > 0)):
+        raise FitError("clock offset fit: a current is not finite or a capacitor current not positive")
+    a = np.column_stack([cap, quad, np.ones_like(cap)])
+    (share, delta, g0), *_ = np.linalg.lstsq(a, current, rcond=None)
+    if not (0.05 < share < 20 and abs(delta) < math.radians(45)):
+        raise FitError(f"clock offset fit: share {share:.3g}, offset {math.degrees(delta):.3g} deg")
+    return float(share), float(delta), float(g0), current - a @ np.array([share, delta, g0])
