@@ -21,10 +21,10 @@ CARD = {"lscale": 100e-9, "q": 20, "fq": 126e6, "cpin": 0.3e-12, "lbond": 1.5e-9
         "asat": 2.63, "rp": 2720, "i0": 526e-6, "istep": 110e-6, "ibnom": 10e-6, "rib": 90e3,
         "cin": 523e-15, "csoc": 523e-15, "crefa": 26e-15, "crefb": 104e-15, "cka": 2.25e-15,
         "ckb": 9e-15, "phi8": 13.2, "phi0": 19.7, "a8": 1.87, "a0": 0.87, "thetas": 1.2,
-        "thetar": 0.06, "gs": 0.995, "gr": 1.003, "igs0": -1.3e-8, "igs1": 7.2e-8, "igs2": -1.4e-8,
-        "igr0": 3.7e-8, "igr1": 5.7e-8, "igr2": 1e-8, "rts": 9974, "rtr": 9982, "fps": 3e6,
+        "thetar": 0.06, "phig": 3.6, "gs": 0.964, "gr": 0.979, "igs0": 7.9e-9, "igs1": 2.7e-8,
+        "igs2": -2.2e-9, "igr0": -1.5e-10, "rts": 9974, "rtr": 9982, "fps": 3e6,
         "fpr": 3.3e6, "voffs": 0.0, "voffr": 0.0, "vcm": 0.6}
-NO_GAP = {"igs0": 0.0, "igs1": 0.0, "igs2": 0.0, "igr0": 0.0, "igr1": 0.0, "igr2": 0.0}
+NO_GAP = {"phig": 0.0, "igs0": 0.0, "igs1": 0.0, "igs2": 0.0, "igr0": 0.0}
 
 
 def sine_run(f, vs, vr, cycles=30, pts=200):
@@ -170,17 +170,20 @@ def test_split_of_wrong_sign_fails():
 GAP_CAPS = {"cin": 523e-15, "csoc": 523e-15, "crefa": 26e-15, "cka": 2.25e-15}
 
 
-def gap_run(path, gap_s, gap_r, amps=(0.43, 0.80, 0.92, 1.18), phi=18.0, f=118e6, sign_r=1.0):
-    """A gap.dat of four states at equal coils (node amplitudes amps): each channel's current is
-    its capacitor current at clock phase phi plus the given gap current of that state."""
+def gap_run(path, gap_s, gap_r, amps=(0.43, 0.80, 0.92, 1.18), phi=(18.0, 16.5, 16.5, 16.5),
+            early=0.0, f=118e6, sign_r=1.0):
+    """A gap.dat of four states at equal coils (node amplitudes amps, clock phases phi): the
+    reference carries its capacitor current with the mixers switching `early` degrees ahead of
+    the clock, and each channel the given gap current of that state."""
     step, state_time = 5e-12, 60e-9
     t = np.arange(0, 4 * state_time + step / 2, step)
     k = np.clip(np.floor(t / state_time), 0, 3).astype(int)
     a = np.array(amps)[k]
+    late = np.array(phi)[k]
     x = 2 * np.pi * f * t
     vdd = 1.8
-    lo = vdd * (((t - 0.75 / f - phi / 360 / f) * f) % 1.0 < 0.5)
-    rot_r = np.exp(1j * math.radians(phi - 0.06))
+    lo = vdd * (((t - 0.75 / f - late / 360 / f) * f) % 1.0 < 0.5)
+    rot_r = np.exp(1j * np.radians(late - early - 0.06))
     cap_r = 4 * f * ((GAP_CAPS["cka"] * a + GAP_CAPS["crefa"] * a) * rot_r).real
     cols = {"time": t, "is": np.array(gap_s)[k], "ir": sign_r * cap_r + np.array(gap_r)[k],
             "lo_v": lo, "lob_v": vdd - lo, "vdd_v": np.full_like(t, vdd),
@@ -202,17 +205,30 @@ def test_gap_fit_recovers_known_term():
         fitting.fit_gap([1.0, 1.01, 1.02], [1e-8, 2e-8, 3e-8])
 
 
-def test_known_gap_currents_read_back(tmp_path):
-    # a known offset at each code comes back as that channel's gap term, sign and all
+def test_clock_offset_fit_recovers_known_offset():
+    cap = np.array([5.6e-6, 10.3e-6, 11.9e-6, 15.2e-6])
+    quad = cap * np.array([0.32, 0.29, 0.29, 0.28])
+    share, delta, g0, resid = fitting.fit_clock_offset(cap, quad, 0.99 * cap + 0.06 * quad + 4e-9)
+    assert (share, delta, g0) == pytest.approx((0.99, 0.06, 4e-9), rel=1e-6)
+    assert np.max(np.abs(resid)) < 1e-15
+    with pytest.raises(FitError):
+        fitting.fit_clock_offset(cap, quad, -cap)
+
+
+def test_known_gap_currents_and_offset_read_back(tmp_path):
+    # known offsets at each code come back as the sensor's gap term, sign and all, and a clock
+    # that the mixers run ahead of comes back as phig
     gap_s = (40e-9, 68e-9, 74e-9, -82e-9)
-    gap_r = (90e-9, 150e-9, 170e-9, 220e-9)
-    ad = gap_run(tmp_path, gap_s, gap_r)
+    ad = gap_run(tmp_path, gap_s, (5e-9,) * 4, early=4.0)
     got = fit.gap_results(setting(tmp_path), GAP_CAPS, 1.2, 0.06)
     assert [g["code"] for g in got] == list(fit.CODES)
     assert [g["ad"] for g in got] == pytest.approx(ad, rel=1e-3)
-    assert [g["phi"] for g in got] == pytest.approx([18.0] * 4, abs=0.3)
-    assert [g["gap_s"] for g in got] == pytest.approx(gap_s, abs=1e-10)
-    assert [g["gap_r"] for g in got] == pytest.approx(gap_r, abs=2e-9)
+    assert [g["phi"] for g in got] == pytest.approx([18.0, 16.5, 16.5, 16.5], abs=0.3)
+    p, share = fit.fit_gap(got)
+    assert p["phig"] == pytest.approx(4.0, abs=0.3)
+    assert share == pytest.approx(1.0, abs=0.01)
+    assert p["igr0"] == pytest.approx(5e-9, abs=2e-9)
+    assert [g["gap_s"] for g in got] == pytest.approx(gap_s, abs=1e-12)
 
 
 def test_reversed_reference_in_gap_run_fails(tmp_path):
@@ -237,6 +253,22 @@ def test_gap_term_offsets_d_by_its_own_share():
     ad = ref["ad"]
     assert tank.ratio(slope, 1.0, 1.0)["d"] == \
         pytest.approx((30e-9 * ad - 5e-9 * ad ** 2) / ref["ir"], rel=1e-9)
+    # a reference offset current scales D down by its share of the reference current
+    half = tank.ratio(p, 1.025, 1.0)
+    offset = dict(p, igr0=0.01 * half["ir"])
+    assert tank.ratio(offset, 1.025, 1.0)["d"] == pytest.approx(half["d"] / 1.01, rel=1e-9)
+
+
+def test_clock_offset_moves_both_channels_alike():
+    # the mixers switching ahead of the clock scale both channels' currents by the same
+    # cos(phi - phig) / cos(phi) where the split is real, so D stays
+    p = dict(CARD, cpin=0.0, lbond=0.0, q=1e9, cns=0.0, cnr=0.0, gns=0.0, gnr=0.0, cka=0.0,
+             phi8=20.0, phi0=20.0, thetas=0.0, thetar=0.0, **NO_GAP)
+    base = tank.ratio(p, 1.025, 1.0)
+    early = tank.ratio(dict(p, phig=4.0), 1.025, 1.0)
+    scale = math.cos(math.radians(16.0)) / math.cos(math.radians(20.0))
+    assert early["ir"] == pytest.approx(base["ir"] * scale, rel=1e-9)
+    assert early["d"] == pytest.approx(base["d"], rel=1e-6)
 
 
 # ------------------------------------------------------------------------------ bad input fails
