@@ -7,7 +7,7 @@ inductance as a control voltage, 1 V per 100 nH. EN, RANGE and B3..B0 are read a
 against VDD through smooth thresholds. IBIAS sinks the MCU's current through rib, so a tone on the
 10 uA source reaches the tail current.
 
-We use it for the records that are too long for transistors (doc/records.md) and hold it against
+We use it for the records that are too long for transistors (Model records) and hold it against
 one whole-circuit transient at each corner in CI (rows model_function and model_agreement).
 
 ## Equations
@@ -23,9 +23,36 @@ one whole-circuit transient at each corner in CI (rows model_function and model_
 - The LO's phase error is phi8 at code 8's amplitude a8 and phi0 at code 0's a0, interpolated in
   ln A_d.
 - Each channel demodulates its capacitor currents as phasors: I_s = 4 f gs Re{(cin V_s + csoc
-  V_r) e^(j(phi - thetas))} and I_r = 4 f gr Re{(ck V_s - cref V_r) e^(j(phi - thetar))}, where
-  cref and ck follow RANGE.
+  V_r) e^(j(phi - phig - thetas))} + I_gs and I_r = 4 f gr Re{(ck V_s - cref V_r) e^(j(phi -
+  phig - thetar))} + I_gr, where cref and ck follow RANGE.
+- The clock's gaps give two terms. Both mixers switch phig ahead of the LO edges, and each
+  channel's input carries a DC current, I_gs = igs0 + igs1 A_d + igs2 A_d^2 at the sensor and
+  I_gr = igr0 at the reference. EN gates the currents, because they stop with the clock.
 - Each output is V = rt I / (1 + s/(2 pi fp)) + voff around vcm, driven through rout (10 ohm).
+
+### Clock gaps
+
+The mixers switch break-before-make, and the charge that each opening switch leaves on its X
+node reaches the TIA inputs (Offset residual: what sets it, section Clock gaps). The gap run
+(next section) reads both channels at codes 0, 5, 8 and 15, and the data ask for two terms:
+
+- With equal coils the sensor channel carries a DC current of 0.54, 0.38 and 0.54% of full
+  scale at code 0 (tt, ss_cold, ff_hot), falling to 0.39, 0.32 and 0.33% at code 15. A straight
+  line in A_d left up to 0.02% of full scale (ss_cold, code 0), and the quadratic leaves under
+  0.005%.
+- The reference channel carries more than its capacitors give, 1.5% at code 0 and 1.4% at codes
+  5 to 15 at tt (4.1% and 3.3 to 3.5% at ss_cold). The excess follows tan(phi - thetar) within
+  0.002% of full scale, as if the mixers switched 3.6 deg (tt) and 4.5 deg (ss_cold) ahead of
+  the LO edges read at VDD/2. As a current on the reference alone it moved D from code 0 to 5 by
+  +0.35% of full scale at ss_cold. A copy of the gap run with the sensor coil at +FS/2 (ss_cold,
+  codes 0 and 5) showed the same excess in the sensor's signal current, 4.57% and 4.07% against
+  the reference's 4.15% and 3.50%. So phig goes into both channels' phase, where it leaves D
+  nearly alone, and the reference keeps only a constant igr0.
+
+At ff_hot the clock phase moves by less than a degree over the codes, so phig (8.3 deg there)
+is set loosely. Because it acts on both channels, it moves D's change from code 0 to 5 by 0.01
+to 0.03% of full scale at every corner. igr0 is -0.003, -0.09 and +0.03% of full scale at code
+0 (tt, ss_cold, ff_hot).
 
 gs and gr are not in the architecture's equations. They are each channel's share of its
 capacitor current once the mixers switch, taken from a channel run. A frozen-mixer .ac read the
@@ -45,6 +72,7 @@ compiles the model with OpenVAF. The block runs are listed below.
 | TIA: .ac and a transient, R_sc across the inputs | tia (opamp, Rf, Cf) | rts, rtr, fps, fpr; voffs, voffr, vcm |
 | Frozen mixers: .ac at f_exc, LO held high | caps, lincomp, mixsw, both TIAs; 300 ohm across CP/CN | thetas, thetar |
 | Channel run: the coil-state run's node waveforms at +FS/2 (mean and harmonics 1 to 5) | comp, caps, mixsw, lincomp, both TIAs | gs, gr |
+| Gap run: codes 0, 5, 8 and 15 with equal coils, each at its node amplitude from the tail-code run | caps, comp, mixsw, lincomp; the osc cell's tank without its pair, driven through 10 ohm; TIA inputs held at 0.6 V | phig, igs0..igs2, igr0 |
 | Netlist | caps (extracted), lincomp | cin, csoc, crefa, crefb, cka, ckb, by the kit's cap_mim_m3_1 formula |
 
 The comparator stays in the runs that set the split and the clock phase. A stand-in across CP/CN
@@ -52,50 +80,105 @@ moved the fitted node capacitance from 1.27 to 1.11 pF, and pure sines read the 
 because the comparator senses the capacitor current and so the tank's third harmonic three times
 over.
 
+The gap run is the gap-charge testbench's clock path at the model's own tail codes (Offset
+residual: what sets it, section The testbench). Its tank stand-in is the osc cell's body from the
+simulated netlist with the pair taken out, so the tank's common mode resonates with the coils
+and node capacitance as in the chip. It runs at code 8's f_exc with 5 ps steps, in states of
+90 ns (120 ns for the first, where the comparator starts), each read over its last 40 ns of whole
+LO cycles. The fit goes as follows:
+
+- The reference's current is fitted as a share of its capacitor current at the measured clock,
+  plus phig times that current's change per radian of clock offset, plus igr0 (least squares
+  over the four codes).
+- The sensor's gap current is its current less the capacitors' (cin - csoc) term, with the split
+  taken as symmetric. With equal coils V_s + V_r is about 3e-5 of A_d, which the phasors do not
+  resolve, and reading it put up to 0.1% of full scale of scatter into the term at ss_cold.
+  igs0..igs2 are its least squares quadratic over the four codes.
+- The channel run's outputs hold both terms at their own amplitude, so gs and gr are fitted with
+  the terms in place.
+
+A reference current that runs against its capacitors (LO and LOB not swapped, design review R1)
+stops the fit.
+
+The block runs go in two chains, one a worker. One has the coil states, then the frozen-mixer and
+channel runs that replay them. The other has the TIAs, the tail codes, then the gap run at their
+amplitudes. The gap run costs about 170 s of one core, and the second chain ends before the first
+and before the whole-circuit run at every corner, so a corner's wall time does not grow. CPU
+seconds of the run of commit bac3b2b (`signoff sim signoff/deveddy.toml model --corner
+tt,ss_cold,ff_hot`, the three corners sharing two cores):
+
+| Corner | Coil chain | Code chain | of which the gap run | Whole-circuit run |
+|---|---|---|---|---|
+| tt | 207 | 190 | 172 | 226 |
+| ss_cold | 214 | 196 | 171 | 238 |
+| ff_hot | 202 | 190 | 172 | 215 |
+
 The model bench (model/bench.py) runs the fit beside one whole-circuit transient at +FS/2, range
 A, code 8 (1 us, the kick start of the other benches). It prints the model's D as ratio_half
 and |D_model - D_transistors| in % of full scale as err_pct, and checks that the compiled model
-and the fit's own equations agree within 1e-4. It costs 170 to 290 s of one core a corner, the
-more when the machine is loaded.
+and the fit's own equations agree within 1e-4. Its wall time is that of the whole-circuit run,
+and it uses 610 to 650 s of CPU a corner in the run above (348 s at tt before the gap run,
+commit aba3ae4).
 
 ## Cards
 
-Fitted by `make model` on commit 586d908 (2026-12-20), nominal at each corner:
+Fitted by `signoff sim signoff/deveddy.toml model --corner tt,ss_cold,ff_hot` on commit bac3b2b
+(2026-12-21), nominal at each corner:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ct (pF) | 8.158 | 9.060 | 7.278 |
-| cns, cnr (pF) | 1.265, 1.265 | 1.448, 1.447 | 1.145, 1.145 |
-| gns, gnr (uS) | 62.2, 62.4 | 88.9, 88.8 | 47.1, 47.4 |
+| ct (pF) | 8.183 | 9.047 | 7.296 |
+| cns, cnr (pF) | 1.215, 1.214 | 1.472, 1.472 | 1.110, 1.108 |
+| gns, gnr (uS) | 51.9, 51.9 | 95.8, 95.8 | 44.9, 45.0 |
 | asat (V), rp (ohm) | 2.634, 2712 | 2.837, 2666 | 2.415, 2723 |
 | i0, istep (uA) | 523.4, 110.8 | 523.2, 110.2 | 521.6, 111.0 |
 | cin = csoc (fF) | 523.4 | 611.4 | 444.6 |
 | crefa, crefb (fF) | 26.05, 104.0 | 30.45, 121.6 | 22.11, 88.26 |
-| cka, ckb (fF) | 2.247, 8.989 | 2.975, 10.94 | 1.658, 7.299 |
-| phi8, phi0 (deg) | 13.17, 18.90 | 25.01, 32.84 | 3.90, 8.87 |
-| thetas, thetar (deg) | 1.18, 0.06 | 1.85, 0.16 | 0.94, 0.00 |
-| gs, gr | 0.984, 0.993 | 1.001, 1.012 | 1.007, 0.990 |
+| cka, ckb (fF) | 2.247, 8.989 | 2.975, 10.941 | 1.658, 7.299 |
+| phi8, phi0 (deg) | 13.43, 19.12 | 25.30, 33.11 | 4.18, 9.12 |
+| thetas, thetar (deg) | 1.34, 0.27 | 2.09, 0.44 | 1.08, 0.18 |
+| phig (deg) | 3.61 | 4.52 | 8.33 |
+| gs, gr | 0.963, 0.979 | 0.968, 0.980 | 1.004, 0.990 |
+| igs0 (nA), igs1 (nA/V), igs2 (nA/V^2) | 7.89, 27.47, -2.24 | -4.50, 34.08, -4.19 | 14.31, 17.00, -1.63 |
+| igr0 (nA) | -0.15 | -5.01 | 1.58 |
 | rts, rtr (kohm) | 9.974, 9.982 | 10.951, 10.959 | 8.851, 8.859 |
 | fps, fpr (MHz) | 2.99, 3.33 | 2.23, 2.49 | 4.32, 4.73 |
 
-In that run the model read D = 0.4972, 0.4976 and 0.5148 against the transistors' 0.4990,
-0.4956 and 0.5140 (tt, ss_cold, ff_hot), that is within 0.20% of full scale. The clean-clone CI
-run of 00075f5 gave the same cards and err_pct = 0.17, 0.20 and 0.09%.
+In that run the model read D = 0.4968, 0.4990 and 0.5158 against the transistors' 0.5016,
+0.4996 and 0.5144 (tt, ss_cold, ff_hot), so err_pct = 0.48, 0.06 and 0.14%.
 
 ## Limits of the model
 
 - It is held against the transistors at one point, +FS/2 in range A at code 8. gr is fitted in
   range A only. The records compare it with the five-step linearity runs: at the ends of range B
-  it is off by up to 1.4% of full scale (doc/records.md).
+  it is off by up to 1.4% of full scale (Model records).
 - A card holds nominal capacitors, since the netlist carries no mismatch. At a mismatch seed the
-  comparator's and the mixers' part of the residual is folded into gs and gr at the fitted point,
-  so cards fitted at the seeds do not reproduce the seeded residual.
-- The clock phase follows the amplitude only through phi8 and phi0. From code 0 to code 5 at
-  ss_cold the model moves D by 0.29% of full scale where the transistors move it by 0.73%, so
-  the bias-tone record is optimistic there.
+  gap run takes the comparator's and the mixers' mismatch, and Csoc/Cin's, into igs0..igs2, and
+  the rest of the residual is folded into gs and gr at the fitted point. The seeded cards have
+  not been held against the seeded residual since the gap run came in.
+- The clock phase follows the amplitude only through phi8 and phi0, which put it 0.7, 0.9 and
+  0.6 deg early at code 5 (tt, ss_cold, ff_hot) against the whole circuit's LO in the
+  ratiometric testbench.
 - Driving the channel run with one behavioural source per node in place of the series sine
   sources read the clock phase 1.7 deg lower at ss_cold. We have not found why; the series
   sources agree with the phase read in place within 0.3 deg and are the ones used.
+- From code 0 to code 5 the model moves D at +FS/2 by -0.22, -0.32 and -0.24% of full scale,
+  where the transistors move it by -0.34, -0.53 and +0.38% (table below). The gap terms moved the
+  model by -0.10, -0.03 and -0.14%. The gap run's stand-in has neither the pair's even-harmonic
+  drive of the tank's common mode (design review R16) nor the oscillator's own harmonics, and at
+  ff_hot the gap-charge testbench, which shares that stand-in, also reads the change with the
+  wrong sign (Offset residual: what sets it, section The change). The bias-tone record is
+  optimistic at every corner for the same reason.
+
+| Corner | D at code 0, model | transistors | D at code 5, model | transistors | Change, model (% FS) | transistors (% FS) |
+|---|---|---|---|---|---|---|
+| tt | 0.49957 | 0.50476 | 0.49735 | 0.50135 | -0.22 | -0.34 |
+| ss_cold | 0.50310 | 0.50801 | 0.49993 | 0.50266 | -0.32 | -0.53 |
+| ff_hot | 0.51871 | 0.50687 | 0.51637 | 0.51064 | -0.23 | +0.38 |
+
+Model cards of the run above, transistors from `signoff sim signoff/deveddy.toml ratiometric
+--corner tt,ss_cold,ff_hot` on commit 2f26271 (the circuit of aba3ae4), range A, +FS/2.
+
 
 ## Planted fault
 
