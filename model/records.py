@@ -480,9 +480,10 @@ def main(argv=None):
         f"against the nearest transistor figure, the ratiometric step from code 0 to 5.",
         "INL is the largest residual from the least-squares line, over its slope, in % of full "
         "scale.",
-        "Each card carries both channels' clock-gap current, fitted from a run of the clock path "
-        "at codes 0, 5, 8 and 15 (Verilog-A model, section Fit), so D over the codes "
-        "holds the gap term as well as the clock phase and the split.",
+        "Each card carries the clock's gap terms (both mixers switching phig ahead of the clock, "
+        "and a DC current at each channel's input), fitted from a run of the clock path at codes "
+        "0, 5, 8 and 15 (Verilog-A model, sections Clock gaps and Fit), so D over the codes holds "
+        "them as well as the clock phase and the split.",
     ]
     if os.path.isfile(osdi) and not n:
         notes.append("Seeded ratiometric spread: not done, because the model folder holds no cards "
