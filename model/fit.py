@@ -704,22 +704,32 @@ def gap_results(setting, caps, thetas, thetar):
     return out
 
 
+# A clock offset beyond this is no clock offset but a reference channel that does not carry its
+# capacitors' current in phase (a curvature capacitor behind its range switch read -87 deg). The
+# fit then holds phig at 0 and leaves the channel to gr, so the rows still get a figure.
+PHIG_LIMIT = 20.0
+
+
 def fit_gap(gap):
     """The clock's phase offset and both channels' gap currents from the gap run's codes.
 
     The reference channel's current above its capacitors' follows the clock phase as if the mixers
     switched phig ahead of the LO edges (within 0.002% of full scale at tt and ss_cold), and it
     takes igr0 on top. The sensor channel sees the same offset at +FS/2, so phig goes into both
-    channels' phase, and the sensor's gap current with equal coils is what is left of its current."""
-    share, delta, igr0, resid_r = fitting.fit_clock_offset(
-        [g["cap_r"] for g in gap], [g["quad_r"] for g in gap], [g["ir"] for g in gap])
+    channels' phase, and the sensor's gap current with equal coils is what is left of its current.
+    Returns (card parameters, figures)."""
+    cap, quad, i_r = ([g[k] for g in gap] for k in ("cap_r", "quad_r", "ir"))
+    share, delta, igr0, resid_r = fitting.fit_clock_offset(cap, quad, i_r)
+    raw = math.degrees(delta)
+    if abs(raw) > PHIG_LIMIT:
+        share, delta, igr0, resid_r = fitting.fit_clock_offset(cap, quad, i_r, offset=False)
     igs = [g["is"] - g["cap_s"] - delta * g["quad_s"] for g in gap]
     *terms, resid_s = fitting.fit_gap([g["ad"] for g in gap], igs)
     p = dict(zip(("igs0", "igs1", "igs2"), terms), igr0=igr0, phig=math.degrees(delta))
     for g, i_gap, rs, rr in zip(gap, igs, resid_s, resid_r):
         g.update(gap_s=i_gap, gap_r=g["ir"] - share * g["cap_r"] - delta * g["quad_r"],
                  resid_s=rs, resid_r=rr)
-    return p, share
+    return p, {"share_gap_r": share, "phig_fitted_deg": raw}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -826,7 +836,7 @@ def fit(setting, jobs=JOBS):
     chan = channel_ac_results(setting, half["f"], caps)
     p.update({k: chan[k] for k in ("thetas", "thetar")})
     gap = gap_results(setting, caps, p["thetas"], p["thetar"])
-    terms, share_gap = fit_gap(gap)
+    terms, gap_figures = fit_gap(gap)
     p.update(terms)
 
     # CHANNEL SHARE
@@ -848,7 +858,7 @@ def fit(setting, jobs=JOBS):
         if not (math.isfinite(p[k]) and 0.05 < p[k] < 20):
             raise FitError(f"channel share {k} = {p[k]:.3g}: the channel run is dead, reversed or garbled")
 
-    figures["share_gap_r"] = share_gap
+    figures.update(gap_figures)
     for g in gap:
         tag = f"c{g['code']}"
         figures[f"gap_s_{tag}_pct"] = 100 * g["gap_s"] / g["ir"]

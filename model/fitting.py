@@ -162,11 +162,11 @@ def fit_gap(ad, current):
     return float(g0), float(g1), float(g2), current - (g0 + g1 * ad + g2 * ad * ad)
 
 
-def fit_clock_offset(cap, quad, current):
+def fit_clock_offset(cap, quad, current, offset=True):
     """share, delta (rad) and g0 of current = share cap + delta quad + g0, least squares over the
     codes: a channel whose mixers switch delta ahead of the measured clock, plus a constant
     current. cap is the capacitor current at the measured clock, quad its change per radian.
-    Returns (share, delta, g0, each code's residual in A)."""
+    With offset False, delta is held at 0. Returns (share, delta, g0, each code's residual in A)."""
     cap = np.asarray(cap, dtype=float)
     quad = np.asarray(quad, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -174,8 +174,8 @@ def fit_clock_offset(cap, quad, current):
         raise FitError("clock offset fit needs four codes or more")
     if not (np.all(np.isfinite(current)) and np.all(cap > 0)):
         raise FitError("clock offset fit: a current is not finite or a capacitor current not positive")
-    a = np.column_stack([cap, quad, np.ones_like(cap)])
+    a = np.column_stack([cap, quad if offset else np.zeros_like(cap), np.ones_like(cap)])
     (share, delta, g0), *_ = np.linalg.lstsq(a, current, rcond=None)
-    if not (0.05 < share < 20 and abs(delta) < math.radians(45)):
-        raise FitError(f"clock offset fit: share {share:.3g}, offset {math.degrees(delta):.3g} deg")
+    if not 0.05 < share < 20:
+        raise FitError(f"clock offset fit: share {share:.3g}, the reference channel is dead or reversed")
     return float(share), float(delta), float(g0), current - a @ np.array([share, delta, g0])

@@ -213,6 +213,8 @@ def test_clock_offset_fit_recovers_known_offset():
     assert np.max(np.abs(resid)) < 1e-15
     with pytest.raises(FitError):
         fitting.fit_clock_offset(cap, quad, -cap)
+    share, delta, g0, _ = fitting.fit_clock_offset(cap, quad, 0.99 * cap + 4e-9, offset=False)
+    assert (share, delta, g0) == pytest.approx((0.99, 0.0, 4e-9), rel=1e-6, abs=1e-15)
 
 
 def test_known_gap_currents_and_offset_read_back(tmp_path):
@@ -224,9 +226,9 @@ def test_known_gap_currents_and_offset_read_back(tmp_path):
     assert [g["code"] for g in got] == list(fit.CODES)
     assert [g["ad"] for g in got] == pytest.approx(ad, rel=1e-3)
     assert [g["phi"] for g in got] == pytest.approx([18.0, 16.5, 16.5, 16.5], abs=0.3)
-    p, share = fit.fit_gap(got)
+    p, figures = fit.fit_gap(got)
     assert p["phig"] == pytest.approx(4.0, abs=0.3)
-    assert share == pytest.approx(1.0, abs=0.01)
+    assert figures["share_gap_r"] == pytest.approx(1.0, abs=0.01)
     assert p["igr0"] == pytest.approx(5e-9, abs=2e-9)
     assert [g["gap_s"] for g in got] == pytest.approx(gap_s, abs=1e-12)
 
