@@ -122,7 +122,9 @@ def main():
         fit.write_card(card, p)
         osdi = fit.compile_model(setting)
         d_model, vos, vor = model_ratio(setting, card, osdi)
-        d_python = ratio(p, LSEN_HALF, LREF)["d"]
+        # the deck's 10 Mohm beside the pin takes its share of the 10 uA, as in the block runs
+        pin = 10e-6 * 10e6 / (p["rib"] + 10e6)
+        d_python = ratio(p, LSEN_HALF, LREF, ibias=pin)["d"]
         if abs(d_python - d_model) > 1e-4:
             raise FitError(f"compiled model reads {d_model:.5f}, its equations {d_python:.5f}")
         d_tr, f_tr, amp_tr = transistor_ratio(setting)
