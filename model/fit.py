@@ -20,7 +20,7 @@ from meas.wave import read_wrdata
 
 from . import fitting
 from .capacitors import read_capacitors, subckt
-from .tank import FitError, APPLICATION, gap_current, ratio, split
+from .tank import FitError, APPLICATION, gap_current, ratio
 
 ROOT = Path(__file__).resolve().parent.parent
 VA = ROOT / "model" / "deveddy.va"
@@ -49,12 +49,10 @@ HARMONICS = 5
 
 # GAP RUN
 # the tail codes again on a tank stand-in with the clock path switching: states of GAP_STATE, the
-# first GAP_FIRST for the comparator's start. 10 ps steps read the sensor's term 0.05% of full
-# scale above 5 ps and its change from code 0 to 5 within 0.001%; the equal-coil channel run sets
-# the term's level.
+# first GAP_FIRST for the comparator's start, 5 ps largest step as the gap-charge bench has it
 GAP_FIRST = 120e-9
 GAP_STATE = 90e-9
-GAP_STEP = 10e-12
+GAP_STEP = 5e-12
 
 # card parameters that are set, not fitted: never printed as figures
 FIXED = ("lscale", "q", "fq", "cpin", "lbond", "ibnom")
@@ -520,7 +518,7 @@ def harmonic_source(name, node, f, mean, phasors):
     return "\n".join(lines)
 
 
-def channel_run_deck(setting, f, means, harmonics, tstop=CHANNEL_TIME, name="chanrun"):
+def channel_run_deck(setting, f, means, harmonics, tstop=CHANNEL_TIME):
     """Both channels switching on the comparator's own clock, the tank nodes driven through
     1 ohm with an oscillator run's waveforms: mean and harmonics as node_harmonics gives them.
     The harmonics matter to the clock: the comparator senses the capacitor current, which
@@ -547,18 +545,18 @@ save v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(lo) v(lob) v(vdd)
 tran 0.1n {tstop} 0 0.1n
 let vos = v(vosp)-v(vosn)
 let vor = v(vorp)-v(vorn)
-wrdata {name}.dat vos vor v(lsen) v(lref) v(lo) v(lob) v(vdd)
+wrdata chanrun.dat vos vor v(lsen) v(lref) v(lo) v(lob) v(vdd)
 """)
-    return deck(setting, f"{name}: comparator and both channels on an oscillator run's tank nodes",
+    return deck(setting, "chanrun: comparator and both channels on an oscillator run's tank nodes",
                 body,
                 ("cells/tia.spice", "benches/pins.spice"))
 
 
-def channel_run_results(setting, name="chanrun"):
+def channel_run_results(setting):
     """vos and vor at the end of the channel run (settled within 0.03% between the halves of the
     window), the node phasors and the clock phase there."""
     try:
-        w = read_wrdata(setting.dir / f"{name}.dat",
+        w = read_wrdata(setting.dir / "chanrun.dat",
                         ("vos", "vor", "v(lsen)", "v(lref)", "v(lo)", "v(lob)", "v(vdd)"))
         t = w["time"]
         tb = t[-1]
@@ -809,16 +807,9 @@ def fit(setting, jobs=JOBS):
     # the tail codes and the gap run at their amplitudes.
     rsc_guess = (1 / (118e6 * (p["cin"] + p["csoc"])), 1 / (118e6 * (p["crefa"] + p["cka"])))
 
-    coils_ready = concurrent.futures.Future()
-
     def coil_chain():
         run(setting, "osc_coils", osc_coils_deck(setting), ["osc_coils.dat"])
-        try:
-            coils = osc_coils_results(setting)
-        except FitError as exc:
-            coils_ready.set_exception(exc)
-            raise
-        coils_ready.set_result(coils)
+        coils = osc_coils_results(setting)
         half = [s for s in coils if s["dl"] == FS / 2 and s["code"] == 8][0]
         run(setting, "channels", channel_ac_deck(setting, half["f"]), [], True)
         run(setting, "chanrun", channel_run_deck(setting, half["f"], half["means"],
@@ -831,13 +822,8 @@ def fit(setting, jobs=JOBS):
         run(setting, "osc_codes", osc_codes_deck(setting), ["osc_codes.dat"])
         codes = osc_codes_results(setting)
         run(setting, "gap", gap_deck(setting, codes), ["gap.dat"], True)
-        equal = [s for s in coils_ready.result() if s["dl"] == 0 and s["code"] == 8][0]
-        run(setting, "chaneq", channel_run_deck(setting, equal["f"], equal["means"],
-                                                equal["harmonics"], name="chaneq"),
-            ["chaneq.dat"], True)
         return codes
 
-    # the coil chain goes first, so that with one worker the code chain finds its coil states
     coils, codes = run_all([(coil_chain, ()), (code_chain, ())], jobs)
 
     # TANK AND TIA
@@ -853,33 +839,18 @@ def fit(setting, jobs=JOBS):
     terms, gap_figures = fit_gap(gap)
     p.update(terms)
 
-    # CHANNEL SHARE AND GAP LEVEL
-    # The gap run's stand-in is driven by pure sines, and the sensor's gap current there is not
-    # the chip's at tt (0.43% of full scale at code 8, where the whole circuit reads D = 0.26%
-    # with equal coils). Its
-    # shape over the codes is kept, and its level and gs are set so that the model meets the
-    # channel runs at +FS/2 and with equal coils, both on the oscillator's own node waveforms.
-    # The equal-coil capacitor current is the model's own, since the measured V_s + V_r is below
-    # what the phasors resolve.
+    # CHANNEL SHARE
+    # The channel run's output holds the gap term at its own amplitude, so the share is what is
+    # left once that term is taken out.
     measured = channel_run_results(setting)
-    equal = channel_run_results(setting, "chaneq")
     f, vs, vr, phi = measured["f"], measured["vs"], measured["vr"], measured["phi"]
     rot_s = np.exp(1j * math.radians(phi - p["phig"] - p["thetas"]))
     rot_r = np.exp(1j * math.radians(phi - p["phig"] - p["thetar"]))
     i_s = 4 * f * ((p["cin"] * vs + p["csoc"] * vr) * rot_s).real
     i_r = 4 * f * ((p["cka"] * vs - p["crefa"] * vr) * rot_r).real
-    ad_run, ad_eq = abs(vs - vr), abs(equal["vs"] - equal["vr"])
-    w_eq = 2 * math.pi * equal["f"]
-    vs_eq, vr_eq = split(w_eq, 100e-9, 100e-9, p["cns"], p["cnr"], p["gns"], p["gnr"], ad_eq)
-    rot_eq = np.exp(1j * math.radians(equal["phi"] - p["phig"] - p["thetas"]))
-    i_eq = 4 * equal["f"] * ((p["cin"] * vs_eq + p["csoc"] * vr_eq) * rot_eq).real
-    y_half = (measured["vos"] - p["voffs"]) / p["rts"] - gap_current(p, "s", ad_run)
-    y_eq = (equal["vos"] - p["voffs"]) / p["rts"] - gap_current(p, "s", ad_eq)
-    p["gs"] = (y_half - y_eq) / (i_s - i_eq)
-    level = y_half - p["gs"] * i_s
-    p["igs0"] += level
+    ad_run = abs(vs - vr)
+    p["gs"] = ((measured["vos"] - p["voffs"]) / p["rts"] - gap_current(p, "s", ad_run)) / i_s
     p["gr"] = ((measured["vor"] - p["voffr"]) / p["rtr"] - gap_current(p, "r", ad_run)) / i_r
-    figures.update({"gap_level_pct": 100 * level / i_r, "d_channel_equal": equal["vos"] / equal["vor"]})
     # A share far from 1 is a channel that does not carry its capacitors' current (a 171 fF
     # curvature capacitor behind its range switch reads 0.5); the model keeps it, so the rows
     # see it. Only a dead, reversed or garbled run stops the fit.
