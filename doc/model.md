@@ -98,31 +98,33 @@ LO cycles. The fit goes as follows:
   the terms in place.
 
 A reference current that runs against its capacitors (LO and LOB not swapped, design review R1)
-stops the fit.
+stops the fit. A clock offset beyond 20 deg is no clock offset but a reference channel that does
+not carry its capacitors' current in phase, so phig is then held at 0 and the channel is left to
+gr and igr0 (see Planted fault).
 
 The block runs go in two chains, one a worker. One has the coil states, then the frozen-mixer and
 channel runs that replay them. The other has the TIAs, the tail codes, then the gap run at their
-amplitudes. The gap run costs about 170 s of one core, and the second chain ends before the first
+amplitudes. The gap run costs 144 to 151 s of one core, and the second chain ends before the first
 and before the whole-circuit run at every corner, so a corner's wall time does not grow. CPU
-seconds of the run of commit bac3b2b (`signoff sim signoff/deveddy.toml model --corner
+seconds of the run of commit 68c1d15 (`signoff sim signoff/deveddy.toml model --corner
 tt,ss_cold,ff_hot`, the three corners sharing two cores):
 
 | Corner | Coil chain | Code chain | of which the gap run | Whole-circuit run |
 |---|---|---|---|---|
-| tt | 207 | 190 | 172 | 226 |
-| ss_cold | 214 | 196 | 171 | 238 |
-| ff_hot | 202 | 190 | 172 | 215 |
+| tt | 182 | 171 | 151 | 189 |
+| ss_cold | 183 | 169 | 144 | 210 |
+| ff_hot | 181 | 170 | 149 | 195 |
 
-The model bench (model/bench.py) runs the fit beside one whole-circuit transient at +FS/2, range
-A, code 8 (1 us, the kick start of the other benches). It prints the model's D as ratio_half
-and |D_model - D_transistors| in % of full scale as err_pct, and checks that the compiled model
-and the fit's own equations agree within 1e-4. Its wall time is that of the whole-circuit run,
-and it uses 610 to 650 s of CPU a corner in the run above (348 s at tt before the gap run,
-commit aba3ae4).
+The model bench (model/bench.py) runs the fit beside one whole-circuit transient at +FS/2, range A,
+code 8 (1 us, the kick start of the other benches). It prints the model's D as ratio_half and
+|D_model - D_transistors| in % of full scale as err_pct, and checks that the compiled model and the
+fit's own equations agree within 1e-4 at the pin current that the deck's 10 Mohm leaves. Its wall
+time is that of the whole-circuit run, and it uses 545 to 566 s of CPU a corner in the run above
+(348 s at tt before the gap run, commit aba3ae4).
 
 ## Cards
 
-Fitted by `signoff sim signoff/deveddy.toml model --corner tt,ss_cold,ff_hot` on commit bac3b2b
+Fitted by `signoff sim signoff/deveddy.toml model --corner tt,ss_cold,ff_hot` on commit 68c1d15
 (2026-12-21), nominal at each corner:
 
 | Parameter | tt | ss_cold | ff_hot |
@@ -172,17 +174,21 @@ In that run the model read D = 0.4968, 0.4990 and 0.5158 against the transistors
 
 | Corner | D at code 0, model | transistors | D at code 5, model | transistors | Change, model (% FS) | transistors (% FS) |
 |---|---|---|---|---|---|---|
-| tt | 0.49957 | 0.50476 | 0.49735 | 0.50135 | -0.22 | -0.34 |
-| ss_cold | 0.50310 | 0.50801 | 0.49993 | 0.50266 | -0.32 | -0.53 |
-| ff_hot | 0.51871 | 0.50687 | 0.51637 | 0.51064 | -0.23 | +0.38 |
+| tt | 0.4996 | 0.5048 | 0.4974 | 0.5013 | -0.22 | -0.34 |
+| ss_cold | 0.5031 | 0.5080 | 0.5000 | 0.5027 | -0.32 | -0.53 |
+| ff_hot | 0.5187 | 0.5069 | 0.5164 | 0.5106 | -0.24 | +0.38 |
 
-Model cards of the run above, transistors from `signoff sim signoff/deveddy.toml ratiometric
---corner tt,ss_cold,ff_hot` on commit 2f26271 (the circuit of aba3ae4), range A, +FS/2.
+Model cards of the run above (Model records), transistors from `signoff sim signoff/deveddy.toml
+ratiometric --corner tt,ss_cold,ff_hot` on commit 2f26271 (the circuit of aba3ae4), range A,
++FS/2.
 
 
 ## Planted fault
 
 tests/cases/cka_decimal_slip.patch enters lincomp's range-A curvature capacitor as 9.1 um squares
-in place of 0.91 um (171 fF in place of 2.25 fF). The fit reads the capacitor from the netlist
-and the channel run returns gr = 0.50, so the model follows the transistors down to D = 0.175 at
-tt (transistors 0.174), and row model_function catches it.
+in place of 0.91 um (171 fF in place of 2.25 fF). The fit reads the capacitor from the netlist.
+The gap run's reference current then follows no clock offset (the fit reads -87 deg), so phig is
+held at 0 and igr0 takes 16 uA, and the channel run returns gr = 0.31. The model follows the
+transistors down to D = 0.178 at tt (transistors 0.176, `signoff sim signoff/deveddy.toml model
+--corner tt` on a copy of commit 4ba002b with the patch applied), and row model_function catches
+it.
