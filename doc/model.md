@@ -152,8 +152,12 @@ In that run the model read D = 0.4968, 0.4990 and 0.5158 against the transistors
 ## Limits of the model
 
 - It is held against the transistors at one point, +FS/2 in range A at code 8. gr is fitted in
-  range A only. The records compare it with the five-step linearity runs: at the ends of range B
-  it is off by up to 1.4% of full scale (Model records).
+  range A only. The records compare it with the five-step linearity runs, where the worst of the
+  five D is off by 1.62 and 1.44% of full scale at tt (ranges A and B), 0.12 and 0.71% at ss_cold
+  and 1.66% at ff_hot in range B (Model records). At tt the gap run's sensor term at code 8 is
+  0.43% of full scale where the whole circuit reads D = 0.26% with equal coils, and the fit
+  takes the difference out of gs, so the slope comes out 1.4% low. An equal-coil channel run to
+  set the term's level read D = 0.74% itself, so it was not kept.
 - A card holds nominal capacitors, since the netlist carries no mismatch. At a mismatch seed the
   gap run takes the comparator's and the mixers' mismatch, and Csoc/Cin's, into igs0..igs2, and
   the rest of the residual is folded into gs and gr at the fitted point. The seeded cards have
