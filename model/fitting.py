@@ -145,3 +145,37 @@ def pole(freqs, z):
     target = mag[0] / math.sqrt(2)
     fp = math.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
     return z0, fp
+
+
+def fit_gap(ad, current):
+    """g0, g1 and g2 of I_gap = g0 + g1 A_d + g2 A_d^2, least squares over the codes. Returns
+    (g0, g1, g2, each code's residual in A)."""
+    ad = np.asarray(ad, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(ad) < 3 or ad.shape != current.shape:
+        raise FitError("gap fit needs three codes or more")
+    if np.ptp(ad) < 0.1 * ad.max():
+        raise FitError("gap fit: the codes' amplitudes lie within 10% of each other")
+    if not np.all(np.isfinite(current)):
+        raise FitError("gap fit: a current is not finite")
+    g2, g1, g0 = np.polyfit(ad, current, 2)
+    return float(g0), float(g1), float(g2), current - (g0 + g1 * ad + g2 * ad * ad)
+
+
+def fit_clock_offset(cap, quad, current, offset=True):
+    """share, delta (rad) and g0 of current = share cap + delta quad + g0, least squares over the
+    codes: a channel whose mixers switch delta ahead of the measured clock, plus a constant
+    current. cap is the capacitor current at the measured clock, quad its change per radian.
+    With offset False, delta is held at 0. Returns (share, delta, g0, each code's residual in A)."""
+    cap = np.asarray(cap, dtype=float)
+    quad = np.asarray(quad, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(cap) < 4 or cap.shape != quad.shape or cap.shape != current.shape:
+        raise FitError("clock offset fit needs four codes or more")
+    if not (np.all(np.isfinite(current)) and np.all(cap > 0)):
+        raise FitError("clock offset fit: a current is not finite or a capacitor current not positive")
+    a = np.column_stack([cap, quad if offset else np.zeros_like(cap), np.ones_like(cap)])
+    (share, delta, g0), *_ = np.linalg.lstsq(a, current, rcond=None)
+    if not 0.05 < share < 20:
+        raise FitError(f"clock offset fit: share {share:.3g}, the reference channel is dead or reversed")
+    return float(share), float(delta), float(g0), current - a @ np.array([share, delta, g0])

@@ -21,8 +21,10 @@ CARD = {"lscale": 100e-9, "q": 20, "fq": 126e6, "cpin": 0.3e-12, "lbond": 1.5e-9
         "asat": 2.63, "rp": 2720, "i0": 526e-6, "istep": 110e-6, "ibnom": 10e-6, "rib": 90e3,
         "cin": 523e-15, "csoc": 523e-15, "crefa": 26e-15, "crefb": 104e-15, "cka": 2.25e-15,
         "ckb": 9e-15, "phi8": 13.2, "phi0": 19.7, "a8": 1.87, "a0": 0.87, "thetas": 1.2,
-        "thetar": 0.06, "gs": 0.995, "gr": 1.003, "rts": 9974, "rtr": 9982, "fps": 3e6,
+        "thetar": 0.06, "phig": 3.6, "gs": 0.964, "gr": 0.979, "igs0": 7.9e-9, "igs1": 2.7e-8,
+        "igs2": -2.2e-9, "igr0": -1.5e-10, "rts": 9974, "rtr": 9982, "fps": 3e6,
         "fpr": 3.3e6, "voffs": 0.0, "voffr": 0.0, "vcm": 0.6}
+NO_GAP = {"phig": 0.0, "igs0": 0.0, "igs1": 0.0, "igs2": 0.0, "igr0": 0.0}
 
 
 def sine_run(f, vs, vr, cycles=30, pts=200):
@@ -126,7 +128,7 @@ def test_model_ratio_at_half_scale():
     # ideal parts: D = Cin (|Vs| - |Vr|) / (Cref |Vr|) = 20 x 0.025 = 0.5
     p = dict(CARD, cpin=0.0, lbond=0.0, q=1e9, cns=0.0, cnr=0.0, gns=0.0, gnr=0.0, cka=0.0,
              cin=500e-15, csoc=500e-15, crefa=25e-15, phi8=0.0, phi0=0.0, thetas=0.0,
-             thetar=0.0, gs=1.0, gr=1.0, rts=1e4, rtr=1e4)
+             thetar=0.0, gs=1.0, gr=1.0, rts=1e4, rtr=1e4, **NO_GAP)
     assert tank.ratio(p, 1.025, 1.0)["d"] == pytest.approx(0.5, rel=1e-6)
     assert tank.ratio(p, 1.0, 1.0)["d"] == pytest.approx(0.0, abs=1e-9)
 
@@ -162,6 +164,113 @@ def test_split_of_wrong_sign_fails():
     states = [(f, 0.95, 0.92, 102.5e-9, 100e-9), (f, 0.93, 0.95, 97.5e-9, 100e-9)]
     with pytest.raises(FitError):
         fitting.fit_node_loads(states)
+
+
+# ------------------------------------------------------------------------------ clock-gap term
+GAP_CAPS = {"cin": 523e-15, "csoc": 523e-15, "crefa": 26e-15, "cka": 2.25e-15}
+
+
+def gap_run(path, gap_s, gap_r, amps=(0.43, 0.80, 0.92, 1.18), phi=(18.0, 16.5, 16.5, 16.5),
+            early=0.0, f=118e6, sign_r=1.0):
+    """A gap.dat of four states at equal coils (node amplitudes amps, clock phases phi): the
+    reference carries its capacitor current with the mixers switching `early` degrees ahead of
+    the clock, and each channel the given gap current of that state."""
+    step, state_time = 5e-12, 60e-9
+    t = np.arange(0, 4 * state_time + step / 2, step)
+    k = np.clip(np.floor(t / state_time), 0, 3).astype(int)
+    a = np.array(amps)[k]
+    late = np.array(phi)[k]
+    x = 2 * np.pi * f * t
+    vdd = 1.8
+    lo = vdd * (((t - 0.75 / f - late / 360 / f) * f) % 1.0 < 0.5)
+    rot_r = np.exp(1j * np.radians(late - early - 0.06))
+    cap_r = 4 * f * ((GAP_CAPS["cka"] * a + GAP_CAPS["crefa"] * a) * rot_r).real
+    cols = {"time": t, "is": np.array(gap_s)[k], "ir": sign_r * cap_r + np.array(gap_r)[k],
+            "lo_v": lo, "lob_v": vdd - lo, "vdd_v": np.full_like(t, vdd),
+            "v(lsen)": a * np.sin(x), "v(lref)": -a * np.sin(x), "v(state)": k.astype(float)}
+    names = list(cols)
+    np.savetxt(path / "gap.dat", np.column_stack([cols[n] for n in names]), fmt="%.10e",
+               header=" ".join(names), comments="")
+    return 2 * np.array(amps)
+
+
+def test_gap_fit_recovers_known_term():
+    ad = np.array([0.87, 1.60, 1.85, 2.37])
+    g0, g1, g2, resid = fitting.fit_gap(ad, -1.3e-8 + 7.2e-8 * ad - 1.4e-8 * ad ** 2)
+    assert (g0, g1, g2) == pytest.approx((-1.3e-8, 7.2e-8, -1.4e-8), rel=1e-6)
+    assert np.max(np.abs(resid)) < 1e-15
+    with pytest.raises(FitError):
+        fitting.fit_gap(ad[:2], ad[:2])
+    with pytest.raises(FitError):
+        fitting.fit_gap([1.0, 1.01, 1.02], [1e-8, 2e-8, 3e-8])
+
+
+def test_clock_offset_fit_recovers_known_offset():
+    cap = np.array([5.6e-6, 10.3e-6, 11.9e-6, 15.2e-6])
+    quad = cap * np.array([0.32, 0.29, 0.29, 0.28])
+    share, delta, g0, resid = fitting.fit_clock_offset(cap, quad, 0.99 * cap + 0.06 * quad + 4e-9)
+    assert (share, delta, g0) == pytest.approx((0.99, 0.06, 4e-9), rel=1e-6)
+    assert np.max(np.abs(resid)) < 1e-15
+    with pytest.raises(FitError):
+        fitting.fit_clock_offset(cap, quad, -cap)
+    share, delta, g0, _ = fitting.fit_clock_offset(cap, quad, 0.99 * cap + 4e-9, offset=False)
+    assert (share, delta, g0) == pytest.approx((0.99, 0.0, 4e-9), rel=1e-6, abs=1e-15)
+
+
+def test_known_gap_currents_and_offset_read_back(tmp_path):
+    # known offsets at each code come back as the sensor's gap term, sign and all, and a clock
+    # that the mixers run ahead of comes back as phig
+    gap_s = (40e-9, 68e-9, 74e-9, -82e-9)
+    ad = gap_run(tmp_path, gap_s, (5e-9,) * 4, early=4.0)
+    got = fit.gap_results(setting(tmp_path), GAP_CAPS, 1.2, 0.06)
+    assert [g["code"] for g in got] == list(fit.CODES)
+    assert [g["ad"] for g in got] == pytest.approx(ad, rel=1e-3)
+    assert [g["phi"] for g in got] == pytest.approx([18.0, 16.5, 16.5, 16.5], abs=0.3)
+    p, figures = fit.fit_gap(got)
+    assert p["phig"] == pytest.approx(4.0, abs=0.3)
+    assert figures["share_gap_r"] == pytest.approx(1.0, abs=0.01)
+    assert p["igr0"] == pytest.approx(5e-9, abs=2e-9)
+    assert [g["gap_s"] for g in got] == pytest.approx(gap_s, abs=1e-12)
+
+
+def test_reversed_reference_in_gap_run_fails(tmp_path):
+    # LO and LOB not swapped on the reference mixer: its current runs against its capacitors
+    gap_run(tmp_path, (0, 0, 0, 0), (0, 0, 0, 0), sign_r=-1.0)
+    with pytest.raises(FitError):
+        fit.gap_results(setting(tmp_path), GAP_CAPS, 1.2, 0.06)
+
+
+def test_gap_term_offsets_d_by_its_own_share():
+    # ideal parts at equal coils: D is exactly the sensor's gap current over the reference's
+    # current, and the sensor term with its sign swapped reads the same D negative
+    p = dict(CARD, cpin=0.0, lbond=0.0, q=1e9, cns=0.0, cnr=0.0, gns=0.0, gnr=0.0, cka=0.0,
+             cin=500e-15, csoc=500e-15, crefa=25e-15, phi8=0.0, phi0=0.0, thetas=0.0,
+             thetar=0.0, gs=1.0, gr=1.0, rts=1e4, rtr=1e4, **NO_GAP)
+    ref = tank.ratio(p, 1.0, 1.0)
+    known = dict(p, igs0=50e-9)
+    assert tank.ratio(known, 1.0, 1.0)["d"] == pytest.approx(50e-9 / ref["ir"], rel=1e-9)
+    swapped = dict(p, igs0=-50e-9)
+    assert tank.ratio(swapped, 1.0, 1.0)["d"] == pytest.approx(-50e-9 / ref["ir"], rel=1e-9)
+    slope = dict(p, igs1=30e-9, igs2=-5e-9)
+    ad = ref["ad"]
+    assert tank.ratio(slope, 1.0, 1.0)["d"] == \
+        pytest.approx((30e-9 * ad - 5e-9 * ad ** 2) / ref["ir"], rel=1e-9)
+    # a reference offset current scales D down by its share of the reference current
+    half = tank.ratio(p, 1.025, 1.0)
+    offset = dict(p, igr0=0.01 * half["ir"])
+    assert tank.ratio(offset, 1.025, 1.0)["d"] == pytest.approx(half["d"] / 1.01, rel=1e-9)
+
+
+def test_clock_offset_moves_both_channels_alike():
+    # the mixers switching ahead of the clock scale both channels' currents by the same
+    # cos(phi - phig) / cos(phi) where the split is real, so D stays
+    p = dict(CARD, cpin=0.0, lbond=0.0, q=1e9, cns=0.0, cnr=0.0, gns=0.0, gnr=0.0, cka=0.0,
+             phi8=20.0, phi0=20.0, thetas=0.0, thetar=0.0, **NO_GAP)
+    base = tank.ratio(p, 1.025, 1.0)
+    early = tank.ratio(dict(p, phig=4.0), 1.025, 1.0)
+    scale = math.cos(math.radians(16.0)) / math.cos(math.radians(20.0))
+    assert early["ir"] == pytest.approx(base["ir"] * scale, rel=1e-9)
+    assert early["d"] == pytest.approx(base["d"], rel=1e-6)
 
 
 # ------------------------------------------------------------------------------ bad input fails
