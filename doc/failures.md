@@ -282,10 +282,20 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
 72. **Hand reruns of seeded decks drew other mismatch**: a copy of a sign-off deck run without
     SPICE_USERINIT_DIR misses signoff's .spiceinit (ngbehavior=hsa), and its mismatch draws differ.
     Fix: every hand rerun sets it to the run's spice folder.
+73. **A duty servo could not settle within a testbench state**: the servo that steered the latch
+    input from the filtered LO and LOB needed 400 to 600 ns to settle from the operating point and
+    again at each amplitude step. In the gap-charge testbench's 120 ns states the sensor share
+    drifted by about 5% of full scale at tt and the code-0 term read 5.5% at ff_hot. Fix: the
+    servo is removed, and the LO/LOB duty difference is left to matching.
+74. **The start-up node carried one clock line into one side of the signal path**: SU's line ran
+    over the LOB driver and took 0.47 fF from LOB and 0.20 fF from B2, but nothing from LO or A2,
+    and the weakly held SU coupled that into CP and XP (code-0 term 0.69% at tt, 0.74% at ff_hot).
+    Fix: SU runs down the axis between the driver lines, its holding device is three times wider,
+    and ENB reaches both lines alike (0.05% and 0.07%).
 
 ## Operating points and settling
 
-73. **The op-amp hints did not hold at ss_cold**: the operating-point hints carried the op-amps'
+75. **The op-amp hints did not hold at ss_cold**: the operating-point hints carried the op-amps'
     tt values (tail node 1.17 V against 1.33 V at ss_cold), and every top-level bench at ss_cold,
     and quad at tt and -40 C, fell back to a transient operating point. On op-only copies of the
     decks the sensor TIA's nodes at their ss_cold values let the direct Newton converge at ss_cold
@@ -297,12 +307,29 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     seed 5, and a NAND node at -0.12 V); a hint holding that seed's whole comparator lets it
     converge, no part of it does, and hints on the latch or the drivers alone made other seeds
     fall back.
-74. **The planted lincomp fault stopped the model's fit at ff_hot**: with 171 fF on LSEN the tank
+76. **The planted lincomp fault stopped the model's fit at ff_hot**: with 171 fF on LSEN the tank
     split beat by 2.1e-4 between the halves of the fit's window, against its 2e-4 settling test, so
     the fault run gave no figure and did not count as caught. Fix: the fault is aimed at a row on
     the fit alone at tt (model_fit_function), which reads D = 0.176 there and reruns no
     whole-circuit transient.
-75. **Two ff_hot residual runs fail the settling test by numerics**: seed 4 at code 0 and seed 6
+77. **Two ff_hot residual runs fail the settling test by numerics**: seed 4 at code 0 and seed 6
     at code 8 wander by ~50 uV with a ~300 ns period. Tighter reltol, trtol or steps of 0.05 ns
     settle both, and D moves by up to 0.3% of full scale between settings. Fix: none taken; the
     cheapest setting costs ~400 s of CI (doc/residual.md, Settling at ff_hot).
+
+## The model's clock-gap term
+
+78. **The reference's excess current first went on the reference alone**: the gap run's reference
+    channel carries more than its capacitors give (1.5% of full scale at code 0, tt, 4.1% at
+    ss_cold), and as a current on the reference alone it moved the model's D from code 0 to 5 by
+    +0.35% at ss_cold, the wrong way. The excess follows tan(phi - theta_r), and a deck copy with
+    the sensor coil at +FS/2 showed it in the sensor's signal current too. Fix: a clock offset
+    (phig) common to both channels, and a constant (igr0).
+79. **The sensor's gap term scattered by 0.1% of full scale when read from the node phasors**: with
+    equal coils V_s + V_r is ~3e-5 of the amplitude, below what the phasors resolve. Fix: the split
+    is taken as symmetric and only the (Cin - Csoc) term is taken out.
+80. **The planted lincomp fault stopped the fit**: its clock offset fit read -87 deg. Fix: beyond
+    20 deg, phig is held at 0 and the channel is left to gr and igr0.
+81. **Setting the sensor's gap level from an equal-coil channel run moved the model away**: that
+    run itself read D = 0.74% at tt where the whole circuit reads 0.26%. Fix: reverted; the level
+    comes from the gap run, and the slope it leaves 1.4% low at tt is stated in the model note.
