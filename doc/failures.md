@@ -315,7 +315,8 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
 77. **Two ff_hot residual runs fail the settling test by numerics**: seed 4 at code 0 and seed 6
     at code 8 wander by ~50 uV with a ~300 ns period. Tighter reltol, trtol or steps of 0.05 ns
     settle both, and D moves by up to 0.3% of full scale between settings. Fix: none taken; the
-    cheapest setting costs ~400 s of CI (doc/residual.md, Settling at ff_hot).
+    cheapest setting costs ~400 s of CI (the note "Offset residual: what sets it", section Settling
+    at ff_hot).
 
 ## The model's clock-gap term
 

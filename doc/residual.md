@@ -259,7 +259,7 @@ CP and XP at f_exc. On copies of the gap-charge deck at tt (commit aba3ae4) the 
 schematic read 0.001% of full scale, the extracted one with every mirror pair's couplings
 averaged -0.016%, and the extracted one with 20 fF added on SU 0.33%. SU now runs down the axis
 between the two driver lines, its holding device is three times wider, and ENB reaches both lines
-alike (commit 335256a; doc/comp.md):
+alike (commit 335256a; the comparator note, section Clock gaps and duty):
 
 | Corner | Sensor term at code 0 (% FS) | Change of D, code 0 to 5 (% FS) |
 |---|---|---|
