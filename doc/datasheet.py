@@ -20,6 +20,8 @@ SOURCES = {
     "extracted core": "comp, mixsw and caps extracted from their layout (capacitance only), every "
                       "other block as its schematic",
     "extracted": "the drawn block alone, extracted from its layout",
+    "extracted clock path": "comp, mixsw and caps extracted from their layout, lincomp as its "
+                            "schematic, the tank a stand-in of its capacitors and the coils",
     "schematic": "schematics only",
     "model": "the Verilog-A model, deveddy_va",
 }
@@ -315,7 +317,7 @@ def typical(values):
 
 
 def source(bench):
-    if bench == "model":
+    if bench in ("model", "model_fit"):
         return "model"
     judged = JUDGED.get(bench)
     if judged is None or judged not in SOURCES:

@@ -37,51 +37,59 @@ Two things set this circuit apart from the plain architecture:
 - lincomp adds k |V_s| (k = 0.09 of Cref) to the reference current with the sensor mixer's
   polarity. This cancels the bend that the nodes' capacitance puts into the split of the tank
   amplitude between the coils, and with it most of range B's INL and the gain error.
+- Each mixer switch has a half-width device on X gated by its inverse clock, which draws from X
+  the channel charge that the opening switch leaves there. The mixers switch break-before-make,
+  so X floats in the clock's two gaps, and without it a difference between the gaps turned into
+  offset at 4 to 7% of range-A full scale per degree; with it, 0.7% at tt. The note "Offset
+  residual: what sets it" (section Clock gaps) gives the mechanism and the runs.
 
 ## Results
 
 Every row's worst figure and where it fell, from the clean-clone CI run of `.ci/run` on commit
-00075f5 (2026-12-20, 8 cores): `make check`, that is the tests, the drawn core and its extraction,
-then `signoff run` on signoff/deveddy.toml (the whole circuit and the model) and, beside it, on
-comp, mixsw and caps (the drawn blocks alone). Verdicts: deveddy OPEN, comp OPEN, mixsw PASS, caps
-PASS. The planted faults were caught: a slipped decimal point in one Miller capacitor
-(tests/cases/miller_cap_typo.patch) by the stability row, a slipped decimal point in lincomp's
-range-A curvature capacitor (tests/cases/cka_decimal_slip.patch) by the model's function row (D at
-+FS/2 read 0.110 to 0.372 instead of 0.497 to 0.515), and a capacitor-array strip drawn one row low
-(tests/cases/cbal_row_slip.patch) by the Csoc/Cin row. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7
-V, -40 C, res and cap high), ff_hot (ff, 1.9 V, 85 C, res and cap low); "temp=" rows also ran at the
-other end of the temperature range. "Extracted core" means that the comparator, the mixers and the
-capacitor array were simulated as extracted from their layout (capacitance only) and every other
-block as its schematic; the model rows compare the fitted model with one such whole-circuit run. The
-table is written by doc/results_table.py from that run's spec/table.md files.
+5a8c135 (2026-12-21, 8 cores): `make check`, that is the drawn core and its extraction, then the
+tests and `signoff run` on signoff/deveddy.toml (the whole circuit and the model) and, beside it,
+on comp, mixsw and caps (the drawn blocks alone). Verdicts: deveddy OPEN, comp OPEN, mixsw PASS,
+caps PASS; 142 tests pass. The planted faults were caught: a slipped decimal point in one Miller
+capacitor (tests/cases/miller_cap_typo.patch) by the stability row, a slipped decimal point in
+lincomp's range-A curvature capacitor (tests/cases/cka_decimal_slip.patch) by the fitted model's
+function row at tt, and a capacitor-array strip drawn one row low (tests/cases/cbal_row_slip.patch)
+by the Csoc/Cin row. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high),
+ff_hot (ff, 1.9 V, 85 C, res and cap low); "temp=" rows also ran at the other end of the
+temperature range. "Extracted core" means that the comparator, the mixers and the capacitor
+array were simulated as extracted from their layout (capacitance only) and every other block as
+its schematic; "extracted clock path" is the gap-charge testbench (the same three blocks
+extracted, lincomp as its schematic, the tank a stand-in of its capacitors and the coils). The
+model rows compare the fitted model with one whole-circuit run. The table is written by
+doc/results_table.py from that run's spec/table.md files.
 
 | Row | Limit | Worst | Unit | Where | Status | Judged on |
 |---|---|---|---|---|---|---|
-| Start-up: tank reaches 90% of its final amplitude after EN rises, lowest bias code | at most 5 | 0.99939 | us | ss_cold temp=85 | met | extracted core |
-| Quadrature clock: phase error of the mixer clock, worst edge, lowest and highest bias code | at most 45 | 34.901 | deg | ss_cold temp=-40 | met | extracted core |
-| Quadrature clock, stretch: phase error at most 20 degrees | at most 20 | 34.901 | deg | ss_cold | missed (stretch) | extracted core |
+| Start-up: tank reaches 90% of its final amplitude after EN rises, lowest bias code | at most 5 | 0.99839 | us | ss_cold temp=85 | met | extracted core |
+| Quadrature clock: phase error of the mixer clock, worst edge, lowest and highest bias code | at most 45 | 35.475 | deg | ss_cold temp=-40 | met | extracted core |
+| Quadrature clock, stretch: phase error at most 20 degrees | at most 20 | 35.475 | deg | ss_cold | missed (stretch) | extracted core |
 | Offset compensation: ratio with equal coils, range A, before trim, in % of range A full scale | at most 10 |  | % |  | not measured | extracted core |
-| Ratiometric suppression: ratio change from code 0 to code 5 at half full scale, both ranges, in % of full scale | at most 1 |  | % |  | not measured | extracted core |
-| Linearity, range A: ratio INL over five steps, in % of full scale | at most 0.5 | 0.21073 | % | ss_cold | met | extracted core |
-| Linearity, range B: ratio INL over five steps, in % of full scale | at most 0.5 | 0.43443 | % | ss_cold | met | extracted core |
-| Linearity, range A, stretch: INL at most 0.1% of full scale | at most 0.1 | 0.21073 | % | ss_cold | missed (stretch) | extracted core |
-| Linearity, range B, stretch: INL at most 0.1% of full scale | at most 0.1 | 0.43443 | % | ss_cold | missed (stretch) | extracted core |
-| Noise: sensor-channel input current noise at 1 kHz, an estimate from .noise | at most 30 | 2.6153 | pA/rtHz | ff_hot | met | extracted core |
-| Power at typical, mid bias code (code 8) | at most 12 | 7.346 | mW | tt | met | extracted core |
-| Main function at typical: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.45, at most 0.55 | 0.4989 |  | tt | met | extracted core |
-| Main function at every corner: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.4, at most 0.6 | 0.51394 |  | ff_hot | met | extracted core |
+| Ratiometric suppression: ratio change from code 0 to code 5 at half full scale, both ranges, in % of full scale | at most 1 | 0.76084 | % | ff_hot | met | extracted core |
+| Linearity, range A: ratio INL over five steps, in % of full scale | at most 0.5 | 0.13529 | % | ss_cold | met | extracted core |
+| Linearity, range B: ratio INL over five steps, in % of full scale | at most 0.5 | 0.40215 | % | ss_cold | met | extracted core |
+| Linearity, range A, stretch: INL at most 0.1% of full scale | at most 0.1 | 0.13529 | % | ss_cold | missed (stretch) | extracted core |
+| Linearity, range B, stretch: INL at most 0.1% of full scale | at most 0.1 | 0.40215 | % | ss_cold | missed (stretch) | extracted core |
+| Noise: sensor-channel input current noise at 1 kHz, an estimate from .noise | at most 30 | 2.9596 | pA/rtHz | ff_hot | met | extracted core |
+| Power at typical, mid bias code (code 8) | at most 12 | 7.4599 | mW | tt | met | extracted core |
+| Main function at typical: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.45, at most 0.55 | 0.49947 |  | tt | met | extracted core |
+| Main function at every corner: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.4, at most 0.6 | 0.51466 |  | ff_hot | met | extracted core |
 | Phase margin of every TIA feedback loop, differential and common mode, with its real networks | at least 45 | 63.171 | deg | ff_hot | met | schematic |
-| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | 0.086483 | us | ff_hot | met | extracted |
-| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 | 0.19793 | % | ss_cold | met | model, against the extracted core |
-| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 | 0.51484 |  | ff_hot | met | model, against the extracted core |
+| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | 0.086502 | us | ff_hot | met | extracted |
+| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 | 0.22924 | % | ff_hot | met | model, against the extracted core |
+| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 | 0.51687 |  | ff_hot | met | model, against the extracted core |
 | Offset residual at the lowest bias code (code 0, range A full scale 36 mV), before trim (second review of the plan, case 2) | at most 10 |  | % |  | not measured | extracted core |
-| TIAs leave the latched state (inputs and outputs at VDD while unbiased) after EN rises (second review of the plan, case 1) | at most 2 | 1.5985 | us | ss_cold temp=-40 | met | extracted core |
+| Model equations fitted from the block runs alone: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 | 0.49895 |  | tt | met | model, fit alone |
+| TIAs leave the latched state (inputs and outputs at VDD while unbiased) after EN rises (second review of the plan, case 1) | at most 2 | 1.5987 | us | ss_cold temp=-40 | met | extracted core |
 | V(TAIL) before oscillation at code 0, within the DAC's compliance (design review R7) | at most 1.3 | 1.2204 | V | ss_cold temp=-40 | met | extracted core |
-| Tank current-limited at code 8, range B, +-FS: DAC compliance above the highest node peak (design review R3) | at least 0.2 | 0.27073 | V | ss_cold | met | extracted core |
-| Peak conduction current of the pad ESD diodes, range B, code 8, +-FS (design review R6) | at most 1 | 0.0040033 | uA | ff_hot | met | extracted core |
-| Comparator inputs CP and CN stay above -0.3 V at codes 0 and 15 (design review R8) | at least -0.3 | 0.26551 | V | ss_cold temp=-40 | met | extracted core |
-| Comparator inputs CP and CN stay below VDD + 0.3 V (2.0 V at the low supply) at codes 0 and 15 (design review R8) | at most 2 | 0.52289 | V | ff_hot temp=85 | met | extracted core |
-| Mixer clock duty cycle within 50 +- 2% at codes 0 and 15 (design review R15) | at most 2 | 0.89006 | % | ss_cold temp=-40 | met | extracted core |
+| Tank current-limited at code 8, range B, +-FS: DAC compliance above the highest node peak (design review R3) | at least 0.2 | 0.2715 | V | ss_cold | met | extracted core |
+| Peak conduction current of the pad ESD diodes, range B, code 8, +-FS (design review R6) | at most 1 | 0.0039922 | uA | ff_hot | met | extracted core |
+| Comparator inputs CP and CN stay above -0.3 V at codes 0 and 15 (design review R8) | at least -0.3 | 0.26603 | V | ss_cold temp=-40 | met | extracted core |
+| Comparator inputs CP and CN stay below VDD + 0.3 V (2.0 V at the low supply) at codes 0 and 15 (design review R8) | at most 2 | 0.52265 | V | ff_hot temp=85 | met | extracted core |
+| Mixer clock duty cycle within 50 +- 2% at codes 0 and 15 (design review R15) | at most 2 | 0.90914 | % | ss_cold temp=-40 | met | extracted core |
 | Tail DAC: each code's current within 3% of 520 uA + code x 109.3 uA, V(TAIL) 0.6 V to VDD - 0.35 V | at least -3, at most 3 | -2.117 | % | ff_hot | met | schematic |
 | Tail DAC still saturated at V(TAIL) = VDD - 0.35 V: current within 3% of its value at 0.8 V (design review R7) | at least -3, at most 3 | -1.5197 | % | ff_hot | met | schematic |
 | Op-amp DC gain with each output anywhere within 0.3..0.9 V | at least 74 | 75.344 | dB | ff_hot | met | schematic |
@@ -89,13 +97,17 @@ table is written by doc/results_table.py from that run's spec/table.md files.
 | Op-amp supply current, CMFB and bias included | at most 800 | 784.83 | uA | ff_hot | met | schematic |
 | Op-amp input offset, sigma over 8 mismatch seeds (design review R19) | at most 0.15 | 0.10437 | mV | ss_cold, sigma of 8 samples | met | schematic |
 | Op-amp systematic input offset (design review R5) | at least -0.2, at most 0.2 | -1.0445e-09 | mV | ff_hot | met | schematic |
-| Tank common mode at 2 f_exc, larger node, code 15 (design review R16) | at most 6 | 4.0915 | mV | ff_hot temp=-40 | met | extracted core |
-| Tank common mode at 4 f_exc, larger node, code 15 (design review R16) | at most 6 | 14.26 | mV | tt temp=-40 | missed | extracted core |
+| Tank common mode at 2 f_exc, larger node, code 15 (design review R16) | at most 6 | 4.2638 | mV | ff_hot temp=-40 | met | extracted core |
+| Tank common mode at 4 f_exc, larger node, code 15 (design review R16) | at most 6 | 13.369 | mV | tt temp=-40 | missed | extracted core |
 | Phase margin of the reference TIA's loops, differential and common mode, with its own input network | at least 45 | 58.675 | deg | ff_hot | met | schematic |
-| Pair headroom at the node peaks, code 8, range B, +-FS: V(TAIL) above the higher node (design review R3) | at least 0.2 | 0.026754 | V | ff_hot | missed | extracted core |
-| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | 44.99 | deg | ss_cold | missed | extracted |
-| LO duty cycle, worst case of the four drives | at least 48, at most 52 | 48.193 | % | ff_hot | met | extracted |
-| Supply current, largest of the four drives | at most 2 | 1.8652 | mA | ff_hot | met | extracted |
+| Pair headroom at the node peaks, code 8, range B, +-FS: V(TAIL) above the higher node (design review R3) | at least 0.2 | 0.0266 | V | ff_hot | missed | extracted core |
+| Clock-gap and duty term at code 0, sensor channel with equal coils, in % of code 0's full scale | at most 0.5 | 0.17992 | % | ss_cold | met | extracted clock path |
+| Change of D at +half full scale from code 0 to code 5, both channels' clock terms counted, in % of full scale | at most 0.2 | 0.13047 | % | ss_cold | met | extracted clock path |
+| LO and LOB with EN low, highest level | at most 0.1 | 9.1197e-05 | V | ff_hot | met | extracted clock path |
+| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | 45.271 | deg | ss_cold | missed | extracted |
+| LO duty cycle, worst case of the four drives | at least 48, at most 52 | 48.739 | % | ss_cold | met | extracted |
+| Supply current, largest of the four drives | at most 2 | 1.8743 | mA | ff_hot | met | extracted |
+| Largest capacitance difference of the slow node pairs OUTM/OUTP, LIM/LIP, LP/LM, PIP/PIN, XP/XN in the extracted cell: every extracted capacitor on a net plus its drain and source junctions (design review R24) | at most 0.2 | 0.122 | fF | tt | met | extracted |
 | Switch on-resistance, X to OP and X to ON, gate at VDD, nodes at 0.6 V, worse switch and direction | at most 40 | 34.222 | ohm | ss_cold | met | extracted |
 | Csoc/Cin after extraction, from the currents into XS at 126 MHz (design review R19) | at least -0.03, at most 0.03 | 0.0002053 | % | ss_cold | met | extracted |
 | Capacitance that LSEN and LREF each see at 126 MHz, their difference, worse range | at least -10, at most 10 | -0.19669 | fF | ff_hot | met | extracted |
@@ -113,64 +125,67 @@ the model records.
 
 Not met, each with its reason and attempts in signoff/pending:
 
-- residual and residual_code0: one of the 24 seeded runs is over the 10% limit (ff_hot seed 7,
-  23.7% of range-A full scale at code 0; the same seed reads 9.95% at tt), and four first states
-  did not settle within 0.1% of full scale; the other runs read at most 8.7% at code 0 and 4.0%
-  at code 8. The comparator's preamp and latch mismatch sets the worst seeds ("Offset residual:
-  what sets it", section With the drawn comparator). Before the comparator was drawn the worst of
-  the 24 runs was 3.6%. The datasheet lists every seed (section Seeded records). The worst seeds
-  are not resolved to better than about 1.5% of full scale: tt seed 7 read -9.3, -11.0, -10.0 and
-  -8.5% at code 0 with reltol 1e-3, 3e-4, 1e-4 and 5e-5 (failure note 57).
-- ratiometric: 0.16% of full scale at tt and 0.73% at ss_cold; no figure at ff_hot, where the
-  first state does not settle (the ratio beats by ~0.1% of full scale).
-- tank_cm_4f: the tank common mode at 4 f_exc reads 9 to 14 mV at code 15 against the 6 mV
+- residual and residual_code0: 23 of the 24 seeded runs read at most 2.63% of range-A full scale
+  at tt, 3.06% at ss_cold and 3.64% at ff_hot (code 0; code 8 at most 2.06%), against the 10%
+  limit. The run of ff_hot seed 3 has no figure: its code-8 state wanders by 0.155% of full scale
+  between the window's halves against the 0.1% settling test (D 0.83%; code 0 settles at 0.44%).
+  The wander is the simulator's (reltol 1e-4 resolves the outputs to ~60 uV); steps of 0.05 ns
+  settle it at 0.70%, but would cost some 400 s of CI ("Offset residual: what sets it", section
+  Settling at ff_hot). Three of the 24 runs (tt seed 5, ss_cold seeds 5 and 8) still take their
+  operating point from ngspice's transient fallback, which signoff notes (failure note 75).
+- tank_cm_4f: the tank common mode at 4 f_exc reads 8.6 to 13.4 mV at code 15 against the 6 mV
   budget, after four attempts.
 - pair_headroom: the pair keeps 27 to 47 mV above the node peaks at code 8; the tank is
   voltage-limited there since it was centre-tapped.
-- comp_phase (the drawn comparator alone): 45.0 deg at ss_cold, 0.33 V and 130 MHz, against the
-  38 deg budget; the whole circuit's phase row reads 34.9 deg.
+- comp_phase (the drawn comparator alone): 45.3 deg at ss_cold, 0.33 V and 130 MHz, against the
+  38 deg budget; the whole circuit's phase row reads 35.5 deg.
+- gap_seeded (`make gapseeds`, not part of CI): the clock-gap term over 8 seeds at tt reads a
+  sigma of 0.93% of full scale against 0.45% (2.2 sigma within 1%); the comparator's duty
+  mismatch explains about a third of it.
 
-The Verilog-A model (the note "Verilog-A model") is fitted at each corner from block runs and
-agrees with the whole circuit at +FS/2, range A, code 8, within 0.20% of full scale (tt 0.17%,
-ss_cold 0.20%, ff_hot 0.09%) in the run above.
+The Verilog-A model (the note "Verilog-A model") is fitted at each corner from block runs,
+now with each channel's clock-gap term from a gap run at codes 0, 5, 8 and 15, and agrees with
+the whole circuit at +FS/2, range A, code 8, within 0.23% of full scale (tt 0.05%, ss_cold 0.11%,
+ff_hot 0.23%) in the run above.
 
 The model records (`make records`, in the datasheet and its own note "Model records") sweep
 the Verilog-A model where the transistors are too slow for CI, each record held against a
-transistor point of the run above. They were made with the cards that the run's model bench
-fitted (tt, ss_cold, ff_hot) and with `make model MC=1` on commit 6a72d68 (cards at the 8 seeds
-of each corner; 5 of the 24 fits stopped because the tank split did not settle, and the records
-list them). In short:
+transistor point of the run above, with the cards that the run's model bench fitted. In short:
 
-- D at +FS/2, code 8, agrees with the transistors within 0.17% of full scale in range A and
-  0.59% in range B at every corner, but at the ends of range B it differs by 1.1% of full scale
-  (ss_cold, +FS) and 1.4% (ff_hot, -FS).
-- INL over 41 steps: 0.09 to 0.15% in range A and 0.47 to 0.53% in range B, against the
-  specification's 0.5% over five steps; the model's own five-step INL in range B is 0.35 to 0.39%.
-- D over codes 0 to 15 at +FS/2 spans 0.16 to 0.48% of full scale.
-- A 2 kHz tone of 7% on IBIAS is suppressed in D by 42 to 50 dB (the reference design reports
-  34 dB). The model moves D by 0.29% from code 0 to code 5 at ss_cold where the transistors move
-  it by 0.73%, so that corner's figure is optimistic.
-- The cards at the mismatch seeds give a ratiometric change of 0.13 to 0.71% of full scale, but
-  their offset residual misses the transistors' by up to 9.4% of full scale, often with the
-  opposite sign: a card holds nominal capacitors and folds the comparator's part of the residual
-  into the channel shares, so that record does not stand for the transistors.
+- D at +FS/2, code 8, agrees with the transistors within 0.22% of full scale in range A and
+  0.42% in range B at every corner.
+- INL over 41 steps: 0.09 to 0.15% in range A and 0.48 to 0.53% in range B, against the
+  specification's 0.5% over five steps.
+- D at codes 0 and 5 (range A, +FS/2) is held against the ratiometric runs: the model's D is off
+  by -0.39 and -0.23% of full scale at tt, -0.71 and -0.38% at ss_cold and +1.26 and +0.71% at
+  ff_hot, so its change from code 0 to 5 misses the transistors' by 0.16, 0.34 and 0.56%. At
+  ff_hot the two move D in opposite directions: the gap run's tank stand-in has neither the
+  pair's even-harmonic drive nor the oscillator's harmonics.
+- A 2 kHz tone of 7% on IBIAS is suppressed in D by 42 to 51 dB (the reference design reports
+  34 dB); the model's code-0-to-5 change is smaller than the transistors', so these figures are
+  optimistic.
+- Cards at the mismatch seeds (`make model MC=1`) were not refitted with the gap term, so the
+  records hold no seeded figures this time.
 
 Offsets are not ratiometric, so the ratiometric row was also run over the 8 mismatch seeds, as a
-record that gates nothing: up to 8.7% of full scale at tt on the seed with the largest residual
-("Corners beyond the locked ones", section Seeded ratiometric record). The crossed corners (ss with
+record that gates nothing: up to 8.7% of full scale at tt on the seed with the largest residual,
+on the circuit of commit 414c3bf, before the mixers and the comparator's clock path changed; it
+was not run again ("Corners beyond the locked ones", section Seeded ratiometric record). The crossed corners (ss with
 low passives, ff with the low supply, ff with high passives; `make crossed`) hold every row but
 the tank common mode at 4 f_exc and the drawn comparator's own phase (same note, section Crossed
 corners).
 
-CI time: clean-clone runs of `.ci/run` on 00075f5, ef5066e and 8ea0283 (the same checks and figures;
-ef5066e adds only documents, 8ea0283 a refactor of the fit's resampling) took 1517, 1758 and 1922 s
-on the 8 cores of this machine (`make check` 1501, 1746 and 1911 s). The same work thus spans 25 to
-32 minutes here, and the 30 minutes that the project aims at is not met reliably. The model bench
-adds about 200 s of one core a corner, and its planted fault runs it once more at every corner after
-the rest (125 to 184 s of the run's end). The 24 seeded residual runs are about 43% of the whole;
-making them cheaper moved their figures (failure notes 56 to 58). An earlier run on 140504a took
-1644 s while leaving the drawn blocks' configurations out (failure note 66); runs of the tree before
-the model took 1590 to 1760 s.
+CI time: the clean-clone run of `.ci/run` on 5a8c135 took 2197 s on the 8 cores of this machine
+(`make check` 2176 s), so the 30 minutes that the project aims at are not met. signoff's spec check
+of the whole circuit took 2008 s and its faults 163 s; the drawn blocks' configurations and the
+tests ran beside it. The spec check's runs add up to about 14,900 s of one core (kept 93% of the
+cores busy): the 24 seeded residual runs 5,360 s, lin_a and lin_b 3,690 s, ratiometric 1,530 s,
+quad and startup at their three temperatures 1,880 s, the model bench and the fit 940 s of wall
+time on up to three cores a corner, comp_start 730 s and the gap-charge testbench 490 s. So even
+a perfect packing of the cores would take 31 minutes. The fault on lincomp now reruns one fit at
+tt; it used to rerun the model bench, whole-circuit transient included, at every corner. Earlier clean-clone runs took 1517 to 1922 s on 00075f5, ef5066e and 8ea0283, before the
+gap-charge testbench, the mixers' and the comparator's new devices and the model's gap run.
+Making the 24 seeded residual runs cheaper moved their figures (failure notes 56 to 58).
 
 ## Use
 
@@ -178,8 +193,8 @@ Two commands:
 
     .ci/run              # what CI runs: checks that the machine's tools are there, installs the
                          # Python packages of requirements.txt in a venv, then runs make check
-    make check           # the test command: the tests, the drawn core and its extraction, then
-                         # `signoff run` on each configuration in signoff/
+    make check           # the test command: the drawn core and its extraction, then the tests
+                         # and `signoff run` on each configuration in signoff/, side by side
 
 While designing: `make typ RANGE=A` (the whole circuit at typical: both baseband outputs and D at
 the five steps), `make layout` (GDS of comp, mixsw and caps in build/gds), `make pex` (their Magic
@@ -187,6 +202,7 @@ extraction matched by netgen, fingers merged into one device each for the whole-
 `make layout-png`, `make tables` and `make sizing` (gm/ID and delay tables, first-cut sizes),
 `make corners [MC=1]` (the benches at tt, ss_cold and ff_hot; MC=1 adds the 8 mismatch seeds),
 `make crossed` (each block's shortest bench at the corners that cross the locked ones), `make
+gapseeds` (the gap-charge testbench over the 8 seeds at three corners, row gap_seeded), `make
 test`, and from the last `signoff run`: `make plots`, `make records` (model records held against
 its transistor figures) and `make datasheet` (RUN= names the run's folder, COMMIT= and DATE= the
 run's commit and date, which signoff does not keep; the generator checks the commit against the

@@ -58,7 +58,8 @@ The specification's ratiometric row is nominal, and offsets are not ratiometric,
 the ratiometric testbench over the 8 mismatch seeds (`make corners MC=1 BENCHES=ratiometric`,
 corners/seeded.toml: tt in one run, ss_cold and ff_hot in a second). The figures are the ratio
 change from code 0 to code 5 at +FS/2, in % of range-B full scale, on the circuit
-of commit 414c3bf, which later commits leave unchanged. This record gates nothing.
+of commit 414c3bf. The mixers and the comparator's clock path have changed since (commits 7356f5c
+and 335256a), and the record was not run again on them. This record gates nothing.
 
 | Corner | nominal | seed 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|

@@ -58,11 +58,11 @@ Every figure is taken at three corners. Rows marked temp=-40 and temp=85 were al
 
 | Run | Command | signoff | Verdict | Commit | Date | Sources |
 |---|---|---|---|---|---|---|
-| deveddy | signoff run signoff/deveddy.toml | 1.6c | OPEN | 00075f5 | 2026-12-20 | 39 equal to the commit, 6 built by the run |
-| comp | signoff run signoff/comp.toml | 1.6c | OPEN | 00075f5 | 2026-12-20 | 3 equal to the commit, 2 built by the run |
-| mixsw | signoff run signoff/mixsw.toml | 1.6c | PASS | 00075f5 | 2026-12-20 | 3 equal to the commit, 1 built by the run |
-| caps | signoff run signoff/caps.toml | 1.6c | PASS | 00075f5 | 2026-12-20 | 3 equal to the commit, 1 built by the run |
-| records | make records |  |  | 00075f5 | 2026-12-20 19:54 UTC |  |
+| deveddy | signoff run signoff/deveddy.toml | 1.6c | OPEN | 5a8c135 | 2026-12-21 | 40 equal to the commit, 6 built by the run |
+| comp | signoff run signoff/comp.toml | 1.6c | OPEN | 5a8c135 | 2026-12-21 | 3 equal to the commit, 2 built by the run |
+| mixsw | signoff run signoff/mixsw.toml | 1.6c | PASS | 5a8c135 | 2026-12-21 | 3 equal to the commit, 1 built by the run |
+| caps | signoff run signoff/caps.toml | 1.6c | PASS | 5a8c135 | 2026-12-21 | 3 equal to the commit, 1 built by the run |
+| records | make records |  |  | 5a8c135 | 2026-12-21 08:54 UTC |  |
 
 Sources: the run's source files (report.json lists each with its SHA-256) compared with the commit; files that the run built itself (GDS, extraction) are not in git.
 
@@ -72,36 +72,38 @@ Typical is the tt corner, at both temperatures where the row asks for them. Wors
 
 - extracted core: comp, mixsw and caps extracted from their layout (capacitance only), every other block as its schematic
 - extracted: the drawn block alone, extracted from its layout
+- extracted clock path: comp, mixsw and caps extracted from their layout, lincomp as its schematic, the tank a stand-in of its capacitors and the coils
 - schematic: schematics only
 - model: the Verilog-A model, deveddy_va
 
 | Row | Limit | Unit | Typical (tt) | Worst | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Start-up: tank reaches 90% of its final amplitude after EN rises, lowest bias code | at most 5 | us | 0.8757 (temp=-40), 0.9525 (temp=85) | 0.9994 | ss_cold temp=85 | met | extracted core | deveddy |
-| Quadrature clock: phase error of the mixer clock, worst edge, lowest and highest bias code | at most 45 | deg | 18.65 (temp=-40), 21.68 (temp=85) | 34.9 | ss_cold temp=-40 | met | extracted core | deveddy |
-| Quadrature clock, stretch: phase error at most 20 degrees | at most 20 | deg | 20.15 | 34.9 | ss_cold | missed (stretch) | extracted core | deveddy |
+| Start-up: tank reaches 90% of its final amplitude after EN rises, lowest bias code | at most 5 | us | 0.8894 (temp=-40), 0.9332 (temp=85) | 0.9984 | ss_cold temp=85 | met | extracted core | deveddy |
+| Quadrature clock: phase error of the mixer clock, worst edge, lowest and highest bias code | at most 45 | deg | 19.68 (temp=-40), 23.03 (temp=85) | 35.48 | ss_cold temp=-40 | met | extracted core | deveddy |
+| Quadrature clock, stretch: phase error at most 20 degrees | at most 20 | deg | 21.34 | 35.48 | ss_cold | missed (stretch) | extracted core | deveddy |
 | Offset compensation: ratio with equal coils, range A, before trim, in % of range A full scale | at most 10 | % |  | not measured |  | not measured, on the pending list | extracted core | deveddy |
-| Ratiometric suppression: ratio change from code 0 to code 5 at half full scale, both ranges, in % of full scale | at most 1 | % |  | not measured |  | not measured, on the pending list | extracted core | deveddy |
-| Linearity, range A: ratio INL over five steps, in % of full scale | at most 0.5 | % | 0.06659 | 0.2107 | ss_cold | met | extracted core | deveddy |
-| Linearity, range B: ratio INL over five steps, in % of full scale | at most 0.5 | % | 0.1999 | 0.4344 | ss_cold | met | extracted core | deveddy |
-| Linearity, range A, stretch: INL at most 0.1% of full scale | at most 0.1 | % | 0.06659 | 0.2107 | ss_cold | missed (stretch) | extracted core | deveddy |
-| Linearity, range B, stretch: INL at most 0.1% of full scale | at most 0.1 | % | 0.1999 | 0.4344 | ss_cold | missed (stretch) | extracted core | deveddy |
-| Noise: sensor-channel input current noise at 1 kHz, an estimate from .noise | at most 30 | pA/rtHz | 2.23 | 2.615 | ff_hot | met | extracted core | deveddy |
-| Power at typical, mid bias code (code 8) | at most 12 | mW | 7.346 | 7.346 | tt | met | extracted core | deveddy |
-| Main function at typical: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.45, at most 0.55 |  | 0.4989 | 0.4989 | tt | met | extracted core | deveddy |
-| Main function at every corner: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.4, at most 0.6 |  | 0.4989 | 0.5139 | ff_hot | met | extracted core | deveddy |
+| Ratiometric suppression: ratio change from code 0 to code 5 at half full scale, both ranges, in % of full scale | at most 1 | % | 0.1885 | 0.7608 | ff_hot | met | extracted core | deveddy |
+| Linearity, range A: ratio INL over five steps, in % of full scale | at most 0.5 | % | 0.05968 | 0.1353 | ss_cold | met | extracted core | deveddy |
+| Linearity, range B: ratio INL over five steps, in % of full scale | at most 0.5 | % | 0.2017 | 0.4022 | ss_cold | met | extracted core | deveddy |
+| Linearity, range A, stretch: INL at most 0.1% of full scale | at most 0.1 | % | 0.05968 | 0.1353 | ss_cold | missed (stretch) | extracted core | deveddy |
+| Linearity, range B, stretch: INL at most 0.1% of full scale | at most 0.1 | % | 0.2017 | 0.4022 | ss_cold | missed (stretch) | extracted core | deveddy |
+| Noise: sensor-channel input current noise at 1 kHz, an estimate from .noise | at most 30 | pA/rtHz | 2.423 | 2.96 | ff_hot | met | extracted core | deveddy |
+| Power at typical, mid bias code (code 8) | at most 12 | mW | 7.46 | 7.46 | tt | met | extracted core | deveddy |
+| Main function at typical: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.45, at most 0.55 |  | 0.4995 | 0.4995 | tt | met | extracted core | deveddy |
+| Main function at every corner: ratio at +half full scale, range A, code 8 (ideal 0.5) | at least 0.4, at most 0.6 |  | 0.4995 | 0.5147 | ff_hot | met | extracted core | deveddy |
 | Phase margin of every TIA feedback loop, differential and common mode, with its real networks | at least 45 | deg | 77.16 | 63.17 | ff_hot | met | schematic | deveddy |
-| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | us | 0.08114 | 0.08648 | ff_hot | met | extracted | deveddy |
-| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 | % | 0.1749 | 0.1979 | ss_cold | met | model | deveddy |
-| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 |  | 0.4972 | 0.5148 | ff_hot | met | model | deveddy |
+| Self-biased comparator start-up: full-swing clock after a slow supply ramp | at most 2 | us | 0.08116 | 0.0865 | ff_hot | met | extracted | deveddy |
+| Verilog-A model against transistors: ratio at +half full scale, range A, code 8, in % of full scale | at most 1 | % | 0.04731 | 0.2292 | ff_hot | met | model | deveddy |
+| Verilog-A model, fitted from this corner's block runs: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 |  | 0.499 | 0.5169 | ff_hot | met | model | deveddy |
 | Offset residual at the lowest bias code (code 0, range A full scale 36 mV), before trim (second review of the plan, case 2) | at most 10 | % |  | not measured |  | not measured, on the pending list | extracted core | deveddy |
-| TIAs leave the latched state (inputs and outputs at VDD while unbiased) after EN rises (second review of the plan, case 1) | at most 2 | us | 1.278 (temp=-40), 1.334 (temp=85) | 1.598 | ss_cold temp=-40 | met | extracted core | deveddy |
-| V(TAIL) before oscillation at code 0, within the DAC's compliance (design review R7) | at most 1.3 | V | 1.164 (temp=-40), 0.98 (temp=85) | 1.22 | ss_cold temp=-40 | met | extracted core | deveddy |
-| Tank current-limited at code 8, range B, +-FS: DAC compliance above the highest node peak (design review R3) | at least 0.2 | V | 0.4047 | 0.2707 | ss_cold | met | extracted core | deveddy |
-| Peak conduction current of the pad ESD diodes, range B, code 8, +-FS (design review R6) | at most 1 | uA | 5.402e-05 | 0.004003 | ff_hot | met | extracted core | deveddy |
-| Comparator inputs CP and CN stay above -0.3 V at codes 0 and 15 (design review R8) | at least -0.3 | V | 0.2844 (temp=-40), 0.3936 (temp=85) | 0.2655 | ss_cold temp=-40 | met | extracted core | deveddy |
-| Comparator inputs CP and CN stay below VDD + 0.3 V (2.0 V at the low supply) at codes 0 and 15 (design review R8) | at most 2 | V | 0.3902 (temp=-40), 0.4958 (temp=85) | 0.5229 | ff_hot temp=85 | met | extracted core | deveddy |
-| Mixer clock duty cycle within 50 +- 2% at codes 0 and 15 (design review R15) | at most 2 | % | 0.6394 (temp=-40), 0.501 (temp=85) | 0.8901 | ss_cold temp=-40 | met | extracted core | deveddy |
+| Model equations fitted from the block runs alone: ratio at +half full scale, range A, code 8 | at least 0.4, at most 0.6 |  | 0.499 | 0.499 | tt | met | model | deveddy |
+| TIAs leave the latched state (inputs and outputs at VDD while unbiased) after EN rises (second review of the plan, case 1) | at most 2 | us | 1.279 (temp=-40), 1.334 (temp=85) | 1.599 | ss_cold temp=-40 | met | extracted core | deveddy |
+| V(TAIL) before oscillation at code 0, within the DAC's compliance (design review R7) | at most 1.3 | V | 1.165 (temp=-40), 0.9792 (temp=85) | 1.22 | ss_cold temp=-40 | met | extracted core | deveddy |
+| Tank current-limited at code 8, range B, +-FS: DAC compliance above the highest node peak (design review R3) | at least 0.2 | V | 0.4049 | 0.2715 | ss_cold | met | extracted core | deveddy |
+| Peak conduction current of the pad ESD diodes, range B, code 8, +-FS (design review R6) | at most 1 | uA | 5.384e-05 | 0.003992 | ff_hot | met | extracted core | deveddy |
+| Comparator inputs CP and CN stay above -0.3 V at codes 0 and 15 (design review R8) | at least -0.3 | V | 0.2846 (temp=-40), 0.3936 (temp=85) | 0.266 | ss_cold temp=-40 | met | extracted core | deveddy |
+| Comparator inputs CP and CN stay below VDD + 0.3 V (2.0 V at the low supply) at codes 0 and 15 (design review R8) | at most 2 | V | 0.3897 (temp=-40), 0.4955 (temp=85) | 0.5227 | ff_hot temp=85 | met | extracted core | deveddy |
+| Mixer clock duty cycle within 50 +- 2% at codes 0 and 15 (design review R15) | at most 2 | % | 0.6473 (temp=-40), 0.6078 (temp=85) | 0.9091 | ss_cold temp=-40 | met | extracted core | deveddy |
 | Tail DAC: each code's current within 3% of 520 uA + code x 109.3 uA, V(TAIL) 0.6 V to VDD - 0.35 V | at least -3, at most 3 | % | -1.017 | -2.117 | ff_hot | met | schematic | deveddy |
 | Tail DAC still saturated at V(TAIL) = VDD - 0.35 V: current within 3% of its value at 0.8 V (design review R7) | at least -3, at most 3 | % | -1.168 | -1.52 | ff_hot | met | schematic | deveddy |
 | Op-amp DC gain with each output anywhere within 0.3..0.9 V | at least 74 | dB | 78.76 | 75.34 | ff_hot | met | schematic | deveddy |
@@ -109,13 +111,17 @@ Typical is the tt corner, at both temperatures where the row asks for them. Wors
 | Op-amp supply current, CMFB and bias included | at most 800 | uA | 772.1 | 784.8 | ff_hot | met | schematic | deveddy |
 | Op-amp input offset, sigma over 8 mismatch seeds (design review R19) | at most 0.15 | mV | 0.1013 | 0.1044 | ss_cold, sigma of 8 samples | met | schematic | deveddy |
 | Op-amp systematic input offset (design review R5) | at least -0.2, at most 0.2 | mV | 3.126e-10 | -1.045e-09 | ff_hot | met | schematic | deveddy |
-| Tank common mode at 2 f_exc, larger node, code 15 (design review R16) | at most 6 | mV | 4.019 (temp=-40), 3.348 (temp=85) | 4.091 | ff_hot temp=-40 | met | extracted core | deveddy |
-| Tank common mode at 4 f_exc, larger node, code 15 (design review R16) | at most 6 | mV | 14.26 (temp=-40), 10.09 (temp=85) | 14.26 | tt temp=-40 | missed, on the pending list | extracted core | deveddy |
+| Tank common mode at 2 f_exc, larger node, code 15 (design review R16) | at most 6 | mV | 4.098 (temp=-40), 3.423 (temp=85) | 4.264 | ff_hot temp=-40 | met | extracted core | deveddy |
+| Tank common mode at 4 f_exc, larger node, code 15 (design review R16) | at most 6 | mV | 13.37 (temp=-40), 9.222 (temp=85) | 13.37 | tt temp=-40 | missed, on the pending list | extracted core | deveddy |
 | Phase margin of the reference TIA's loops, differential and common mode, with its own input network | at least 45 | deg | 73.17 | 58.67 | ff_hot | met | schematic | deveddy |
-| Pair headroom at the node peaks, code 8, range B, +-FS: V(TAIL) above the higher node (design review R3) | at least 0.2 | V | 0.03588 | 0.02675 | ff_hot | missed, on the pending list | extracted core | deveddy |
-| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | deg | 26.14 | 44.99 | ss_cold | missed, on the pending list | extracted | comp |
-| LO duty cycle, worst case of the four drives | at least 48, at most 52 | % | 49.18 | 48.19 | ff_hot | met | extracted | comp |
-| Supply current, largest of the four drives | at most 2 | mA | 1.248 | 1.865 | ff_hot | met | extracted | comp |
+| Pair headroom at the node peaks, code 8, range B, +-FS: V(TAIL) above the higher node (design review R3) | at least 0.2 | V | 0.03584 | 0.0266 | ff_hot | missed, on the pending list | extracted core | deveddy |
+| Clock-gap and duty term at code 0, sensor channel with equal coils, in % of code 0's full scale | at most 0.5 | % | 0.04763 | 0.1799 | ss_cold | met | extracted clock path | deveddy |
+| Change of D at +half full scale from code 0 to code 5, both channels' clock terms counted, in % of full scale | at most 0.2 | % | 0.08471 | 0.1305 | ss_cold | met | extracted clock path | deveddy |
+| LO and LOB with EN low, highest level | at most 0.1 | V | 1.825e-05 | 9.120e-05 | ff_hot | met | extracted clock path | deveddy |
+| LO edges against the trough and peak of V(LSEN, LREF), worst edge of 0.33 and 1.3 V at 115 and 130 MHz | at most 38 | deg | 27.25 | 45.27 | ss_cold | missed, on the pending list | extracted | comp |
+| LO duty cycle, worst case of the four drives | at least 48, at most 52 | % | 49.11 | 48.74 | ss_cold | met | extracted | comp |
+| Supply current, largest of the four drives | at most 2 | mA | 1.257 | 1.874 | ff_hot | met | extracted | comp |
+| Largest capacitance difference of the slow node pairs OUTM/OUTP, LIM/LIP, LP/LM, PIP/PIN, XP/XN in the extracted cell: every extracted capacitor on a net plus its drain and source junctions (design review R24) | at most 0.2 | fF | 0.122 | 0.122 | tt | met | extracted | comp |
 | Switch on-resistance, X to OP and X to ON, gate at VDD, nodes at 0.6 V, worse switch and direction | at most 40 | ohm | 23.69 | 34.22 | ss_cold | met | extracted | mixsw |
 | Csoc/Cin after extraction, from the currents into XS at 126 MHz (design review R19) | at least -0.03, at most 0.03 | % | 8.461e-05 | 2.053e-04 | ss_cold | met | extracted | caps |
 | Capacitance that LSEN and LREF each see at 126 MHz, their difference, worse range | at least -10, at most 10 | fF | -0.1955 | -0.1967 | ff_hot | met | extracted | caps |
@@ -124,20 +130,19 @@ Typical is the tt corner, at both temperatures where the row asks for them. Wors
 
 signoff gives a row a figure only when every one of its runs gives one. What each run printed is listed as the run left it.
 
-- residual (deveddy): 4 of 24 runs gave no value. 20 runs gave a figure, from 0.68 to 23.75 %. No figure: ff_hot sample 3 (not settled), ff_hot sample 4 (not settled), ss_cold sample 4 (not settled), tt sample 4 (not settled).
-- ratiometric (deveddy): 1 of 3 runs gave no value. Runs with a figure (%): ss_cold 0.7268, tt 0.1627. No figure: ff_hot (not settled).
-- residual_code0 (deveddy): 4 of 24 runs gave no value. 20 runs gave a figure, from 0.004971 to 23.75 %. No figure: ff_hot sample 3 (not settled), ff_hot sample 4 (not settled), ss_cold sample 4 (not settled), tt sample 4 (not settled).
+- residual (deveddy): 1 of 24 runs gave no value. 23 runs gave a figure, from 0.1259 to 3.64 %. No figure: ff_hot sample 3 (not settled).
+- residual_code0 (deveddy): 1 of 24 runs gave no value. 23 runs gave a figure, from 0.007409 to 3.64 %. No figure: ff_hot sample 3 (not settled).
 
 ### Not met
 
 These rows and parts stand on the pending list, so the sign-off verdict is OPEN and no release is cut:
 
-- residual: missed with mismatch, at code 0: of 24 runs 20 settled, worst 23.7% of range-A full scale (ff_hot seed 7), 9.95% (tt seed 7) and 8.7% (ff_hot seed 2); code 8 at most 4.0%. Four runs (tt seed 4, ss_cold seed 4, ff_hot seeds 3 and 4) did not settle within 0.1% of full scale in the 1.0 us code-0 state. Attempts: (1) tank centre-tapped on TAIL, which made the duty and common-mode term 8 times smaller (worst seed 21.5% -> 3.6% with the comparator as its schematic); (2) op-amp offset sigma 0.19 -> 0.10 mV; (3) the drawn comparator's couplings at 60, 40 and 25 kohm (25 kohm: 11.3% worst at tt; 40 kohm: 23.7% at ff_hot). With the comparator's preamp and latch nMOS matched the worst tt seed reads 1.4% (doc/residual.md); the path from that mismatch into the sensor channel is not found. The worst seeds are not resolved to better than about 1.5% of full scale: tt seed 7 read -9.3, -11.0, -10.0 and -8.5% at code 0 with reltol 1e-3, 3e-4, 1e-4 and 5e-5
-- ratiometric: no figure at ff_hot: the first state (range B, code 0) fails the settling test, the ratio beating by ~0.1% of full scale with a ~150 ns period; tt 0.16%, ss_cold 0.73%. On deck copies at ff_hot it read 6.9% with the comparator's couplings at 25 kohm, 3.7% at 40 kohm and 2.1% at 60 kohm: the clock's phase changes with the amplitude, and the ratio follows it
-- residual_code0: as residual: the outliers are at code 0 (23.7% at ff_hot seed 7)
-- tank_cm_4f: missed: 9 to 14 mV a node at code 15 over the corners (limit 6 mV; 7.4 mV at code 8, tt). Attempts, each a whole-circuit run at tt, code 8, on the worst residual seed: tank centre-tapped on TAIL with 2 pF a side (36 mV), 4 pF (22 mV), 8 pF (13 mV), 16 pF, the tank's full value (8 mV, kept). With an ideal tail current source the common mode still reads 5.8 mV at code 8, and 7.1 mV with the pad diodes made linear, so what is left is driven at the nodes; the residual's duty term it feeds is 3.0% of range-A full scale per % of duty (doc/residual.md)
+- residual: one of 24 runs has no figure: ff_hot seed 3 fails the settling test at code 8 (D 0.83% of range-A full scale, halves 0.155% apart against 0.1%; its code 0 reads 0.44%). The other runs read at most 3.64% (ff_hot seed 8, code 0) and 3.06% at ss_cold (commit 412a362, `signoff sim signoff/deveddy.toml residual --corner ss_cold,ff_hot --samples 8`; tt in the sign-off run). Cause found: the simulator's resolution, ~50 uV of wander with a ~300 ns period at reltol 1e-4 against the 36 uV of the test at code 0. Attempts on the earlier run's unsettled ff_hot seeds 4 and 6: steps up to 0.1 ns (seed 4 still 0.177% apart), up to 0.05 ns, reltol 3e-5, reltol 1e-5 and trtol 1 each settle them, D moving by up to 0.3% of full scale; the cheapest costs ~400 s of the 8-core CI run, past its 30 minutes (the note "Offset residual: what sets it", section Settling at ff_hot)
+- residual_code0: as residual: the same ff_hot seed 3 run gives no figure, though its code-0 state settles (0.44%); worst of the other runs 3.64% (ff_hot seed 8)
+- tank_cm_4f: missed: 9 to 14 mV a node at code 15 over the corners (limit 6 mV; 7.4 mV at code 8, tt). Attempts, each a whole-circuit run at tt, code 8, on the worst residual seed: tank centre-tapped on TAIL with 2 pF a side (36 mV), 4 pF (22 mV), 8 pF (13 mV), 16 pF, the tank's full value (8 mV, kept). With an ideal tail current source the common mode still reads 5.8 mV at code 8, and 7.1 mV with the pad diodes made linear, so what is left is driven at the nodes; the residual's duty term it feeds is 3.0% of range-A full scale per % of duty (the note "Offset residual: what sets it")
 - pair_headroom: missed: the pair keeps 27 to 47 mV of V(TAIL) above the higher node peak at code 8, range B, +-FS (limit 0.2 V): with the tank centre-tapped on TAIL, TAIL no longer follows the peaks and code 8 is voltage-limited. Both nodes limit alike and the linearity rows hold; restoring current limiting (R_p,diff ~1.4 kohm) would cost a third of the code-0 amplitude. No attempt yet
-- comp_phase: missed on the extracted cell: 45.0 deg at ss_cold, 0.33 V at 130 MHz (limit 38; 44.9 deg with 5 ps steps); 14.6 deg at tt. The whole circuit's phase row reads 34.9 deg at ss_cold (f_exc 112 MHz). The drawn wiring adds 14 to 20 deg; more lead in the couplings (25 kohm: 37.0 deg) moved the ratio with the code, so 40 kohm stands (doc/comp.md)
+- comp_phase: missed on the extracted cell: 45.3 deg at ss_cold, 0.33 V at 130 MHz (limit 38); 27.3 deg at tt, 14.6 deg at ff_hot. The whole circuit's phase row reads 35.5 deg at ss_cold. The drawn wiring adds 14 to 20 deg; more lead in the couplings (25 kohm: 37.0 deg) moved the ratio with the code, so 40 kohm stands (the comparator note)
+- seeded:spec:gap_seeded: missed (make gapseeds, not part of CI): the clock-gap term at code 0 over 8 seeds at tt reads -1.39 to +1.70% of full scale, sigma 0.93% against 0.45% (2.2 sigma 2.0% against 1%; commit 335256a, 1311 s of one core). Attempts: (1) the driver lines' first inverters cross-coupled (gap difference at 2.2 sigma 1.69 -> 0.24 deg, tt); (2) a duty servo on the latch input, removed as it took 0.4 to 0.6 us to settle; (3) the start-up node off the LOB line (nominal term 0.69 -> 0.05% at tt). The comparator's duty mismatch explains about 0.3% of the sigma on a forced deck copy, and seed 7 reads -1.04% with almost no gap or duty difference, so the mixers', lincomp's and the array's mismatch probably carry most of it; not separated yet. ss_cold and ff_hot not run
 
 ## Seeded records
 
@@ -145,95 +150,70 @@ Offset residual over the 8 mismatch seeds, in % of range-A full scale, from the 
 
 | Corner | Code | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 | seed 6 | seed 7 | seed 8 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | -0.68 | -2.637 | -1.653 | not settled | -1.212 | 0.6725 | -9.95 | 2.012 |
-| tt | 8 | -0.1851 | -0.9153 | -0.626 |  | 0.1218 | 0.9567 | -1.552 | 1.244 |
-| ss_cold | 0 | -1.967 | -1.108 | -1.468 | not settled | -2.491 | -0.004971 | -4.056 | 0.8023 |
-| ss_cold | 8 | -0.5789 | -0.5259 | -0.4067 |  | -0.4504 | 1.01 | -0.5613 | 1.233 |
-| ff_hot | 0 | -0.9041 | -8.72 | not settled | not settled | -3.36 | 0.4678 | -23.75 | 2.303 |
-| ff_hot | 8 | -0.2318 | -1.397 |  |  | 0.1183 | 0.8183 | -3.979 | 1.615 |
+| tt | 0 | -0.576 | 0.007409 | 1.008 | -2.349 | 0.5844 | 1.543 | -1.993 | 2.632 |
+| tt | 8 | -0.6208 | 0.1259 | 0.9191 | -0.7514 | 0.5287 | 1.281 | -0.7333 | 1.548 |
+| ss_cold | 0 | -0.6822 | -0.6152 | 1.159 | -3.058 | -0.08397 | 1.606 | -2.195 | 2.148 |
+| ss_cold | 8 | -0.5015 | -0.09466 | 0.3401 | -0.9992 | 0.2164 | 1.381 | -0.6352 | 1.358 |
+| ff_hot | 0 | -0.5132 | 0.4019 | not settled | -2.364 | 1.362 | 1.738 | -2.18 | 3.64 |
+| ff_hot | 8 | -0.7766 | 0.2386 |  | -0.9286 | 0.7403 | 1.042 | -1.365 | 2.058 |
 
 The ratiometric figure over the mismatch seeds is not part of the sign-off run (the specification's row is nominal). It was run on transistors by `make corners MC=1 BENCHES=ratiometric` and is recorded in "Corners beyond the locked ones" (section Seeded ratiometric record).
 
-From model cards fitted at each seed, each held against that seed's transistor residual at code 0:
-
-| Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
-|---|---|---|---|---|---|---|---|
-| ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.489%, range B 0.211% | ff_hot | 0.4889 | % FS | residual, code 0, seed 1 (% FS) | -0.9041 | 0.7617 | 1.666 |
-| ratiometric, code 0 -> 5, +FS/2, seed 2, range A 0.369%, range B 0.181% | ff_hot | 0.3691 | % FS | residual, code 0, seed 2 (% FS) | -8.72 | 0.6937 | 9.414 |
-| ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.414%, range B 0.196% | ff_hot | 0.4145 | % FS | residual, code 0, seed 3 (% FS) | no figure | 0.3678 | no figure |
-| ratiometric, code 0 -> 5, +FS/2, seed 6, range A 0.303%, range B 0.034% | ff_hot | 0.3027 | % FS | residual, code 0, seed 6 (% FS) | 0.4678 | -0.9995 | -1.467 |
-| ratiometric, code 0 -> 5, +FS/2, seed 8, range A 0.182%, range B 0.041% | ff_hot | 0.1815 | % FS | residual, code 0, seed 8 (% FS) | 2.303 | -0.665 | -2.968 |
-| ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.714%, range B 0.427% | ss_cold | 0.714 | % FS | residual, code 0, seed 1 (% FS) | -1.967 | 0.6562 | 2.623 |
-| ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.648%, range B 0.410% | ss_cold | 0.6478 | % FS | residual, code 0, seed 3 (% FS) | -1.468 | 0.5754 | 2.043 |
-| ratiometric, code 0 -> 5, +FS/2, seed 4, range A 0.131%, range B 0.134% | ss_cold | 0.1339 | % FS | residual, code 0, seed 4 (% FS) | no figure | -0.6331 | no figure |
-| ratiometric, code 0 -> 5, +FS/2, seed 5, range A 0.492%, range B 0.330% | ss_cold | 0.4923 | % FS | residual, code 0, seed 5 (% FS) | -2.491 | 0.4589 | 2.95 |
-| ratiometric, code 0 -> 5, +FS/2, seed 6, range A 0.161%, range B 0.294% | ss_cold | 0.2943 | % FS | residual, code 0, seed 6 (% FS) | -0.004971 | -1.107 | -1.102 |
-| ratiometric, code 0 -> 5, +FS/2, seed 8, range A 0.051%, range B 0.233% | ss_cold | 0.2335 | % FS | residual, code 0, seed 8 (% FS) | 0.8023 | -0.5775 | -1.38 |
-| ratiometric, code 0 -> 5, +FS/2, seed 1, range A 0.523%, range B 0.254% | tt | 0.5227 | % FS | residual, code 0, seed 1 (% FS) | -0.68 | 0.6993 | 1.379 |
-| ratiometric, code 0 -> 5, +FS/2, seed 2, range A 0.363%, range B 0.184% | tt | 0.3633 | % FS | residual, code 0, seed 2 (% FS) | -2.637 | 0.4527 | 3.09 |
-| ratiometric, code 0 -> 5, +FS/2, seed 3, range A 0.456%, range B 0.245% | tt | 0.456 | % FS | residual, code 0, seed 3 (% FS) | -1.653 | 0.5556 | 2.209 |
-| ratiometric, code 0 -> 5, +FS/2, seed 4, range A 0.189%, range B 0.043% | tt | 0.1895 | % FS | residual, code 0, seed 4 (% FS) | no figure | -0.6269 | no figure |
-| ratiometric, code 0 -> 5, +FS/2, seed 5, range A 0.313%, range B 0.175% | tt | 0.3129 | % FS | residual, code 0, seed 5 (% FS) | -1.212 | 0.3852 | 1.597 |
-| ratiometric, code 0 -> 5, +FS/2, seed 6, range A 0.281%, range B 0.083% | tt | 0.2811 | % FS | residual, code 0, seed 6 (% FS) | 0.6725 | -0.9348 | -1.607 |
-| ratiometric, code 0 -> 5, +FS/2, seed 7, range A 0.150%, range B 0.041% | tt | 0.1498 | % FS | residual, code 0, seed 7 (% FS) | -9.95 | -0.6587 | 9.291 |
-| ratiometric, code 0 -> 5, +FS/2, seed 8, range A 0.157%, range B 0.085% | tt | 0.1566 | % FS | residual, code 0, seed 8 (% FS) | 2.012 | -0.6261 | -2.638 |
+The model records hold no figure at the mismatch seeds.
 
 ## Model records
 
-Made by `make records` on commit 00075f5 (2026-12-20 19:54 UTC), with the model cards make model of the clean-clone CI run of 00075f5 (tt, ss_cold, ff_hot) and make model MC=1 on commit 6a72d68 (19 of the 24 seeds fitted). Each record is compared with the transistor point named beside it, from the sign-off run above; the error is model minus transistors, in % of full scale.
+Made by `make records` on commit 5a8c135 (2026-12-21 08:54 UTC), with the model cards the model bench's fits in the signoff run of commit 5a8c135. Each record is compared with the transistor point named beside it, from the sign-off run above; the error is model minus transistors, in % of full scale.
 
 ### Transfer and INL, 41 steps
 
 | Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
 |---|---|---|---|---|---|---|---|
-| INL over 41 steps, range A, code 8 | tt | 0.1239 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.06659 | 0.09448 | -0.4714 |
-| D at +FS/2, range A, code 8 | tt | 0.4972 |  | lin_a D at +FS/2 | 0.4989 | 0.4972 | -0.1686 |
-| INL over 41 steps, range B, code 8 | tt | 0.5168 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.1999 | 0.3845 | -0.3649 |
-| D at +FS/2, range B, code 8 | tt | 0.4962 |  | lin_b D at +FS/2 | 0.4967 | 0.4962 | -0.05254 |
-| INL over 41 steps, range A, code 8 | ss_cold | 0.15 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.2107 | 0.1146 | 0.3225 |
-| D at +FS/2, range A, code 8 | ss_cold | 0.4976 |  | lin_a D at +FS/2 | 0.496 | 0.4976 | 0.1602 |
-| INL over 41 steps, range B, code 8 | ss_cold | 0.5289 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.4344 | 0.3935 | 1.099 |
-| D at +FS/2, range B, code 8 | ss_cold | 0.4997 |  | lin_b D at +FS/2 | 0.4938 | 0.4997 | 0.5915 |
-| INL over 41 steps, range A, code 8 | ff_hot | 0.0891 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.1508 | 0.06768 | -0.5074 |
-| D at +FS/2, range A, code 8 | ff_hot | 0.5148 |  | lin_a D at +FS/2 | 0.5139 | 0.5148 | 0.08961 |
-| INL over 41 steps, range B, code 8 | ff_hot | 0.4701 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.259 | 0.3481 | -1.413 |
-| D at +FS/2, range B, code 8 | ff_hot | 0.5108 |  | lin_b D at +FS/2 | 0.5115 | 0.5108 | -0.07408 |
+| INL over 41 steps, range A, code 8 | tt | 0.1269 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.05968 | 0.09681 | 0.2862 |
+| D at +FS/2, range A, code 8 | tt | 0.499 |  | lin_a D at +FS/2 | 0.4995 | 0.499 | -0.05073 |
+| INL over 41 steps, range B, code 8 | tt | 0.5277 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.2017 | 0.3932 | -0.4361 |
+| D at +FS/2, range B, code 8 | tt | 0.4959 |  | lin_b D at +FS/2 | 0.4968 | 0.4959 | -0.09223 |
+| INL over 41 steps, range A, code 8 | ss_cold | 0.149 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.1353 | 0.1138 | 0.1871 |
+| D at +FS/2, range A, code 8 | ss_cold | 0.4975 |  | lin_a D at +FS/2 | 0.4966 | 0.4975 | 0.08241 |
+| INL over 41 steps, range B, code 8 | ss_cold | 0.5311 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.4022 | 0.3951 | 0.7102 |
+| D at +FS/2, range B, code 8 | ss_cold | 0.4982 |  | lin_b D at +FS/2 | 0.4939 | 0.4982 | 0.424 |
+| INL over 41 steps, range A, code 8 | ff_hot | 0.08931 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.06579 | 0.06784 | -0.4184 |
+| D at +FS/2, range A, code 8 | ff_hot | 0.5169 |  | lin_a D at +FS/2 | 0.5147 | 0.5169 | 0.221 |
+| INL over 41 steps, range B, code 8 | ff_hot | 0.4754 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.2169 | 0.3523 | -1.468 |
+| D at +FS/2, range B, code 8 | ff_hot | 0.5109 |  | lin_b D at +FS/2 | 0.5115 | 0.5109 | -0.06879 |
 
 ### D over the bias codes
 
 | Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
 |---|---|---|---|---|---|---|---|
-| D at code 0, range A, +FS/2 | tt | 0.4989 |  | ratiometric D, range A, code 0 | 0.5014 | 0.4989 | -0.2474 |
-| D at code 5, range A, +FS/2 | tt | 0.4976 |  | ratiometric D, range A, code 5 | 0.5004 | 0.4976 | -0.2798 |
-| D over codes 0 to 15, range A, +FS/2, largest minus smallest | tt | 0.212 | % FS | none |  |  |  |
-| D at code 0, range A, +FS/2 | ss_cold | 0.5014 |  | ratiometric D, range A, code 0 | 0.5076 | 0.5014 | -0.618 |
-| D at code 5, range A, +FS/2 | ss_cold | 0.4985 |  | ratiometric D, range A, code 5 | 0.5003 | 0.4985 | -0.1852 |
-| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ss_cold | 0.4751 | % FS | none |  |  |  |
-| D at code 0, range A, +FS/2 | ff_hot | 0.5161 |  | ratiometric D, range A, code 0 | no figure | 0.5161 | no figure |
-| D at code 5, range A, +FS/2 | ff_hot | 0.5151 |  | ratiometric D, range A, code 5 | no figure | 0.5151 | no figure |
-| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ff_hot | 0.1563 | % FS | none |  |  |  |
+| D at code 0, range A, +FS/2 | tt | 0.4993 |  | ratiometric D, range A, code 0 | 0.5032 | 0.4993 | -0.3899 |
+| D at code 5, range A, +FS/2 | tt | 0.4992 |  | ratiometric D, range A, code 5 | 0.5015 | 0.4992 | -0.2283 |
+| D at code 5 less D at code 0, range A, +FS/2 | tt | -0.01412 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | -0.1757 | -0.01412 | 0.1616 |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | tt | 0.07657 | % FS | none |  |  |  |
+| D at code 0, range A, +FS/2 | ss_cold | 0.4999 |  | ratiometric D, range A, code 0 | 0.5071 | 0.4999 | -0.7139 |
+| D at code 5, range A, +FS/2 | ss_cold | 0.4982 |  | ratiometric D, range A, code 5 | 0.502 | 0.4982 | -0.3777 |
+| D at code 5 less D at code 0, range A, +FS/2 | ss_cold | -0.1733 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | -0.5096 | -0.1733 | 0.3363 |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ss_cold | 0.3473 | % FS | none |  |  |  |
+| D at code 0, range A, +FS/2 | ff_hot | 0.5175 |  | ratiometric D, range A, code 0 | 0.5049 | 0.5175 | 1.262 |
+| D at code 5, range A, +FS/2 | ff_hot | 0.5171 |  | ratiometric D, range A, code 5 | 0.5101 | 0.5171 | 0.7051 |
+| D at code 5 less D at code 0, range A, +FS/2 | ff_hot | -0.03861 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | 0.5185 | -0.03861 | -0.5571 |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ff_hot | 0.09138 | % FS | none |  |  |  |
 
 ### Bias-current tone
 
 | Record | Where | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
 |---|---|---|---|---|---|---|---|
-| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.35%) | tt | 47.83 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.09942 | 0.1318 | 0.03236 |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.35%) | tt | 47.57 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.1627 | 0.1355 | -0.02719 |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.93%) | ss_cold | 41.93 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.7268 | 0.294 | -0.4328 |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.93%) | ss_cold | 41.86 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.4939 | 0.2975 | -0.1964 |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 3.88%) | ff_hot | 50 | dB | ratiometric, range A, code 0 -> 5 (% FS) | no figure | 0.09891 | no figure |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 3.88%) | ff_hot | 49.66 | dB | ratiometric, range B, code 0 -> 5 (% FS) | no figure | 0.102 | no figure |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.32%) | tt | 51.2 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.1757 | 0.01412 | -0.1615 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.32%) | tt | 48.24 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.1885 | 0.1043 | -0.08414 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.87%) | ss_cold | 42.28 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.5095 | 0.1733 | -0.3362 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.87%) | ss_cold | 42.18 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.6913 | 0.2508 | -0.4406 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 3.86%) | ff_hot | 50.79 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.5185 | 0.03861 | -0.4799 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 3.86%) | ff_hot | 49.51 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.7608 | 0.0893 | -0.6715 |
 
 - The tone is a 2 kHz sine of 7% on the 10 uA IBIAS source, like the 80 uA switched on 1.12 mA in "A 19.8-mW Eddy-Current Displacement Sensor Interface with Sub-Nanometer Resolution" (IEEE JSSC 2018, section IV.C), which reports 34 dB. Suppression is the tone in V(VOR) over the tone in D, each relative to its mean. No transistor run carries the tone, so each tone record is held against the nearest transistor figure, the ratiometric step from code 0 to 5.
 - INL is the largest residual from the least-squares line, over its slope, in % of full scale.
-
-Failures of that run:
-
-- seeded, ss_cold seed 2: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
-- seeded, ss_cold seed 7: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
-- seeded, ff_hot seed 4: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
-- seeded, ff_hot seed 5: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
-- seeded, ff_hot seed 7: no card (its fit failed in `make model MC=1`; build/model.seeded.log says why)
+- Each card carries the clock's gap terms (both mixers switching phig ahead of the clock, and a DC current at each channel's input), fitted from a run of the clock path at codes 0, 5, 8 and 15 (Verilog-A model, sections Clock gaps and Fit), so D over the codes holds them as well as the clock phase and the split.
+- Seeded ratiometric spread: not done, because the model folder holds no cards fitted at the mismatch seeds (CORNER_sample_N.model, from `make model MC=1`).
 
 ## Plots
 

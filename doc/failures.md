@@ -302,7 +302,8 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
     and ff_hot, and tt by source stepping. Fix: the hints hold the ss_cold values of every op-amp
     node, TAIL, the DAC output at code 0 and the code-independent bias nodes, and itl1 = 1000 (one
     seed's direct Newton needed more than 100 iterations). On op-only copies of the 45 top-level
-    decks of commit 412a362 only residual ss_cold seeds 5 and 8 still fall back. Their comparator
+    decks of commit 412a362 only residual ss_cold seeds 5 and 8 still fell back, and in the CI run
+    of commit 5a8c135 tt seed 5 did too (its op-only copy had converged by source stepping). Their comparator
     settles at DC in a partial state that differs from seed to seed (LP, LM 0.40 and 0.62 V on
     seed 5, and a NAND node at -0.12 V); a hint holding that seed's whole comparator lets it
     converge, no part of it does, and hints on the latch or the drivers alone made other seeds

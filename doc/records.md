@@ -1,106 +1,106 @@
 # Model records
 
-The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI. Made by `make records` on commit 2a83c88, 2026-12-21 08:11 UTC, with the cards signoff sim signoff/deveddy.toml model --corner tt,ss_cold,ff_hot on commit 68c1d15. Each record is held against one transistor point of the signoff sim of ratiometric, lin_a and lin_b at tt, ss_cold and ff_hot on commit 2f26271 (the circuit of aba3ae4), 2026-12-21, where lin_a timed out at ff_hot; the error is the model's figure minus the transistors', in % of full scale.
+The Verilog-A model (deveddy_va) swept where the transistors are too slow for CI. Made by `make records` on commit 5a8c135, 2026-12-21 08:54 UTC, with the cards the model bench's fits in the signoff run of commit 5a8c135. Each record is held against one transistor point of the signoff run of commit 5a8c135, 2026-12-21; the error is the model's figure minus the transistors', in % of full scale.
 
 | Record | Corner | Model | Unit | Transistor point | Transistors | Model there | Error (% FS) |
 |---|---|---|---|---|---|---|---|
-| INL over 41 steps, range A, code 8 | tt | 0.1299 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.09441 | 0.09913 | 1.62 |
-| D at +FS/2, range A, code 8 | tt | 0.4968 |  | lin_a D at +FS/2 | 0.5018 | 0.4968 | -0.501 |
-| INL over 41 steps, range B, code 8 | tt | 0.5398 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.1745 | 0.4028 | -1.44 |
-| D at +FS/2, range B, code 8 | tt | 0.4918 |  | lin_b D at +FS/2 | 0.4971 | 0.4918 | -0.531 |
-| D at code 0, range A, +FS/2 | tt | 0.4996 |  | ratiometric D, range A, code 0 | 0.5048 | 0.4996 | -0.515 |
-| D at code 5, range A, +FS/2 | tt | 0.4974 |  | ratiometric D, range A, code 5 | 0.5013 | 0.4974 | -0.398 |
-| D at code 5 less D at code 0, range A, +FS/2 | tt | -0.2237 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | -0.3413 | -0.2237 | 0.118 |
-| D over codes 0 to 15, range A, +FS/2, largest minus smallest | tt | 0.3532 | % FS | none | none | none |  |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.31%) | tt | 43.62 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.3413 | 0.2237 | -0.118 |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.31%) | tt | 46.74 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.1657 | 0.1489 | -0.0168 |
-| INL over 41 steps, range A, code 8 | ss_cold | 0.1494 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.1837 | 0.1141 | 0.122 |
-| D at +FS/2, range A, code 8 | ss_cold | 0.499 |  | lin_a D at +FS/2 | 0.4992 | 0.499 | -0.0235 |
-| INL over 41 steps, range B, code 8 | ss_cold | 0.5291 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.3983 | 0.3935 | 0.711 |
-| D at +FS/2, range B, code 8 | ss_cold | 0.4987 |  | lin_b D at +FS/2 | 0.4943 | 0.4987 | 0.438 |
-| D at code 0, range A, +FS/2 | ss_cold | 0.5031 |  | ratiometric D, range A, code 0 | 0.508 | 0.5031 | -0.486 |
-| D at code 5, range A, +FS/2 | ss_cold | 0.5 |  | ratiometric D, range A, code 5 | 0.5027 | 0.5 | -0.27 |
-| D at code 5 less D at code 0, range A, +FS/2 | ss_cold | -0.3181 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | -0.5346 | -0.3181 | 0.216 |
-| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ss_cold | 0.5401 | % FS | none | none | none |  |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.86%) | ss_cold | 40.12 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.5346 | 0.3181 | -0.216 |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.86%) | ss_cold | 41.67 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.6083 | 0.2853 | -0.323 |
-| INL over 41 steps, range A, code 8 | ff_hot | 0.09604 | % FS | lin_a, five steps: no transistor figure | none | 0.07305 | none |
-| D at +FS/2, range A, code 8 | ff_hot | 0.5158 |  | lin_a, +FS/2: no transistor figure | none | 0.5158 | none |
-| INL over 41 steps, range B, code 8 | ff_hot | 0.4954 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.2762 | 0.3682 | -1.66 |
-| D at +FS/2, range B, code 8 | ff_hot | 0.5076 |  | lin_b D at +FS/2 | 0.513 | 0.5076 | -0.547 |
-| D at code 0, range A, +FS/2 | ff_hot | 0.5187 |  | ratiometric D, range A, code 0 | 0.5069 | 0.5187 | 1.19 |
-| D at code 5, range A, +FS/2 | ff_hot | 0.5164 |  | ratiometric D, range A, code 5 | 0.5106 | 0.5164 | 0.574 |
-| D at code 5 less D at code 0, range A, +FS/2 | ff_hot | -0.2361 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | 0.3773 | -0.2361 | -0.613 |
-| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ff_hot | 0.3535 | % FS | none | none | none |  |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 3.82%) | ff_hot | 43.64 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.3773 | 0.2361 | -0.141 |
-| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 3.82%) | ff_hot | 47.66 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.9919 | 0.133 | -0.859 |
+| INL over 41 steps, range A, code 8 | tt | 0.1269 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.05968 | 0.09681 | 0.286 |
+| D at +FS/2, range A, code 8 | tt | 0.499 |  | lin_a D at +FS/2 | 0.4995 | 0.499 | -0.0507 |
+| INL over 41 steps, range B, code 8 | tt | 0.5277 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.2017 | 0.3932 | -0.436 |
+| D at +FS/2, range B, code 8 | tt | 0.4959 |  | lin_b D at +FS/2 | 0.4968 | 0.4959 | -0.0922 |
+| D at code 0, range A, +FS/2 | tt | 0.4993 |  | ratiometric D, range A, code 0 | 0.5032 | 0.4993 | -0.39 |
+| D at code 5, range A, +FS/2 | tt | 0.4992 |  | ratiometric D, range A, code 5 | 0.5015 | 0.4992 | -0.228 |
+| D at code 5 less D at code 0, range A, +FS/2 | tt | -0.01412 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | -0.1757 | -0.01412 | 0.162 |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | tt | 0.07657 | % FS | none | none | none |  |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.32%) | tt | 51.2 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.1757 | 0.01412 | -0.162 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.32%) | tt | 48.24 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.1885 | 0.1043 | -0.0841 |
+| INL over 41 steps, range A, code 8 | ss_cold | 0.149 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.1353 | 0.1138 | 0.187 |
+| D at +FS/2, range A, code 8 | ss_cold | 0.4975 |  | lin_a D at +FS/2 | 0.4966 | 0.4975 | 0.0824 |
+| INL over 41 steps, range B, code 8 | ss_cold | 0.5311 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.4022 | 0.3951 | 0.71 |
+| D at +FS/2, range B, code 8 | ss_cold | 0.4982 |  | lin_b D at +FS/2 | 0.4939 | 0.4982 | 0.424 |
+| D at code 0, range A, +FS/2 | ss_cold | 0.4999 |  | ratiometric D, range A, code 0 | 0.5071 | 0.4999 | -0.714 |
+| D at code 5, range A, +FS/2 | ss_cold | 0.4982 |  | ratiometric D, range A, code 5 | 0.502 | 0.4982 | -0.378 |
+| D at code 5 less D at code 0, range A, +FS/2 | ss_cold | -0.1733 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | -0.5096 | -0.1733 | 0.336 |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ss_cold | 0.3473 | % FS | none | none | none |  |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 4.87%) | ss_cold | 42.28 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.5095 | 0.1733 | -0.336 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 4.87%) | ss_cold | 42.18 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.6913 | 0.2508 | -0.441 |
+| INL over 41 steps, range A, code 8 | ff_hot | 0.08931 | % FS | lin_a INL, five steps (error: worst of the five D) | 0.06579 | 0.06784 | -0.418 |
+| D at +FS/2, range A, code 8 | ff_hot | 0.5169 |  | lin_a D at +FS/2 | 0.5147 | 0.5169 | 0.221 |
+| INL over 41 steps, range B, code 8 | ff_hot | 0.4754 | % FS | lin_b INL, five steps (error: worst of the five D) | 0.2169 | 0.3523 | -1.47 |
+| D at +FS/2, range B, code 8 | ff_hot | 0.5109 |  | lin_b D at +FS/2 | 0.5115 | 0.5109 | -0.0688 |
+| D at code 0, range A, +FS/2 | ff_hot | 0.5175 |  | ratiometric D, range A, code 0 | 0.5049 | 0.5175 | 1.26 |
+| D at code 5, range A, +FS/2 | ff_hot | 0.5171 |  | ratiometric D, range A, code 5 | 0.5101 | 0.5171 | 0.705 |
+| D at code 5 less D at code 0, range A, +FS/2 | ff_hot | -0.03861 | % FS | ratiometric, range A, code 5 less code 0 (% FS) | 0.5185 | -0.03861 | -0.557 |
+| D over codes 0 to 15, range A, +FS/2, largest minus smallest | ff_hot | 0.09138 | % FS | none | none | none |  |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range A, code 8, +FS/2 (V(VOR) carries 3.86%) | ff_hot | 50.79 | dB | ratiometric, range A, code 0 -> 5 (% FS) | 0.5185 | 0.03861 | -0.48 |
+| 2 kHz tone of 7% on IBIAS, suppression in D, range B, code 8, +FS/2 (V(VOR) carries 3.86%) | ff_hot | 49.51 | dB | ratiometric, range B, code 0 -> 5 (% FS) | 0.7608 | 0.0893 | -0.672 |
 
 ## Transfer, 41 steps, code 8
 
 | dL / FS | D, range A tt | D, range B tt | D, range A ss_cold | D, range B ss_cold | D, range A ff_hot | D, range B ff_hot |
 |---|---|---|---|---|---|---|
-| -1.00 | -0.97953 | -0.99024 | -0.98939 | -1.00501 | -1.01711 | -1.02105 |
-| -0.95 | -0.93019 | -0.94039 | -0.93962 | -0.95445 | -0.96591 | -0.96969 |
-| -0.90 | -0.88085 | -0.89056 | -0.88986 | -0.90392 | -0.91472 | -0.91835 |
-| -0.85 | -0.83153 | -0.84076 | -0.84011 | -0.85341 | -0.86353 | -0.86703 |
-| -0.80 | -0.78221 | -0.79098 | -0.79038 | -0.80292 | -0.81236 | -0.81573 |
-| -0.75 | -0.73290 | -0.74122 | -0.74065 | -0.75245 | -0.76118 | -0.76445 |
-| -0.70 | -0.68360 | -0.69149 | -0.69094 | -0.70201 | -0.71002 | -0.71319 |
-| -0.65 | -0.63431 | -0.64179 | -0.64123 | -0.65160 | -0.65886 | -0.66196 |
-| -0.60 | -0.58503 | -0.59212 | -0.59154 | -0.60121 | -0.60771 | -0.61076 |
-| -0.55 | -0.53576 | -0.54248 | -0.54185 | -0.55085 | -0.55657 | -0.55958 |
-| -0.50 | -0.48650 | -0.49287 | -0.49218 | -0.50052 | -0.50543 | -0.50843 |
-| -0.45 | -0.43724 | -0.44329 | -0.44251 | -0.45022 | -0.45430 | -0.45731 |
-| -0.40 | -0.38800 | -0.39374 | -0.39286 | -0.39995 | -0.40317 | -0.40621 |
-| -0.35 | -0.33876 | -0.34422 | -0.34322 | -0.34971 | -0.35206 | -0.35515 |
-| -0.30 | -0.28954 | -0.29474 | -0.29359 | -0.29950 | -0.30095 | -0.30412 |
-| -0.25 | -0.24032 | -0.24529 | -0.24397 | -0.24933 | -0.24985 | -0.25312 |
-| -0.20 | -0.19111 | -0.19588 | -0.19436 | -0.19919 | -0.19875 | -0.20215 |
-| -0.15 | -0.14192 | -0.14650 | -0.14477 | -0.14909 | -0.14766 | -0.15121 |
-| -0.10 | -0.09273 | -0.09716 | -0.09518 | -0.09902 | -0.09658 | -0.10031 |
-| -0.05 | -0.04355 | -0.04786 | -0.04561 | -0.04899 | -0.04551 | -0.04945 |
-| +0.00 | 0.00562 | 0.00141 | 0.00396 | 0.00100 | 0.00556 | 0.00138 |
-| +0.05 | 0.05478 | 0.05063 | 0.05351 | 0.05095 | 0.05662 | 0.05218 |
-| +0.10 | 0.10392 | 0.09982 | 0.10305 | 0.10087 | 0.10767 | 0.10293 |
-| +0.15 | 0.15306 | 0.14896 | 0.15258 | 0.15074 | 0.15871 | 0.15365 |
-| +0.20 | 0.20219 | 0.19807 | 0.20210 | 0.20057 | 0.20975 | 0.20433 |
-| +0.25 | 0.25131 | 0.24713 | 0.25161 | 0.25037 | 0.26078 | 0.25497 |
-| +0.30 | 0.30042 | 0.29615 | 0.30110 | 0.30012 | 0.31180 | 0.30557 |
-| +0.35 | 0.34952 | 0.34513 | 0.35059 | 0.34982 | 0.36282 | 0.35613 |
-| +0.40 | 0.39861 | 0.39407 | 0.40006 | 0.39949 | 0.41382 | 0.40664 |
-| +0.45 | 0.44769 | 0.44296 | 0.44952 | 0.44911 | 0.46482 | 0.45712 |
-| +0.50 | 0.49676 | 0.49180 | 0.49897 | 0.49868 | 0.51581 | 0.50755 |
-| +0.55 | 0.54582 | 0.54061 | 0.54841 | 0.54821 | 0.56679 | 0.55794 |
-| +0.60 | 0.59487 | 0.58936 | 0.59783 | 0.59770 | 0.61777 | 0.60829 |
-| +0.65 | 0.64391 | 0.63807 | 0.64725 | 0.64714 | 0.66874 | 0.65859 |
-| +0.70 | 0.69294 | 0.68674 | 0.69665 | 0.69653 | 0.71969 | 0.70885 |
-| +0.75 | 0.74196 | 0.73535 | 0.74604 | 0.74587 | 0.77065 | 0.75906 |
-| +0.80 | 0.79097 | 0.78392 | 0.79542 | 0.79517 | 0.82159 | 0.80923 |
-| +0.85 | 0.83996 | 0.83244 | 0.84479 | 0.84442 | 0.87252 | 0.85935 |
-| +0.90 | 0.88895 | 0.88092 | 0.89414 | 0.89362 | 0.92345 | 0.90942 |
-| +0.95 | 0.93793 | 0.92934 | 0.94349 | 0.94276 | 0.97437 | 0.95945 |
-| +1.00 | 0.98690 | 0.97772 | 0.99282 | 0.99186 | 1.02528 | 1.00942 |
+| -1.00 | -0.99124 | -1.00007 | -0.99130 | -1.00532 | -1.02924 | -1.02974 |
+| -0.95 | -0.94144 | -0.94977 | -0.94152 | -0.95476 | -0.97761 | -0.97800 |
+| -0.90 | -0.89164 | -0.89949 | -0.89175 | -0.90423 | -0.92599 | -0.92628 |
+| -0.85 | -0.84185 | -0.84923 | -0.84199 | -0.85373 | -0.87437 | -0.87458 |
+| -0.80 | -0.79207 | -0.79900 | -0.79224 | -0.80324 | -0.82276 | -0.82290 |
+| -0.75 | -0.74230 | -0.74879 | -0.74250 | -0.75278 | -0.77115 | -0.77124 |
+| -0.70 | -0.69254 | -0.69860 | -0.69277 | -0.70234 | -0.71955 | -0.71960 |
+| -0.65 | -0.64279 | -0.64844 | -0.64306 | -0.65193 | -0.66796 | -0.66799 |
+| -0.60 | -0.59305 | -0.59831 | -0.59335 | -0.60155 | -0.61637 | -0.61639 |
+| -0.55 | -0.54331 | -0.54821 | -0.54365 | -0.55120 | -0.56479 | -0.56482 |
+| -0.50 | -0.49359 | -0.49814 | -0.49396 | -0.50087 | -0.51322 | -0.51328 |
+| -0.45 | -0.44387 | -0.44809 | -0.44429 | -0.45058 | -0.46165 | -0.46176 |
+| -0.40 | -0.39416 | -0.39808 | -0.39462 | -0.40031 | -0.41008 | -0.41028 |
+| -0.35 | -0.34446 | -0.34810 | -0.34497 | -0.35008 | -0.35853 | -0.35881 |
+| -0.30 | -0.29477 | -0.29816 | -0.29533 | -0.29988 | -0.30698 | -0.30738 |
+| -0.25 | -0.24509 | -0.24824 | -0.24569 | -0.24971 | -0.25544 | -0.25598 |
+| -0.20 | -0.19542 | -0.19836 | -0.19607 | -0.19958 | -0.20390 | -0.20461 |
+| -0.15 | -0.14576 | -0.14852 | -0.14646 | -0.14949 | -0.15237 | -0.15327 |
+| -0.10 | -0.09611 | -0.09871 | -0.09686 | -0.09943 | -0.10085 | -0.10197 |
+| -0.05 | -0.04647 | -0.04894 | -0.04727 | -0.04940 | -0.04933 | -0.05070 |
+| +0.00 | 0.00316 | 0.00079 | 0.00230 | 0.00058 | 0.00217 | 0.00054 |
+| +0.05 | 0.05279 | 0.05049 | 0.05187 | 0.05053 | 0.05368 | 0.05174 |
+| +0.10 | 0.10240 | 0.10014 | 0.10142 | 0.10043 | 0.10517 | 0.10291 |
+| +0.15 | 0.15201 | 0.14976 | 0.15097 | 0.15030 | 0.15666 | 0.15404 |
+| +0.20 | 0.20160 | 0.19934 | 0.20050 | 0.20013 | 0.20814 | 0.20513 |
+| +0.25 | 0.25118 | 0.24887 | 0.25002 | 0.24991 | 0.25961 | 0.25618 |
+| +0.30 | 0.30076 | 0.29836 | 0.29953 | 0.29965 | 0.31108 | 0.30720 |
+| +0.35 | 0.35033 | 0.34782 | 0.34903 | 0.34935 | 0.36254 | 0.35817 |
+| +0.40 | 0.39988 | 0.39722 | 0.39851 | 0.39901 | 0.41399 | 0.40911 |
+| +0.45 | 0.44943 | 0.44659 | 0.44799 | 0.44862 | 0.46544 | 0.46000 |
+| +0.50 | 0.49896 | 0.49591 | 0.49745 | 0.49818 | 0.51687 | 0.51086 |
+| +0.55 | 0.54849 | 0.54519 | 0.54690 | 0.54771 | 0.56830 | 0.56167 |
+| +0.60 | 0.59800 | 0.59442 | 0.59634 | 0.59718 | 0.61973 | 0.61244 |
+| +0.65 | 0.64751 | 0.64360 | 0.64577 | 0.64661 | 0.67114 | 0.66316 |
+| +0.70 | 0.69700 | 0.69274 | 0.69519 | 0.69599 | 0.72255 | 0.71384 |
+| +0.75 | 0.74649 | 0.74183 | 0.74459 | 0.74533 | 0.77395 | 0.76448 |
+| +0.80 | 0.79596 | 0.79088 | 0.79398 | 0.79461 | 0.82534 | 0.81507 |
+| +0.85 | 0.84543 | 0.83988 | 0.84336 | 0.84385 | 0.87673 | 0.86562 |
+| +0.90 | 0.89488 | 0.88882 | 0.89273 | 0.89304 | 0.92810 | 0.91612 |
+| +0.95 | 0.94433 | 0.93773 | 0.94209 | 0.94218 | 0.97947 | 0.96658 |
+| +1.00 | 0.99376 | 0.98658 | 0.99143 | 0.99127 | 1.03084 | 1.01698 |
 
 ## D over the bias codes, range A, +FS/2
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 0.49961 | 0.50315 | 0.51875 |
-| 1 | 0.49893 | 0.50225 | 0.51800 |
-| 2 | 0.49840 | 0.50152 | 0.51744 |
-| 3 | 0.49799 | 0.50092 | 0.51701 |
-| 4 | 0.49765 | 0.50040 | 0.51667 |
-| 5 | 0.49737 | 0.49996 | 0.51639 |
-| 6 | 0.49713 | 0.49959 | 0.51616 |
-| 7 | 0.49693 | 0.49926 | 0.51597 |
-| 8 | 0.49676 | 0.49897 | 0.51581 |
-| 9 | 0.49661 | 0.49872 | 0.51568 |
-| 10 | 0.49649 | 0.49850 | 0.51557 |
-| 11 | 0.49638 | 0.49831 | 0.51547 |
-| 12 | 0.49629 | 0.49814 | 0.51539 |
-| 13 | 0.49621 | 0.49799 | 0.51532 |
-| 14 | 0.49614 | 0.49786 | 0.51526 |
-| 15 | 0.49607 | 0.49774 | 0.51521 |
+| 0 | 0.49932 | 0.49992 | 0.51749 |
+| 1 | 0.49939 | 0.49955 | 0.51745 |
+| 2 | 0.49938 | 0.49918 | 0.51738 |
+| 3 | 0.49933 | 0.49882 | 0.51728 |
+| 4 | 0.49926 | 0.49849 | 0.51719 |
+| 5 | 0.49918 | 0.49819 | 0.51710 |
+| 6 | 0.49911 | 0.49792 | 0.51702 |
+| 7 | 0.49903 | 0.49767 | 0.51694 |
+| 8 | 0.49896 | 0.49745 | 0.51687 |
+| 9 | 0.49890 | 0.49725 | 0.51681 |
+| 10 | 0.49884 | 0.49708 | 0.51676 |
+| 11 | 0.49879 | 0.49692 | 0.51671 |
+| 12 | 0.49874 | 0.49678 | 0.51667 |
+| 13 | 0.49870 | 0.49666 | 0.51663 |
+| 14 | 0.49866 | 0.49655 | 0.51660 |
+| 15 | 0.49863 | 0.49645 | 0.51657 |
 
 ## Notes
 

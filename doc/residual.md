@@ -306,7 +306,7 @@ commit aba3ae4; one core each, beside other runs):
 | seed 3, commit 412a362 | steps up to 0.05 ns | 0.433, +0.001 | 0.703, +0.015 | 4.5 min |
 
 After the comparator's start-up node was rerouted (commit 412a362) the same happens to seed 3 at
-code 8. Every tighter setting but the 0.1 ns step settles the states, and a change that only tightens the
+code 8, also in the CI run of commit 5a8c135, whose other 23 runs read at most 3.64%. Every tighter setting but the 0.1 ns step settles the states, and a change that only tightens the
 numerics cannot remove a physical beat, so the wander is the simulator's. D itself moves by up to
 0.3% of full scale between settings, which is the resolution of these figures. The cheapest
 setting that settles, steps up to 0.05 ns, costs about half as much again on each of the 24
