@@ -175,8 +175,10 @@ low passives, ff with the low supply, ff with high passives; `make crossed`) hol
 the tank common mode at 4 f_exc and the drawn comparator's own phase (same note, section Crossed
 corners).
 
-CI time: the clean-clone run of `.ci/run` on 5a8c135 took 2197 s on the 8 cores of this machine
-(`make check` 2176 s), so the 30 minutes that the project aims at are not met. signoff's spec check
+CI time: the clean-clone runs of `.ci/run` on 5a8c135 and on a67d0fc (documents and the
+datasheet generator on top, the same figures to the last digit) took 2197 and 2203 s on the 8
+cores of this machine (`make check` 2176 and 2189 s), so the 30 minutes that the project aims at
+are not met. signoff's spec check
 of the whole circuit took 2008 s and its faults 163 s; the drawn blocks' configurations and the
 tests ran beside it. The spec check's runs add up to about 14,900 s of one core (kept 93% of the
 cores busy): the 24 seeded residual runs 5,360 s, lin_a and lin_b 3,690 s, ratiometric 1,530 s,
