@@ -5,13 +5,14 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 only the requirements and the plan. They worked concrete cases through it and recomputed its
 budgets. R1 to R15 are that round, S1 and S2 a second round on the revised plan, R16 to R19 the
 faults that the first circuit showed and the reviews of their fixes. N1 and later come from the
-review of the changes made to close the corners, and R20 to R25 from the review of the clock
-gaps measured on the first drawn core. Every row gives the failing case, its severity,
-the fix (or the reason for none) and the test or run that covers it.
+review of the changes made to close the corners, R20 to R25 from the review of the clock
+gaps measured on the first drawn core, and D1 from a review of the datasheet. Every row gives
+the failing case, its severity, the fix (or the reason for none) and the test or run that covers
+it.
 
 Severity: *binding* means a binding row of the specification would be missed, *budget* means a
 block budget or margin would be missed without a binding row failing, *bench* means a bench
-would report a false figure.
+would report a false figure, and *document* means a document would mislead a user.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +265,9 @@ would report a false figure.
      - None taken: the cheapest numerics that settle them cost ~400 s of CI (the residual note,
        section Settling at ff_hot).
      - Rows residual, residual_code0 (open).
+   * - D1
+     - EN low still draws comparator current and leaves the TIAs near VSS at 27 and 85 C (slower
+       than the TIA row), and the tank pads reach -1.6 V.
+     - document
+     - Stated in the pin table and operating conditions.
+     - Datasheet; README.

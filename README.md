@@ -13,7 +13,7 @@ cancels the standoff part of the sensor current before the mixer. It follows the
 ```
  off chip (bench model)                        deveddy
  Lsen 100nH -- pin --1.5nH-- LSEN ---+----------------+-- Cin 500f ---+
-              ESD (kit diodes)       | osc:           |               +-- XS - mixsw(LO) ------ tia -- VOSP/VOSN
+              ESD (6 diodes to VSS)  | osc:           |               +-- XS - mixsw(LO) ------ tia -- VOSP/VOSN
                                      | thick-oxide    +-- Csoc 500f --+   (from LREF)
  Lref 100nH -- pin --1.5nH-- LREF ---+ pMOS pair,     +-- Cref 25f|100f -- XR - mixsw(LOB,LO) -+- tia -- VORP/VORN
                                      | 16 pF from     +-- Ck (lincomp, k |V_s|) - mixer(LO) ---+
@@ -42,6 +42,21 @@ Two things set this circuit apart from the plain architecture:
   so X floats in the clock's two gaps, and without it a difference between the gaps turned into
   offset at 4 to 7% of range-A full scale per degree; with it, 0.7% at tt. The note "Offset
   residual: what sets it" (section Clock gaps) gives the mechanism and the runs.
+
+## Conditions of use
+
+The datasheet gives these in its pin table and operating conditions:
+
+- EN low stops the bias, the tail current and the clock (LO = LOB = 0), but the comparator still
+  draws supply current, so EN low is not a power-down state.
+- After EN rises, read the outputs only once both output common modes have settled at 0.6 V. EN
+  low leaves the TIAs' outputs near VSS at 27 C and 85 C, and from there the TIAs take longer than
+  the 2 us of the row "TIAs leave the latched state" and settle well after the tank has started.
+  That row holds only from the state that its testbench forces (inputs and outputs at VDD, first
+  stages low).
+- The LSEN and LREF pads swing to about -1.6 V, so their ESD must stay off there. Every figure
+  assumes six stacked kit diodes to VSS in isolated p-wells and one diode to VDD, about 100 fF in
+  all. A single diode to VSS conducts from -0.45 V and clips the tank.
 
 ## Results
 

@@ -17,7 +17,7 @@ with beta = 0.05 in range A and 0.2 in range B. D = +-1 is full scale (FS), and 
 | VDD | supply | 1.7 to 1.9 V | supply |
 | VSS | supply | 0 V | ground |
 | IBIAS | input | 10 uA into the pin | bias current from the MCU, mirrored to every current of the IP |
-| EN | input | logic, VDD | enable; low turns every block off |
+| EN | input | logic, VDD | enable; low stops the bias, the tail current and the clock (LO = LOB = 0). The comparator still draws supply current with EN low, so EN low is not a power-down state. |
 | RANGE | input | logic, VDD | low: range A (+-5% of L0); high: range B (+-20% of L0) |
 | B3 | input | logic, VDD | tail current code, bit 3 (MSB) |
 | B2 | input | logic, VDD | tail current code, bit 2 |
@@ -37,7 +37,8 @@ with beta = 0.05 in range A and 0.2 in range B. D = +-1 is full scale (FS), and 
 | Supply VDD | 1.7 to 1.9 V, 1.8 V typical |
 | Temperature | -40 to 85 C |
 | Bias current | 10 uA into IBIAS (source 10 Mohm in parallel with 1 pF) |
-| Coils | 100 nH each (L0), Q of 20, behind 1.5 nH bond wires, 0.3 pF pins and about 100 fF of pad ESD |
+| Coils | 100 nH each (L0), Q of 20, behind 1.5 nH bond wires and 0.3 pF pins |
+| Pad ESD of LSEN and LREF | The pads swing to about -1.6 V, so their ESD must stay off there. The figures assume six stacked kit diodes to VSS in isolated p-wells and one diode to VDD, about 100 fF in all. A single diode to VSS conducts from -0.45 V and clips the tank. |
 | Excitation | 115 to 130 MHz, set by the coils and the 8 pF tank |
 | Tail current | 520 uA + code x 109.3 uA, code 0 to 15 on B3..B0 |
 | Codes named in the figures | lowest 0, nearest twice the lowest 5 (1.067 mA), mid 8 (1.395 mA, the default) |
@@ -45,6 +46,7 @@ with beta = 0.05 in range A and 0.2 in range B. D = +-1 is full scale (FS), and 
 | Range B (RANGE high) | full scale +-20% of L0 (+-20 nH), Cref = 0.2 Cin |
 | Control inputs | static, held by the MCU's registers, driven through 1 kohm with 1 ns edges |
 | Output load | 4 pF to VSS on each output (the ADC's sampling capacitor) |
+| Reading the outputs after EN rises | Only once both output common modes have settled at 0.6 V. EN low leaves the TIAs' outputs near VSS at 27 C and 85 C. From there the TIAs take longer than the 2 us of the row "TIAs leave the latched state" and settle well after the tank has started. That row holds only from the state that its testbench forces (inputs and outputs at VDD, first stages low). |
 
 Every figure is taken at three corners. Rows marked temp=-40 and temp=85 were also run at both ends of the temperature range at each process.
 

@@ -335,3 +335,30 @@ first, then the layout, the benches and the simulator. Items 1 to 33 come from t
 81. **Setting the sensor's gap level from an equal-coil channel run moved the model away**: that
     run itself read D = 0.74% at tt where the whole circuit reads 0.26%. Fix: reverted; the level
     comes from the gap run, and the slope it leaves 1.4% low at tt is stated in the model note.
+
+## Enable state and the documents
+
+82. **EN low is not a power-down state**: EN low holds LP = LM = VDD, so both drivers' first
+    inverters (MDA1n, MDB1n) pull A1 and B1 low while the crossing latch's pMOS (MKAp, MKBp,
+    gated by B1 and A1) pull them up, and the two fight. On an operating point of the start-up
+    testbench with EN held low and its forced start state removed (schematic cells, tt, 27 C,
+    commit 856db87) the supply drew 234 uA, 117 uA of it in each of MDA1n and MDB1n. No testbench
+    measures the supply current with EN low, and the pin table said that EN low turned every block
+    off. Fix: the pin table says what EN low stops and that it is not a power-down state. The
+    circuit is unchanged.
+83. **The TIA row starts from a state that EN low does not leave at 27 C**: the start-up testbench
+    forces the TIAs' inputs and outputs to VDD and their first stages low (second review of the
+    plan, case 1). The EN-low operating point of the run above has both TIAs' inputs and outputs
+    at 0.20 V (0.18 V at 85 C, at VDD at -40 C), below the range of the pMOS input pair. This is
+    with signoff's simulator settings (ngbehavior=hsa). Without them ngspice put the outputs at
+    VDD at 27 C. A 10 us transient of the same deck with EN rising at 50 ns held the output common
+    modes at 0.03 to 0.10 V until 4.5 us, took them to the upper rail (1.77 V at 5.5 us), and
+    brought both within 10 mV of 0.6 V only at 6.9 us, while the tank was oscillating by 1 us
+    (code 0, range A, equal coils). Fix: the datasheet asks for the outputs to be read only once
+    both common modes have settled at 0.6 V and says that the TIA row holds only from the forced
+    state. The circuit and the testbench are unchanged.
+84. **The pad ESD that every figure assumes was given only as a capacitance**: the operating
+    conditions named "about 100 fF of pad ESD", but the tank nodes swing to about -1.6 V (code 15,
+    range B, ff, 85 C), and a single pad diode to VSS conducts from -0.45 V (design review R6).
+    Fix: the operating conditions and the README name the six-diode stack to VSS and the one diode
+    to VDD of the sensor-head model.
