@@ -73,13 +73,11 @@ CONDITIONS = [
     ("Range B (RANGE high)", "full scale +-20% of L0 (+-20 nH), Cref = 0.2 Cin"),
     ("Control inputs", "static, held by the MCU's registers, driven through 1 kohm with 1 ns edges"),
     ("Output load", "4 pF to VSS on each output (the ADC's sampling capacitor)"),
-    ("Reading the outputs after EN rises", "Only once both output common modes have settled at "
-                                           "0.6 V. EN low leaves the TIAs' outputs near VSS at "
-                                           "27 C and 85 C. From there the TIAs take longer than "
-                                           "the 2 us of the row \"TIAs leave the latched state\" "
-                                           "and settle well after the tank has started. That row "
-                                           "holds only from the state that its testbench forces "
-                                           "(inputs and outputs at VDD, first stages low)."),
+    ("Reading the outputs after EN rises",
+     "Only once both output common modes have settled at 0.6 V. EN low can leave the TIAs' outputs "
+     "near VSS (at 27 C and 85 C). From there the TIAs take longer than the 2 us of the row \"TIAs "
+     "leave the latched state\" and settle well after the tank has started. That row holds only "
+     "from the state that its testbench forces (inputs and outputs at VDD, first stages low)."),
 ]
 
 

@@ -266,7 +266,7 @@ would report a false figure, and *document* means a document would mislead a use
        section Settling at ff_hot).
      - Rows residual, residual_code0 (open).
    * - D1
-     - EN low still draws comparator current and leaves the TIAs near VSS at 27 and 85 C (slower
+     - EN low draws comparator current and can leave the TIAs near VSS at 27 and 85 C (slower
        than the TIA row), and the tank pads reach -1.6 V.
      - document
      - Stated in the pin table and operating conditions.

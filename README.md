@@ -50,10 +50,10 @@ The datasheet gives these in its pin table and operating conditions:
 - EN low stops the bias, the tail current and the clock (LO = LOB = 0), but the comparator still
   draws supply current, so EN low is not a power-down state.
 - After EN rises, read the outputs only once both output common modes have settled at 0.6 V. EN
-  low leaves the TIAs' outputs near VSS at 27 C and 85 C, and from there the TIAs take longer than
-  the 2 us of the row "TIAs leave the latched state" and settle well after the tank has started.
-  That row holds only from the state that its testbench forces (inputs and outputs at VDD, first
-  stages low).
+  low can leave the TIAs' outputs near VSS (at 27 C and 85 C), and from there the TIAs take longer
+  than the 2 us of the row "TIAs leave the latched state" and settle well after the tank has
+  started. That row holds only from the state that its testbench forces (inputs and outputs at
+  VDD, first stages low).
 - The LSEN and LREF pads swing to about -1.6 V, so their ESD must stay off there. Every figure
   assumes six stacked kit diodes to VSS in isolated p-wells and one diode to VDD, about 100 fF in
   all. A single diode to VSS conducts from -0.45 V and clips the tank.
