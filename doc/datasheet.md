@@ -139,9 +139,9 @@ signoff gives a row a figure only when every one of its runs gives one. What eac
 
 These rows and parts stand on the pending list, so the sign-off verdict is OPEN and no release is cut:
 
-- residual: one of 24 runs has no figure: ff_hot seed 3 fails the settling test at code 8 (D 0.83% of range-A full scale, halves 0.155% apart against 0.1%; its code 0 reads 0.44%). The other runs read at most 3.64% (ff_hot seed 8, code 0) and 3.06% at ss_cold (commit 412a362, `signoff sim signoff/deveddy.toml residual --corner ss_cold,ff_hot --samples 8`; tt in the sign-off run). Cause found: the simulator's resolution, ~50 uV of wander with a ~300 ns period at reltol 1e-4 against the 36 uV of the test at code 0. Attempts on the earlier run's unsettled ff_hot seeds 4 and 6: steps up to 0.1 ns (seed 4 still 0.177% apart), up to 0.05 ns, reltol 3e-5, reltol 1e-5 and trtol 1 each settle them, D moving by up to 0.3% of full scale; the cheapest costs ~400 s of the 8-core CI run, past its 30 minutes (the note "Offset residual: what sets it", section Settling at ff_hot)
-- residual_code0: as residual: the same ff_hot seed 3 run gives no figure, though its code-0 state settles (0.44%); worst of the other runs 3.64% (ff_hot seed 8)
-- tank_cm_4f: missed: 9 to 14 mV a node at code 15 over the corners (limit 6 mV; 7.4 mV at code 8, tt). Attempts, each a whole-circuit run at tt, code 8, on the worst residual seed: tank centre-tapped on TAIL with 2 pF a side (36 mV), 4 pF (22 mV), 8 pF (13 mV), 16 pF, the tank's full value (8 mV, kept). With an ideal tail current source the common mode still reads 5.8 mV at code 8, and 7.1 mV with the pad diodes made linear, so what is left is driven at the nodes; the residual's duty term it feeds is 3.0% of range-A full scale per % of duty (the note "Offset residual: what sets it")
+- residual: one of 24 runs fails the settling test: ff_hot seed 3 at code 8 (D 0.83% of range-A full scale, halves 0.155% apart against 0.1%; its code 0 reads 0.44%). The other runs read at most 2.63% at tt, 3.06% at ss_cold and 3.64% at ff_hot (seed 8, code 0), code 8 at most 2.06% (CI run of commit 5a8c135). Cause found: the simulator's resolution, ~50 uV of wander with a ~300 ns period at reltol 1e-4 against the 36 uV of the test at code 0. Attempts on the earlier run's unsettled ff_hot seeds 4 and 6: steps up to 0.1 ns (seed 4 still 0.177% apart), up to 0.05 ns, reltol 3e-5, reltol 1e-5 and trtol 1 each settle them, D moving by up to 0.3% of full scale; the cheapest costs ~400 s of the 8-core CI run, past its 30 minutes (the note "Offset residual: what sets it", section Settling at ff_hot)
+- residual_code0: as residual: the same ff_hot seed 3 run fails the settling test at code 8 (D 0.83%, halves 0.155% apart), though its code-0 state settles at 0.44%; worst of the other runs 3.64% (ff_hot seed 8)
+- tank_cm_4f: missed: 8.6 to 13.4 mV a node at code 15 over the corners (CI run of commit 5a8c135) (limit 6 mV; 7.4 mV at code 8, tt). Attempts, each a whole-circuit run at tt, code 8, on the worst residual seed: tank centre-tapped on TAIL with 2 pF a side (36 mV), 4 pF (22 mV), 8 pF (13 mV), 16 pF, the tank's full value (8 mV, kept). With an ideal tail current source the common mode still reads 5.8 mV at code 8, and 7.1 mV with the pad diodes made linear, so what is left is driven at the nodes; the residual's duty term it feeds is 3.0% of range-A full scale per % of duty (the note "Offset residual: what sets it")
 - pair_headroom: missed: the pair keeps 27 to 47 mV of V(TAIL) above the higher node peak at code 8, range B, +-FS (limit 0.2 V): with the tank centre-tapped on TAIL, TAIL no longer follows the peaks and code 8 is voltage-limited. Both nodes limit alike and the linearity rows hold; restoring current limiting (R_p,diff ~1.4 kohm) would cost a third of the code-0 amplitude. No attempt yet
 - comp_phase: missed on the extracted cell: 45.3 deg at ss_cold, 0.33 V at 130 MHz (limit 38); 27.3 deg at tt, 14.6 deg at ff_hot. The whole circuit's phase row reads 35.5 deg at ss_cold. The drawn wiring adds 14 to 20 deg; more lead in the couplings (25 kohm: 37.0 deg) moved the ratio with the code, so 40 kohm stands (the comparator note)
 - seeded:spec:gap_seeded: missed (make gapseeds, not part of CI): the clock-gap term at code 0 over 8 seeds at tt reads -1.39 to +1.70% of full scale, sigma 0.93% against 0.45% (2.2 sigma 2.0% against 1%; commit 335256a, 1311 s of one core). Attempts: (1) the driver lines' first inverters cross-coupled (gap difference at 2.2 sigma 1.69 -> 0.24 deg, tt); (2) a duty servo on the latch input, removed as it took 0.4 to 0.6 us to settle; (3) the start-up node off the LOB line (nominal term 0.69 -> 0.05% at tt). The comparator's duty mismatch explains about 0.3% of the sigma on a forced deck copy, and seed 7 reads -1.04% with almost no gap or duty difference, so the mixers', lincomp's and the array's mismatch probably carry most of it; not separated yet. ss_cold and ff_hot not run
