@@ -64,7 +64,8 @@ CONDITIONS = [
     ("Pad ESD of LSEN and LREF", "The pads swing to about -1.6 V, so their ESD must stay off "
                                  "there. The figures assume six stacked kit diodes to VSS in "
                                  "isolated p-wells and one diode to VDD, about 100 fF in all. A "
-                                 "single diode to VSS conducts from -0.45 V and clips the tank."),
+                                 "single diode to VSS conducts from -0.45 V and clips the tank "
+                                 "(design review R6)."),
     ("Excitation", "115 to 130 MHz, set by the coils and the 8 pF tank"),
     ("Tail current", "520 uA + code x 109.3 uA, code 0 to 15 on B3..B0"),
     ("Codes named in the figures", "lowest 0, nearest twice the lowest 5 (1.067 mA), mid 8 "

@@ -56,7 +56,7 @@ The datasheet gives these in its pin table and operating conditions:
   VDD, first stages low).
 - The LSEN and LREF pads swing to about -1.6 V, so their ESD must stay off there. Every figure
   assumes six stacked kit diodes to VSS in isolated p-wells and one diode to VDD, about 100 fF in
-  all. A single diode to VSS conducts from -0.45 V and clips the tank.
+  all. A single diode to VSS conducts from -0.45 V and clips the tank (design review R6).
 
 ## Results
 

@@ -38,7 +38,7 @@ with beta = 0.05 in range A and 0.2 in range B. D = +-1 is full scale (FS), and 
 | Temperature | -40 to 85 C |
 | Bias current | 10 uA into IBIAS (source 10 Mohm in parallel with 1 pF) |
 | Coils | 100 nH each (L0), Q of 20, behind 1.5 nH bond wires and 0.3 pF pins |
-| Pad ESD of LSEN and LREF | The pads swing to about -1.6 V, so their ESD must stay off there. The figures assume six stacked kit diodes to VSS in isolated p-wells and one diode to VDD, about 100 fF in all. A single diode to VSS conducts from -0.45 V and clips the tank. |
+| Pad ESD of LSEN and LREF | The pads swing to about -1.6 V, so their ESD must stay off there. The figures assume six stacked kit diodes to VSS in isolated p-wells and one diode to VDD, about 100 fF in all. A single diode to VSS conducts from -0.45 V and clips the tank (design review R6). |
 | Excitation | 115 to 130 MHz, set by the coils and the 8 pF tank |
 | Tail current | 520 uA + code x 109.3 uA, code 0 to 15 on B3..B0 |
 | Codes named in the figures | lowest 0, nearest twice the lowest 5 (1.067 mA), mid 8 (1.395 mA, the default) |
